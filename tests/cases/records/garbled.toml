@@ -1,0 +1,3 @@
+kit = "sky130A
+[pass
+device = pfet_01v8_lvt

@@ -1,0 +1,7 @@
+kit = "sky130A"
+
+[pass]
+device = "pfet_01v8_lvt"
+finger_w_um = 5
+rows = 8
+fingers_per_row = 42
