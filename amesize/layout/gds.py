@@ -17,7 +17,9 @@ def _boxes(element):
     elif isinstance(element, Pin):
         yield element.layer[0], "pin", np.asarray(element.bbox), element.netname
     elif isinstance(element, Rect):
-        yield element.layer[0], element.layer[1], np.asarray(element.bbox), element.netname
+        # a routed wire is its centre line grown by its extensions
+        grow = np.array([[-element.hextension, -element.vextension], [element.hextension, element.vextension]])
+        yield element.layer[0], element.layer[1], np.asarray(element.bbox) + grow, element.netname
     else:
         raise TypeError(f"cannot write {type(element).__name__} to GDS")
 

@@ -3,7 +3,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin, Rect
 
 from .tech import rules as r
-from .tech import TEMPLATES, mos_geometry, placement_grid
+from .tech import TEMPLATES, mos_geometry, placement_grid, routing_grid
 from .tech.templates import draw_via, region_net
 
 TAP_GAP = 300          # from a row's gate bus up to the n-tap strip above it
@@ -51,12 +51,13 @@ def build(passdev):
         m1 = [inst.pins[f"{region_net(k, nf)}{k}"] for k in range(nf + 3)]
         m1_y0, m1_y1 = int(m1[0].bbox[0][1]), int(m1[0].bbox[1][1])
         mid = y + w // 2
+        # heights in steps of 10 nm keep the line centres on the 5 nm grid
         vin_line = (-300, m1_y0, width + 300, mid - r.M3_SPACE // 2)
+        vin_line = vin_line[:3] + (vin_line[3] - (vin_line[3] - vin_line[1]) % 10,)
         vout_line = (-300, mid + r.M3_SPACE // 2, width + 300, m1_y1)
+        vout_line = vout_line[:3] + (vout_line[3] - (vout_line[3] - vout_line[1]) % 10,)
         lines["VIN"].append(vin_line)
         lines["VOUT"].append(vout_line)
-        _rect(design, "met3", *vin_line, "VIN")
-        _rect(design, "met3", *vout_line, "VOUT")
         for k, pin in enumerate(m1):
             (x0, _), (x1, _) = pin.bbox
             x0, x1 = int(x0), int(x1)
@@ -103,26 +104,36 @@ def build(passdev):
     _vias(design, "via2", *pad)
     _vias(design, "via3", *pad)
 
-    # met4 straps, alternating, each joined to its own bar: VIN above the array, VOUT below
+    # met3 lines and met4 straps on one routing grid, alternating straps joined to their own bars
     pitch = STRAP_WIDTH + STRAP_SPACE
     count = (width + STRAP_SPACE) // pitch
     x_start = r.snap((width - (count * pitch - STRAP_SPACE)) // 2)
+    strap_x = [x_start + s * pitch + STRAP_WIDTH // 2 for s in range(count)]
     vin_bar = (ring[0] - ring_width, array_top + 300, ring[2] + ring_width, array_top + 300 + BAR_HEIGHT)
     vout_top = lines["VIN"][0][1] - r.M4_SPACE
     vout_bar = (ring[0] - ring_width, vout_top - BAR_HEIGHT, ring[2] + ring_width, vout_top)
+    tracks = [("VOUT", vout_bar)] + [(net, line) for pair in zip(lines["VIN"], lines["VOUT"]) for net, line in zip(("VIN", "VOUT"), pair)]
+    tracks.append(("VIN", vin_bar))
+    y_tracks = [(box[1] + box[3]) // 2 for _, box in tracks]
+    heights = [box[3] - box[1] for _, box in tracks]
+    line_half = heights[1] // 2
+    grid34 = routing_grid(
+        "routing_34",
+        x_tracks=strap_x, x_widths=[STRAP_WIDTH] * count, x_extensions=[line_half] * count,
+        y_tracks=y_tracks, y_widths=heights, y_extensions=[strap_x[0] + 300] * len(tracks),
+    )
+    top = len(tracks) - 1
+    for n, (net, _) in enumerate(tracks[1:top], 1):
+        design.route(grid=grid34, mn=[[0, n], [count - 1, n]])
     _rect(design, "met4", *vin_bar, "VIN")
     _rect(design, "met4", *vout_bar, "VOUT")
-    for s in range(count):
-        net = "VIN" if s % 2 == 0 else "VOUT"
-        x0 = x_start + s * pitch
-        x1 = x0 + STRAP_WIDTH
-        if net == "VIN":
-            strap = (x0, lines["VIN"][0][1], x1, vin_bar[1])
-        else:
-            strap = (x0, vout_bar[3], x1, lines["VOUT"][-1][3])
-        _rect(design, "met4", *strap, net)
-        for line in lines[net]:
-            _vias(design, "via3", x0, line[1], x1, line[3])
+    for m in range(count):
+        net = "VIN" if m % 2 == 0 else "VOUT"
+        rows_of_net = [n for n, (track_net, _) in enumerate(tracks[1:top], 1) if track_net == net]
+        ends = [rows_of_net[0], top] if net == "VIN" else [0, rows_of_net[-1]]
+        design.route(grid=grid34, mn=[[m, ends[0]], [m, ends[1]]])
+        for n in rows_of_net:
+            design.via(grid=grid34, mn=[m, n])
 
     # ports
     design.append(Pin(xy=[[vin_bar[0], vin_bar[1]], [vin_bar[2], vin_bar[3]]], layer=["met4", "pin"], netname="VIN"))

@@ -2,7 +2,7 @@
 
 from .layers import LAYERS, PURPOSES, gds_layer
 from . import rules
-from .grids import placement_grid, routing_grid
+from .grids import placement_grid, routing_grid, via_template
 from .templates import TEMPLATES, mos_geometry
 
 __all__ = [
@@ -12,6 +12,7 @@ __all__ = [
     "rules",
     "placement_grid",
     "routing_grid",
+    "via_template",
     "TEMPLATES",
     "mos_geometry",
 ]

@@ -2,15 +2,15 @@ import numpy as np
 from laygo2.object.grid import CircularMapping as CM
 from laygo2.object.grid import CircularMappingArray as CMA
 from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.template import UserDefinedTemplate
 
-from . import rules
-from .templates import TEMPLATES
+from .templates import draw_via
 
-# vertical layer first, as laygo2 orders a routing grid
+# met1 and met3 run horizontally, met2 and met4 vertically
 ROUTING = {
-    "routing_12": {"vlayer": "met2", "hlayer": "met1", "via": "via1"},
-    "routing_23": {"vlayer": "met2", "hlayer": "met3", "via": "via2"},
-    "routing_34": {"vlayer": "met4", "hlayer": "met3", "via": "via3"},
+    "routing_12": ("met2", "met1", "via1"),
+    "routing_23": ("met2", "met3", "via2"),
+    "routing_34": ("met4", "met3", "via3"),
 }
 
 
@@ -21,40 +21,49 @@ def placement_grid(pitch_x, pitch_y):
     return PlacementGrid(name="placement_mos", vgrid=vgrid, hgrid=hgrid)
 
 
-def routing_grid(name, x_tracks, x_scope, x_widths, y_tracks, y_scope, y_widths):
-    """A routing grid with tracks of their own widths, vertical layer on x."""
-    spec = ROUTING[name]
-    vlayer = [spec["vlayer"], "drawing"]
-    hlayer = [spec["hlayer"], "drawing"]
-    vpin = [spec["vlayer"], "pin"]
-    hpin = [spec["hlayer"], "pin"]
-    via = TEMPLATES[spec["via"]]
-    nx, ny = len(x_tracks), len(y_tracks)
-    # each via fills the crossing of its two tracks
-    viamap = CMA(
-        elements=np.array(
-            [[via.sized(x_widths[i], y_widths[j]) for j in range(ny)] for i in range(nx)],
-            dtype=object,
-        ),
-        dtype=object,
+def via_template(layer, width, height):
+    """A via array that fills the crossing of two tracks, centred on the grid point."""
+    box = (-(width // 2), -(height // 2), width // 2, height // 2)
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return draw_via(layer, *box).instance(name, layer)
+
+    return UserDefinedTemplate(
+        bbox_func=lambda params: np.array([box[:2], box[2:]]),
+        pins_func=lambda params: {},
+        generate_func=generate,
+        name=f"{layer}_{width}x{height}",
     )
-    grid = RoutingGrid(
+
+
+def routing_grid(name, x_tracks, x_widths, y_tracks, y_widths, x_extensions, y_extensions):
+    """A routing grid whose tracks each have their own width and end extension.
+
+    Tracks are absolute positions, so the grid is used with a scope wider than the cell.
+    """
+    vlayer, hlayer, via = ROUTING[name]
+    nx, ny = len(x_tracks), len(y_tracks)
+    if not (nx == len(x_widths) == len(x_extensions) and ny == len(y_widths) == len(y_extensions)):
+        raise ValueError("every track needs a width and an extension")
+    viamap = np.empty((nx, ny), dtype=object)
+    for i in range(nx):
+        for j in range(ny):
+            viamap[i, j] = via_template(via, x_widths[i], y_widths[j])
+    low = min(min(x_tracks), min(y_tracks)) - 1000
+    high = max(max(x_tracks), max(y_tracks)) + 1000
+    scope = [low, low + 2 * (high - low)]
+    return RoutingGrid(
         name=name,
-        vgrid=OneDimGrid(name=name + "_x", scope=x_scope, elements=list(x_tracks)),
-        hgrid=OneDimGrid(name=name + "_y", scope=y_scope, elements=list(y_tracks)),
+        vgrid=OneDimGrid(name=name + "_x", scope=scope, elements=list(x_tracks)),
+        hgrid=OneDimGrid(name=name + "_y", scope=scope, elements=list(y_tracks)),
         vwidth=CM(list(x_widths)),
         hwidth=CM(list(y_widths)),
-        vextension=CM([0] * nx),
-        hextension=CM([0] * ny),
-        vlayer=CMA(elements=np.array([vlayer] * nx, dtype=object), dtype=object),
-        hlayer=CMA(elements=np.array([hlayer] * ny, dtype=object), dtype=object),
-        pin_vlayer=CMA(elements=np.array([vpin] * nx, dtype=object), dtype=object),
-        pin_hlayer=CMA(elements=np.array([hpin] * ny, dtype=object), dtype=object),
-        viamap=viamap,
+        vextension=CM(list(x_extensions)),
+        hextension=CM(list(y_extensions)),
+        vlayer=CM([[vlayer, "drawing"]] * nx, dtype=object),
+        hlayer=CM([[hlayer, "drawing"]] * ny, dtype=object),
+        pin_vlayer=CM([[vlayer, "pin"]] * nx, dtype=object),
+        pin_hlayer=CM([[hlayer, "pin"]] * ny, dtype=object),
+        viamap=CMA(elements=viamap, dtype=object),
         primary_grid="horizontal",
     )
-    return grid
-
-
-def snap_tracks(values):
-    return [rules.snap(v) for v in values]

@@ -1,0 +1,59 @@
+# amesize
+
+amesize sizes output-capacitorless LDO regulators on the SKY130 low-threshold devices (`nfet_01v8_lvt` and `pfet_01v8_lvt`). We prove it on one block, a 1.2 V regulator for the delay line of a DLL placed beside switching logic: VIN 1.4 V to 1.8 V, 0 to 10 mA, 0 to 50 pF. The tool sizes the circuit from ngspice operating points, writes its schematic netlists, and draws its layout with laygo2 on a SKY130 template of our own. The block is then signed off after extraction, over corners and mismatch.
+
+## Getting started
+
+On a fresh machine of the project's kind, two commands do all of the set-up:
+
+```
+make         # the main job on the default specification: netlists, layout, sign-off, wiring reading
+make test    # the unit tests
+```
+
+Both create a virtual environment in `.venv` and install the package with its dependencies from PyPI. `.ci/run` runs the same steps as CI does and prints `signoff/pending` at the end.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and the rows of the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
+| ngspice 45 | Operating points for sizing, and every simulation that sign-off runs |
+| Magic, Netgen, KLayout | Called by `signoff` for DRC, LVS and extraction |
+| Python 3.11 | The `amesize` package, with numpy, scipy, sympy, laygo2 and klayout |
+| sky130A in `$PDK_ROOT` | Models from `libs.tech/combined/sky130.lib.spice` |
+
+laygo2 0.6.9 imports PyYAML and matplotlib at start-up without declaring them, so both are listed in `pyproject.toml`. Its own GDS writer needs gdspy, so the layout is written with `klayout.db` from the laygo2 design instead.
+
+## Flow
+
+Each stage of `amesize` reads files and writes files (`amesize --help` lists them).
+
+| Stage | Reads | Writes |
+|---|---|---|
+| `amesize size --estimate` | the sizing record, the corners of `signoff/ldo.limits.toml` | `designs/ldo_10ma.toml` |
+| `amesize netlist` | the sizing record | `cells/ldo_pass.spice` |
+| `amesize layout` | the sizing record | `build/gds/ldo_pass.gds` |
+| `amesize wiring` | an extracted netlist with wiring resistors | the VIN and VOUT wiring resistance, against 2 ohm |
+
+The sizing record is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. The characterisation, fit, derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
+
+## Sign-off
+
+The specification is `signoff/ldo.limits.toml`, an exact copy of the locked one. `signoff/ldo.toml` includes it and lists the cells. What is not met yet stands in `signoff/pending`, one row an item, with its reason. No release is cut while that list holds a row.
+
+```
+signoff run signoff/ldo.toml
+```
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| `amesize/` | The package: `devices/` (ngspice runner), `sizing/`, `netlist/`, `layout/` with the laygo2 technology in `layout/tech/`, `verify/` |
+| `designs/` | Sizing records |
+| `cells/` | Schematic netlists of the signed-off cells, generated from the records |
+| `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
+| `tests/` | Unit tests, `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for fault patches |
+| `reports/` | Short reports, each naming the run that made it |
+| `doc/` | The design review table and design notes |
