@@ -47,7 +47,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The default extraction is capacitance only, so even the contacts of the pass device (about 0.34 ohm a side, 7 mV at 10 mA) reach no row. A block with 185 mV of device dropout and 3 ohm of wiring reads 185 mV but drops 215 mV.
      - Medium
      - The regulator is extracted with ``parasitics = "rc"``, and the extracted VIN to VOUT resistance is recorded against 2 ohm.
-     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and its extracted netlist is read from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget, with one strap calculated by hand. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
+     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and its extracted netlist is read from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget, with the resistance of one strap held against its sheet resistance times its squares. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
    * - R6
      - A wrapped phase could pass an unstable loop
      - T = 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)) crosses at 411 kHz with a phase of -189.6 degrees, a margin of -9.6 degrees, yet 180 plus the wrapped phase reads 350 degrees and passes.
@@ -89,7 +89,7 @@ These four cases were found by reading the plan against the specification, and n
    * - 2
      - The dll bench feeds VIN from an ideal 1.6 V source, although every other bench feeds the block from {vdd}, so the ss_cold corner of the row never sees 1.4 V. One aggressor pulse takes 14 pC from the 200 pF decoupling, a dip of about 70 mV. From 1.6 V that leaves about 330 mV across the pass device, from 1.4 V only 130 mV, where supply rejection is much weaker.
      - The dll bench feeds the 1 ohm and 2 nH from {vdd}, so each of its three corners runs at the end of the VIN range it names.
-     - Hold for the charge on the capacitor alone (0.5 × 20 mA × 1.4 ns = 14 pC, 70 mV, 330 and 130 mV). The 1 ohm and 2 nH return part of the charge within the pulse. A hand integration of that network under the 97 MHz pulse train, with no regulator load, gives a dip of about 42 mV, which leaves 358 and 158 mV and does not change the case.
+     - Hold for the charge on the capacitor alone (0.5 × 20 mA × 1.4 ns = 14 pC, 70 mV, 330 and 130 mV). The 1 ohm and 2 nH return part of the charge within the pulse, so the real dip is smaller, but the low-supply end stays much the tighter one.
      - Not built yet, listed as pending under ``unbuilt:bench:dll_aggressor``.
    * - 3
      - To first order the delay change is the supply ripple averaged over the time an edge takes through the line. Locked to 50 MHz the line takes 20 ns, 1.94 periods of the 97 MHz aggressor, and the average keeps only 3% of the ripple. A half-period lock (10 ns, 0.97 periods) also keeps 3%, while logic at 73 MHz would keep 22% at 20 ns. The plan sets no line delay, so the result depends on the VCTRL the bench happens to use.

@@ -27,10 +27,7 @@ def region(layout, layer):
 
 @pytest.mark.parametrize("record", [
     "designs/ldo_10ma.toml",
-    pytest.param("tests/cases/records/small.toml", marks=pytest.mark.xfail(
-        strict=True, raises=ValueError,
-        reason="listed miss: ldo_pass.build cannot place the VIN via stack between the gate spines "
-               "when fingers_per_row is 2 or 4, which the record accepts")),
+    "tests/cases/records/small.toml",
     "tests/cases/records/small_6.toml",
 ])
 def test_gates_match_record(repo, tmp_path, monkeypatch, record):
@@ -72,4 +69,11 @@ def test_garbled_record_draws_nothing(repo, tmp_path, monkeypatch):
     monkeypatch.chdir(repo)
     code = draw.run(argparse.Namespace(record="tests/cases/records/garbled.toml", out=str(tmp_path)))
     assert code != 0
+    assert not (tmp_path / "ldo_pass.gds").exists()
+
+
+def test_narrow_fingers_refused(repo, tmp_path, monkeypatch, cases):
+    # 1.5 um fingers are a legal device but leave no room for the two met3 lines of a row
+    monkeypatch.chdir(repo)
+    assert draw.run(argparse.Namespace(record=str(cases / "records" / "finger_w_1p5.toml"), out=str(tmp_path))) == 1
     assert not (tmp_path / "ldo_pass.gds").exists()

@@ -47,10 +47,7 @@ def test_budget():
     ("unexpected_element.spice", "hand", r"unexpected element 'L1'"),
     ("capacitance_only.spice", "hand", r"no wiring resistors"),
     ("no_vout.spice", "hand", r"no port VOUT"),
-    pytest.param("floating_source.spice", "hand", r"s2", marks=pytest.mark.xfail(
-        strict=True,
-        reason="listed miss: a finger whose source has no resistor to VIN is dropped from the count "
-               "instead of being reported, so the reading covers one finger and passes")),
+    ("floating_source.spice", "hand", r"end s2 is joined to neither VIN nor VOUT"),
     ("zero_ohm.spice", "hand", r"zero-ohm resistor between n1 and s2"),
     ("negative.spice", "hand", r"resistance -0.6"),
 ])

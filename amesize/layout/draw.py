@@ -18,7 +18,11 @@ def run(args):
         return 1
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    design = ldo_pass.build(record.passdev)
+    try:
+        design = ldo_pass.build(record.passdev)
+    except ValueError as err:
+        print(f"amesize layout: {args.record}: {err}", file=sys.stderr)
+        return 1
     gds.write(design, out / "ldo_pass.gds")
     print(f"amesize layout: wrote {out / 'ldo_pass.gds'}")
     return 0

@@ -4,7 +4,7 @@ from laygo2.object.physical import Pin, Rect
 
 from .tech import rules as r
 from .tech import TEMPLATES, mos_geometry, placement_grid, routing_grid
-from .tech.templates import draw_via, region_net
+from .tech.templates import GATE_OVERHANG, draw_via, region_net
 
 TAP_GAP = 300          # from a row's gate bus up to the n-tap strip above it
 TAP_HEIGHT = 410
@@ -14,6 +14,7 @@ STRAP_WIDTH = 1600     # met4 straps
 STRAP_SPACE = 500
 BAR_HEIGHT = 3000      # met4 bars that join the straps of one net
 SPINE_WIDTH = 400      # met2 gate spines
+MIN_FINGER_W = 2000    # two met3 lines and their vias across a row
 
 
 def _rect(design, layer, x0, y0, x1, y1, net=None):
@@ -30,6 +31,8 @@ def build(passdev):
     w = r.snap(round(passdev.finger_w_um * 1000))
     l = r.snap(round(passdev.l_um * 1000))
     nf = passdev.fingers_per_row
+    if w < MIN_FINGER_W:
+        raise ValueError(f"fingers of {w} nm leave no room for a VIN and a VOUT line on met3 across each row; draw {MIN_FINGER_W} nm or more")
     geometry = mos_geometry(nf, w, l)
     width = geometry["width"]
     row_top = w + r.POLY_LICON_DIFF_SPACE + r.LICON + r.LICON_POLY_ENC
@@ -66,7 +69,7 @@ def build(passdev):
             line = vin_line if region_net(k, nf) == "S" else vout_line
             _vias(design, "via2", x0 - r.VIA2_M3_ENC_END, line[1], x1 + r.VIA2_M3_ENC_END, line[3])
 
-    # gate spines on met2, over the second and the second-last gate
+    # gate spines on met2, beyond both ends of the diffusion where the gate bus runs on
     spines = []
     gate_pins = [inst.pins["G"] for inst in rows]
     bar_y0 = int(gate_pins[0].bbox[0][1])
@@ -74,9 +77,8 @@ def build(passdev):
     ring = (-RING_CLEARANCE, -r.POLY_ENDCAP - RING_CLEARANCE, width + RING_CLEARANCE, array_top + RING_CLEARANCE)
     ring_width = 410
     cell_top = ring[3] + ring_width + r.NWELL_ENC
-    for j in (2, nf - 1):
-        x0, x1 = geometry["gates"][j]
-        xc = (x0 + x1) // 2
+    reach = GATE_OVERHANG - SPINE_WIDTH // 2
+    for xc in (-reach, width + reach):
         spine = (xc - SPINE_WIDTH // 2, bar_y0 - 200, xc + SPINE_WIDTH // 2, cell_top)
         spines.append(spine)
         _rect(design, "met2", *spine, "GATE")
@@ -96,19 +98,22 @@ def build(passdev):
     ring_inst = TEMPLATES["ntap_ring"].generate(name="ring", params=dict(zip(("x0", "y0", "x1", "y1"), ring)))
     design.append(ring_inst)
     top_m1 = ring_inst.pins["B"].bbox
-    stack = (spines[0][2] + 600, int(top_m1[0][1]), spines[1][0] - 600, int(top_m1[1][1]))
-    pad = (stack[0], stack[1] - 250, stack[2], stack[3] + 250)
+    y0, y1 = int(top_m1[0][1]), int(top_m1[1][1])
+    x0, x1 = spines[0][2] + 600, spines[1][0] - 600
+    pad = (x0, y0 - 250, x1, y1 + 250)
     _rect(design, "met2", *pad, "VIN")
     _rect(design, "met3", *pad, "VIN")
-    _vias(design, "via1", *stack, enclosure_y=r.VIA1_ENC)
+    _vias(design, "via1", x0, y0, x1, y1, enclosure_y=r.VIA1_ENC)
     _vias(design, "via2", *pad)
     _vias(design, "via3", *pad)
 
     # met3 lines and met4 straps on one routing grid, alternating straps joined to their own bars
-    pitch = STRAP_WIDTH + STRAP_SPACE
-    count = (width + STRAP_SPACE) // pitch
-    x_start = r.snap((width - (count * pitch - STRAP_SPACE)) // 2)
-    strap_x = [x_start + s * pitch + STRAP_WIDTH // 2 for s in range(count)]
+    span = width + 600
+    count = max(2, (span + STRAP_SPACE) // (STRAP_WIDTH + STRAP_SPACE))
+    strap_width = min(STRAP_WIDTH, (span - (count - 1) * STRAP_SPACE) // count // 10 * 10)
+    pitch = strap_width + STRAP_SPACE
+    x_start = r.snap(-300 + (span - (count * pitch - STRAP_SPACE)) // 2)
+    strap_x = [x_start + s * pitch + strap_width // 2 for s in range(count)]
     vin_bar = (ring[0] - ring_width, array_top + 300, ring[2] + ring_width, array_top + 300 + BAR_HEIGHT)
     vout_top = lines["VIN"][0][1] - r.M4_SPACE
     vout_bar = (ring[0] - ring_width, vout_top - BAR_HEIGHT, ring[2] + ring_width, vout_top)
@@ -119,7 +124,7 @@ def build(passdev):
     line_half = heights[1] // 2
     grid34 = routing_grid(
         "routing_34",
-        x_tracks=strap_x, x_widths=[STRAP_WIDTH] * count, x_extensions=[line_half] * count,
+        x_tracks=strap_x, x_widths=[strap_width] * count, x_extensions=[line_half] * count,
         y_tracks=y_tracks, y_widths=heights, y_extensions=[strap_x[0] + 300] * len(tracks),
     )
     top = len(tracks) - 1

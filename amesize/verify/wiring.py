@@ -147,6 +147,10 @@ def pass_terminals(netlist, source_port, drain_port):
         if source_net in ends and drain_net in ends and source_net != drain_net:
             sources.append(ends[source_net])
             drains.append(ends[drain_net])
+        elif len(ends) == 2 and (source_net in ends or drain_net in ends):
+            # one end on a port's wiring and the other on neither: an open the reading must not hide
+            loose = [node for net, node in ends.items() if net not in (source_net, drain_net)][0]
+            raise WiringError(f"device {name}: its end {loose} is joined to neither {source_port} nor {drain_port}")
     if not sources:
         raise WiringError(f"no device conducts between {source_port} and {drain_port}")
     return sources, drains

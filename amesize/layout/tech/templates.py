@@ -5,6 +5,7 @@ from laygo2.object.template import UserDefinedTemplate
 from . import rules as r
 
 LIBNAME = "amesize_sky130"
+GATE_OVERHANG = 550
 
 
 class Shapes:
@@ -121,8 +122,8 @@ def draw_mos(fingers, w, l, kind):
     for j in range(1, fingers + 1):
         xc = (g["gates"][j][0] + g["gates"][j][1]) // 2
         shapes.add("mcon", xc - half, licon_y0, xc + half, licon_y1)
-    gate_m1 = (first_c - half - r.M1_MCON_ENC_END, licon_y0 - r.M1_MCON_ENC_END,
-               last_c + half + r.M1_MCON_ENC_END, licon_y1 + r.M1_MCON_ENC_END)
+    # the met1 bus runs on past both ends of the diffusion, where a cell can take the gate up clear of the stripes
+    gate_m1 = (-GATE_OVERHANG, licon_y0 - r.M1_MCON_ENC_END, width + GATE_OVERHANG, licon_y1 + r.M1_MCON_ENC_END)
     shapes.add("met1", *gate_m1, "G")
     shapes.pin("G", "met1", *gate_m1)
 

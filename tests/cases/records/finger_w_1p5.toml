@@ -1,0 +1,8 @@
+kit = "sky130A"
+
+[pass]
+device = "pfet_01v8_lvt"
+l_um = 0.5
+finger_w_um = 1.5
+rows = 2
+fingers_per_row = 4

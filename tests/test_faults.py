@@ -1,0 +1,56 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+FAULTS = Path(__file__).resolve().parent / "faults"
+
+
+def tracked_copy(repo, target):
+    files = subprocess.run(["git", "ls-files"], cwd=repo, capture_output=True, text=True, check=True).stdout.split()
+    for name in files:
+        source = repo / name
+        if source.is_file():
+            (target / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target / name)
+
+
+def wiring_in(copy):
+    """Lay out, extract and read the wiring of ldo_pass in a copy of the project."""
+    steps = [
+        [sys.executable, "-m", "amesize.cli", "layout", "designs/ldo_10ma.toml", "--out", "build/gds"],
+        ["signoff", "extract", "signoff/ldo.toml", "ldo_pass"],
+    ]
+    for command in steps:
+        done = subprocess.run(command, cwd=copy, capture_output=True, text=True, env=_env(copy))
+        assert done.returncode == 0, f"{' '.join(command)} failed:\n{done.stdout}\n{done.stderr}"
+    return subprocess.run(
+        [sys.executable, "-m", "amesize.cli", "wiring", "build/extracted/ldo_pass.spice"],
+        cwd=copy, capture_output=True, text=True, env=_env(copy),
+    )
+
+
+def _env(copy):
+    return {**os.environ, "PYTHONPATH": str(copy)}
+
+
+@pytest.mark.slow
+def test_one_contact_per_column_is_caught(repo, tmp_path):
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH")
+    clean = tmp_path / "clean"
+    tracked_copy(repo, clean)
+    reading = wiring_in(clean)
+    assert reading.returncode == 0, reading.stderr
+
+    faulty = tmp_path / "faulty"
+    tracked_copy(repo, faulty)
+    patch = FAULTS / "one_contact_per_column.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=faulty, check=True, capture_output=True)
+    reading = wiring_in(faulty)
+    assert reading.returncode == 1
+    assert "over the 2 ohm budget" in reading.stderr
