@@ -47,7 +47,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The default extraction is capacitance only, so even the contacts of the pass device (about 0.34 ohm a side, 7 mV at 10 mA) reach no row. A block with 185 mV of device dropout and 3 ohm of wiring reads 185 mV but drops 215 mV.
      - Medium
      - The regulator is extracted with ``parasitics = "rc"``, and the extracted VIN to VOUT resistance is recorded against 2 ohm.
-     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and its extracted netlist is read from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget, with the resistance of one strap held against its sheet resistance times its squares. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
+     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: 0.370 and 0.371 ohm, 7.4 mV at 10 mA (commit c81cb63). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 7.24 ohm and fails. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
    * - R6
      - A wrapped phase could pass an unstable loop
      - T = 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)) crosses at 411 kHz with a phase of -189.6 degrees, a margin of -9.6 degrees, yet 180 plus the wrapped phase reads 350 degrees and passes.
@@ -65,7 +65,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - About 330 ngspice runs, each loading the kit's library for 4.7 to 6.6 s, take 15 minutes on two cores before any analysis, and sign-off came to 34 to 54 minutes against 40.
      - Medium
      - The dll row runs at three corners with a short form of one beat of its two clocks, the tran stop time comes from measured settling, and a timed sign-off run pinned to two cores after the first regulator layout sets each bench's short form.
-     - In part. Each CI step is timed pinned to two cores and recorded in the issue that lands ``ldo_pass``. The timed sign-off run of the first regulator layout is open until the regulator is laid out as a whole.
+     - In part. Each CI step was timed once pinned to two cores (commit 4abc8bf, ``taskset -c 0,1 bash .ci/run`` with an empty HOME): install 32 s, unit tests 54 s, netlists and layout 5 s, sign-off 14 s, wiring reading 17 s, 2 min 2 s in all. The timed sign-off run of the first regulator layout is open until the regulator is laid out as a whole.
 
 Cases from a second review of the plan
 --------------------------------------
