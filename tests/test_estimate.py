@@ -57,8 +57,37 @@ def test_rerun_matches_record(committed, repo, tmp_path):
     draft = tmp_path / "ldo_10ma.toml"
     shutil.copy(committed.path, draft)
     fresh = estimate.estimate(draft, repo / "signoff" / "ldo.limits.toml", tmp_path / "runs")
-    assert fresh.estimate["finger_current_ua"] == pytest.approx(committed.estimate["finger_current_ua"], rel=0.01)
+    for key in ("finger_current_ua", "leakage_vsg0_ua", "leakage_vsg60mv_ua"):
+        assert fresh.estimate[key] == pytest.approx(committed.estimate[key], rel=0.01), key
     assert fresh.passdev == committed.passdev
+
+
+# no-load leakage rule
+def test_leakage_against_plan_figure(committed):
+    # the plan measured 2.0 nA/um for L 1 um in 5 um fingers at ff, 100 C, VSG 0 and VSD 0.6 V
+    figures = committed.estimate
+    assert figures["leakage_corner"] == estimate.LEAK_CORNER == "ff_hot_rhigh"
+    per_um_na = figures["leakage_vsg0_ua"] / committed.passdev.total_w_um * 1000
+    assert per_um_na == pytest.approx(2.0, rel=0.1)
+
+
+def test_leakage_sense(committed):
+    figures = committed.estimate
+    assert figures["leakage_vsg0_ua"] < figures["leakage_vsg60mv_ua"] < figures["noload_pass_ua"]
+
+
+@pytest.mark.parametrize("leakage, passes", [(15.99, True), (16.0, False), (16.01, False)])
+def test_leakage_limit(leakage, passes):
+    if passes:
+        estimate.check_leakage(leakage)
+    else:
+        with pytest.raises(RecordError, match="no-load pass current"):
+            estimate.check_leakage(leakage)
+
+
+def test_leakage_nan_refused():
+    with pytest.raises(RecordError):
+        estimate.check_leakage(float("nan"))
 
 
 # corner from the limits file

@@ -12,7 +12,7 @@ ROW_GAP = 400          # from an n-tap strip up to the next row's diffusion, cle
 RING_CLEARANCE = 700   # from the array to the inner edge of the n-tap ring
 STRAP_WIDTH = 1600     # met4 straps
 STRAP_SPACE = 500
-BAR_HEIGHT = 3000      # met4 bars that join the straps of one net
+BAR_HEIGHT = 5000      # met4 bars, 10 um across both ways from the pin for electromigration at 10 mA
 SPINE_WIDTH = 400      # met2 gate spines
 MIN_FINGER_W = 2000    # two met3 lines and their vias across a row
 

@@ -13,6 +13,12 @@ CORNER = "sf_hot"
 VSD_V = 0.16
 VGATE_V = 0.15
 LOAD_MA = 10
+
+# no-load rule: at the fast, high-resistor corner the off device must carry less than the no-load pass current
+LEAK_CORNER = "ff_hot_rhigh"
+LEAK_VSD_V = 0.6
+LEAK_VSG_V = 0.06
+NOLOAD_PASS_UA = 16
 LIMITS = Path("signoff") / "ldo.limits.toml"
 
 
@@ -59,12 +65,26 @@ print finger_current_a
 """
 
 
-def finger_current_ua(kit, passdev, corner, runs=ngspice.RUNS):
+def finger_current_ua(kit, passdev, corner, runs=ngspice.RUNS, vsd=VSD_V, vgate=VGATE_V):
     lib = record.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
-    current = ngspice.run(finger_deck(lib, corner, passdev), ["finger_current_a"], runs)["finger_current_a"] * 1e6
+    deck = finger_deck(lib, corner, passdev, vsd, vgate)
+    current = ngspice.run(deck, ["finger_current_a"], runs)["finger_current_a"] * 1e6
     if current <= 0:
         raise ngspice.NgspiceError(f"finger current is {current} uA, so the device does not conduct from VIN")
     return current
+
+
+def leakage_ua(kit, passdev, corner, fingers, vsg, runs=ngspice.RUNS):
+    """Current of the whole array, off or nearly off, at the no-load VSD."""
+    return fingers * finger_current_ua(kit, passdev, corner, runs, LEAK_VSD_V, corner["vdd"] - vsg)
+
+
+def check_leakage(leakage, budget=NOLOAD_PASS_UA):
+    if not leakage < budget:
+        raise RecordError(
+            f"the pass device carries {leakage:.3g} uA at {LEAK_CORNER}, VSG {LEAK_VSG_V * 1000:g} mV, "
+            f"which is not less than the {budget:g} uA no-load pass current; lengthen its channel"
+        )
 
 
 def fingers_per_row(finger_ua, rows, load_ma=LOAD_MA):
@@ -99,6 +119,11 @@ def estimate(path, limits=LIMITS, runs=ngspice.RUNS):
     corner = corner_conditions(limits)
     finger_ua = finger_current_ua(rec.kit, rec.passdev, corner, runs)
     per_row = fingers_per_row(finger_ua, rec.passdev.rows)
+    fingers = per_row * rec.passdev.rows
+    leak_corner = corner_conditions(limits, LEAK_CORNER)
+    leak_off = leakage_ua(rec.kit, rec.passdev, leak_corner, fingers, 0.0, runs)
+    leak_edge = leakage_ua(rec.kit, rec.passdev, leak_corner, fingers, LEAK_VSG_V, runs)
+    check_leakage(leak_edge)
 
     text = record_text(rec, per_row, {
         "corner": corner["name"],
@@ -108,6 +133,11 @@ def estimate(path, limits=LIMITS, runs=ngspice.RUNS):
         "load_ma": LOAD_MA,
         "finger_current_ua": finger_ua,
         "current_per_um_ua": finger_ua / rec.passdev.finger_w_um,
+        "leakage_corner": leak_corner["name"],
+        "leakage_vsd_v": LEAK_VSD_V,
+        "leakage_vsg0_ua": leak_off,
+        "leakage_vsg60mv_ua": leak_edge,
+        "noload_pass_ua": NOLOAD_PASS_UA,
         "run": f"amesize size --estimate {display_path(path)} with {ngspice.version()}",
     })
 

@@ -251,21 +251,22 @@ def draw_via(layer, x0, y0, x1, y1, enclosure_y=None):
 
 
 def _template(name, draw):
-    def bbox(params):
-        return draw(**params)[0].bbox() if isinstance(draw(**params), tuple) else draw(**params).bbox()
+    """A laygo2 template around a drawing function that returns Shapes, or Shapes and geometry."""
 
-    def pins(params):
-        shapes = draw(**params)
-        shapes = shapes[0] if isinstance(shapes, tuple) else shapes
-        return shapes.instance(None, name).pins
+    def shapes(params):
+        drawn = draw(**params)
+        return drawn[0] if isinstance(drawn, tuple) else drawn
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        shapes = draw(**params)
-        shapes = shapes[0] if isinstance(shapes, tuple) else shapes
-        return shapes.instance(name, template_name, transform)
+        return shapes(params).instance(name, template_name, transform)
 
     template_name = name
-    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name=name)
+    return UserDefinedTemplate(
+        bbox_func=lambda params: shapes(params).bbox(),
+        pins_func=lambda params: shapes(params).instance(None, template_name).pins,
+        generate_func=generate,
+        name=name,
+    )
 
 
 TEMPLATES = {
