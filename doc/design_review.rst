@@ -29,7 +29,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The LVT models are binned in width. At ff, 100 C and L 1 um the pfet leaks 1.5 nA/um in 7 um fingers and 6.6 nA/um in 1 um fingers, so a pass device fitted at 7 um and drawn in 1.65 um fingers leaks 7.4 uA instead of 2.7 uA and VOUT rises at no load.
      - High
      - Characterisation and fit are keyed by finger width, the pfet body steps from its source to VIN, points with body current above 1% of drain current are rejected, and the no-load rule is checked at the drawn width at VSG 60 mV. The specification gains ff_hot_rhigh.
-     - Open. The fit part brings the unit test in which a 7 um fit checked at 1 um fails, and the operating point of the drawn pass array at ff_hot_rhigh against the fit. The dc row at ff_hot_rhigh comes with the regulator as a whole.
+     - In part. The first estimate of ``ldo_pass`` runs its drawn 5 um finger at ff_hot_rhigh and VSD 0.6 V: the array carries 3.4 uA at VSG 0 and 10.4 uA at VSG 60 mV, under the 16 uA no-load pass current, and a figure at or above it is refused (commit 9c49e20, ``amesize size --estimate``). The fit part brings the unit test in which a 7 um fit checked at 1 um fails, and the operating point of the drawn array against the fit. The dc row at ff_hot_rhigh comes with the regulator as a whole.
    * - R3
      - The quiescent budget could not hold both phase margin and PSRR
      - At ss_cold, VIN 1.4 V, 0 mA and 50 pF a 200 kohm divider leaves the pass device 4.4 uA and 108 uS, so the output pole stays below about 340 kHz and the loop gain at 10 kHz supports only about -31 dB against the -40 dB row.
@@ -47,7 +47,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The default extraction is capacitance only, so even the contacts of the pass device (about 0.34 ohm a side, 7 mV at 10 mA) reach no row. A block with 185 mV of device dropout and 3 ohm of wiring reads 185 mV but drops 215 mV.
      - Medium
      - The regulator is extracted with ``parasitics = "rc"``, and the extracted VIN to VOUT resistance is recorded against 2 ohm.
-     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: 0.370 and 0.371 ohm, 7.4 mV at 10 mA (commit c81cb63). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 7.24 ohm and fails. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
+     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: 0.352 and 0.356 ohm, 7.1 mV at 10 mA (commit 9c49e20). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 7.21 ohm and fails. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
    * - R6
      - A wrapped phase could pass an unstable loop
      - T = 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)) crosses at 411 kHz with a phase of -189.6 degrees, a margin of -9.6 degrees, yet 180 plus the wrapped phase reads 350 degrees and passes.

@@ -30,4 +30,4 @@ A source or drain is 0.29 um wide (one 0.17 um contact and 0.06 um to each gate)
 
 The wiring from the VIN pin to the sources and from the drains to the VOUT pin is read from the extracted netlist by `amesize wiring` (`make wiring`). It solves the extracted resistor network with each conducting finger drawing an equal share of the current, and reports the mean drop at the fingers over that current. The total must stay within 2 ohm, which is 20 mV at 10 mA. The latest figures are in `reports/wiring_ldo_pass.md`.
 
-The reading was held against a hand calculation on two test cells that differ only in a 1 um wide met3 strap of 10 um and 60 um between their sources and the VIN pin. The extra 50 squares at 0.047 ohm per square come to 2.35 ohm, and the two extracted readings differ by 2.350 ohm (`tests/test_wiring.py`, run at commit c81cb63). With one diffusion contact left in each source and drain column (`tests/faults/one_contact_per_column.patch`), the same reading rises to 7.24 ohm at the same commit and fails the budget.
+The reading was held against a hand calculation on two test cells that differ only in a 1 um wide met3 strap of 10 um and 60 um between their sources and the VIN pin. The extra 50 squares at 0.047 ohm per square come to 2.35 ohm, and the two extracted readings differ by 2.350 ohm (`tests/test_wiring.py`, run at commit c81cb63). With one diffusion contact left in each source and drain column (`tests/faults/one_contact_per_column.patch`), the same reading rises to 7.21 ohm at commit 9c49e20 and fails the budget.
