@@ -49,7 +49,7 @@ def build(passdev):
 
     # met2 over every source and drain, met3 lines across each row: VIN low, VOUT high
     lines = {"VIN": [], "VOUT": []}
-    for i, inst in enumerate(rows):
+    for inst in rows:
         y = int(inst.xy[1])
         m1 = [inst.pins[f"{region_net(k, nf)}{k}"] for k in range(nf + 3)]
         m1_y0, m1_y1 = int(m1[0].bbox[0][1]), int(m1[0].bbox[1][1])
