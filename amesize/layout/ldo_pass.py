@@ -128,7 +128,7 @@ def build(passdev):
         y_tracks=y_tracks, y_widths=heights, y_extensions=[strap_x[0] + 300] * len(tracks),
     )
     top = len(tracks) - 1
-    for n, (net, _) in enumerate(tracks[1:top], 1):
+    for n in range(1, top):
         design.route(grid=grid34, mn=[[0, n], [count - 1, n]])
     _rect(design, "met4", *vin_bar, "VIN")
     _rect(design, "met4", *vout_bar, "VOUT")

@@ -2,7 +2,7 @@
 
 from .layers import LAYERS, PURPOSES, gds_layer
 from . import rules
-from .grids import placement_grid, routing_grid, via_template
+from .grids import placement_grid, routing_grid
 from .templates import TEMPLATES, mos_geometry
 
 __all__ = [
@@ -12,7 +12,6 @@ __all__ = [
     "rules",
     "placement_grid",
     "routing_grid",
-    "via_template",
     "TEMPLATES",
     "mos_geometry",
 ]
