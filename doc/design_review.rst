@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any part was built, the plan (*amesize architecture*) went through a design review. The table below gives each of its findings (R1 to R8), the fix it put into the plan and the test or run that answers it, or says open and names the part that will bring that test. So far the repository holds the laygo2 template for SKY130 and one cell, ``ldo_pass``, the LVT pass device array, sized from a first ngspice operating point of one 5 um finger (L 1 um, sf_hot, VIN 1.4 V, VSD 0.16 V) and extracted with ``parasitics = "rc"`` in sign-off.
+Before any part was built, the plan (*amesize architecture*) went through a design review. The table below gives each of its findings (R1 to R8), the fix it put into the plan and the test or run that answers it, or says open and names the part that will bring that test. So far the repository holds the laygo2 template for SKY130, the pass device array ``ldo_pass`` (drawn, extracted with ``parasitics = "rc"`` in sign-off) and the regulator's schematic ``ldo`` with its dc, loop and psrr benches. The regulator is not drawn yet, so sign-off holds its rows to the schematic.
 
 Findings
 --------
@@ -23,19 +23,19 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The dissertation's A(s) breaks the loop at the amplifier input with the Cm, Ca and Ccc loops closed, while the probe at the VOUT to VSENSE join opens them all. On one linear design at 0 mA and 50 pF the amplifier input read 99 degrees and the join 16 degrees.
      - High
      - The tool derives the return ratio at the join by double injection, sizes and predicts on it, and holds every closed-loop pole pair to a damping of at least 0.35. A(s) is kept for the report only.
-     - Open. The derivation part brings the linear-netlist test with the probe at the join, and the loop prediction part holds the prediction against the loop bench on the sized regulator.
+     - In part. On the bench side the loop bench probes the VOUT to VSENSE join by double injection, and its measurement is checked in ``tests/test_measure_loop.py`` (Tian's formula derived on a general two-port, a linear network loaded on both sides of the break, and a swapped injection that must read wrong). Building the regulator showed that a capacitor from the pass gate to VSENSE closes a loop outside the join (R18), so Cm now goes to VOUT. The derivation part brings the linear-netlist test, and the loop prediction part holds the prediction against this bench.
    * - R2
      - Leakage ignored finger width and the pfet body
      - The LVT models are binned in width. At ff, 100 C and L 1 um the pfet leaks 1.5 nA/um in 7 um fingers and 6.6 nA/um in 1 um fingers, so a pass device fitted at 7 um and drawn in 1.65 um fingers leaks 7.4 uA instead of 2.7 uA and VOUT rises at no load.
      - High
      - Characterisation and fit are keyed by finger width, the pfet body steps from its source to VIN, points with body current above 1% of drain current are rejected, and the no-load rule is checked at the drawn width at VSG 60 mV. The specification gains ff_hot_rhigh.
-     - In part. The first estimate of ``ldo_pass`` runs its drawn 5 um finger at ff_hot_rhigh and VSD 0.6 V: the array carries 3.4 uA at VSG 0 and 10.4 uA at VSG 60 mV, under the 16 uA no-load pass current, and a figure at or above it is refused (commit 9c49e20, ``amesize size --estimate``). The fit part brings the unit test in which a 7 um fit checked at 1 um fails, and the operating point of the drawn array against the fit. The dc row at ff_hot_rhigh comes with the regulator as a whole.
+     - In part. ``amesize size --estimate`` runs the drawn 5 um finger at ff_hot_rhigh and VSD 0.6 V. Since R17 the rule is taken at the smallest VSG the push side reaches rather than at 60 mV: the 3120 um array carries 6.3 uA at VSG 0 and 14.3 uA at the 43.7 mV the push side reaches, under the 16 uA allowed, and a figure at or above it is refused. The fit part brings the unit test in which a 7 um fit checked at 1 um fails, and the operating point of the drawn array against the fit. The dc row at ff_hot_rhigh comes with the regulator as a whole.
    * - R3
      - The quiescent budget could not hold both phase margin and PSRR
      - At ss_cold, VIN 1.4 V, 0 mA and 50 pF a 200 kohm divider leaves the pass device 4.4 uA and 108 uS, so the output pole stays below about 340 kHz and the loop gain at 10 kHz supports only about -31 dB against the -40 dB row.
      - High
      - The no-load pass current is sized, with a floor set by a minimum-load sink mirrored from IBIAS (about 16 uA of a 44 uA budget). No-load gmP is a constraint at every corner, the push side is referred to VIN, and the targets become 50 degrees and -43 dB.
-     - Open. The sizing part brings the unit check of no-load gmP and output pole per corner. The loop and psrr rows at ss_cold, VIN 1.4 V, 0 mA and 50 pF wait for those benches.
+     - In part, on the schematic (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``). At ss_cold, VIN 1.4 V, 0 mA and 50 pF the regulator holds 1.1793 to 1.2010 V over the dc sweep, draws 38.9 uA, has a phase margin of 62.8 degrees and a PSRR at 10 kHz of -26.8 dB, which misses -40 dB. The minimum-load sink carries about 25 uA at no load. The psrr row stays pending with its best figure, and the sizing part brings the unit check of no-load gmP.
    * - R4
      - The load-step estimate had no meaning at 0 pF
      - The dissertation's peak deviation divides by Cout, so at 0 pF it is infinite, or fifty times the 50 pF value on the block's own few picofarads. With no load capacitor the 200 mV budget is spent 6 to 10 ns into the 1 us ramp.
@@ -47,19 +47,19 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The default extraction is capacitance only, so even the contacts of the pass device (about 0.34 ohm a side, 7 mV at 10 mA) reach no row. A block with 185 mV of device dropout and 3 ohm of wiring reads 185 mV but drops 215 mV.
      - Medium
      - The regulator is extracted with ``parasitics = "rc"``, and the extracted VIN to VOUT resistance is recorded against 2 ohm.
-     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: 0.352 and 0.356 ohm, 7.1 mV at 10 mA (commit 9c49e20). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 7.21 ohm and fails. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
+     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: for the 12 rows of 52 fingers 0.238 and 0.242 ohm, 4.8 mV at 10 mA (working tree of this change over commit 0148d95). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 3.99 ohm and fails. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
    * - R6
      - A wrapped phase could pass an unstable loop
      - T = 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)) crosses at 411 kHz with a phase of -189.6 degrees, a margin of -9.6 degrees, yet 180 plus the wrapped phase reads 350 degrees and passes.
      - Medium
      - The phase is unwrapped from DC with a stated sign convention, the margin is the smallest over all crossings, and a loop with no crossing fails.
-     - Open. The loop bench brings its unit cases (this three-pole loop, a conditionally stable loop and a loop with no crossing, which must fail). The half-Ca fault, which must read below 45 degrees at its worst no-load point, comes after sizing.
+     - Answered on the bench side. The loop measurement's unit cases pass (``tests/test_measure_loop.py``): this three-pole loop reads -9.65 degrees at 411 kHz, a conditionally stable loop gives its least margin with the crossings in either order, and a loop with no crossing fails. A crossing where \|T\| falls through 1 with a leading phase now fails too (R18). The half-Ca fault comes after sizing.
    * - R7
      - PSRR had no model
      - A(s) treats VIN as AC ground. Moving the return of the second stage's output resistance from VIN to VSS leaves A(s) unchanged but moves VOUT/VIN at 10 kHz from -48.9 to -37.1 dB.
      - Medium
      - VIN is a source in the node equations, and the tool derives and sizes to VOUT/VIN.
-     - Open. The derivation part brings the linear-netlist test with AC on VIN. The psrr bench at ss_hot (VIN 1.4 V, 10 mA, 50 pF) and ff_hot (VIN 1.8 V, 0 mA) against the prediction waits for the psrr bench and the loop prediction part.
+     - In part, on the schematic (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``): PSRR at 10 kHz is -27.5 dB at ss_hot, VIN 1.4 V, 10 mA and 50 pF, and -30.0 dB at ff_hot, VIN 1.8 V and 0 mA. Both miss -40 dB and stay pending. The derivation part brings VOUT/VIN with VIN as a source.
    * - R8
      - The CI time budget did not close
      - About 330 ngspice runs, each loading the kit's library for 4.7 to 6.6 s, take 15 minutes on two cores before any analysis, and sign-off came to 34 to 54 minutes against 40.
@@ -70,7 +70,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
 Cases from a second review of the plan
 --------------------------------------
 
-These four cases were found by reading the plan against the specification, and nothing was simulated for them. We repeated the arithmetic of each case, and the Numbers column says whether its figures hold. None of the parts they touch is built yet, so each case is a rule in that part's description and is held by a row of the pending list.
+These four cases (R9 to R12 of the review) were found by reading the plan against the specification, and nothing was simulated for them. We repeated the arithmetic of each case, and the Numbers column says whether its figures hold. None of the parts they touch is built yet, so each case is a rule in that part's description and is held by a row of the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +101,85 @@ These four cases were found by reading the plan against the specification, and n
      - The sizing grid adds 5 and 15 pF, and the loop bench runs at 5 and 15 pF once in every corner before the corners close, with each miss listed.
      - Nothing to recompute. The 1 MHz end agrees with the plan's no-load unity-gain frequency with 50 pF, and the 10 MHz end is the case's own estimate.
      - Not built yet, listed as pending under ``unbuilt:sizing`` for the grid, and under ``ldo:spec:phase_margin_between`` (held by ``ldo:spec:*``) with the loop bench for the runs at 5 and 15 pF.
+
+Findings R9 to R19
+------------------
+
+R9 to R12 are the four cases above, R13 to R15 came from a reading of the bench definitions with short ngspice runs, and R16 and R17 from a feasibility run of a simple two-stage regulator around the first pass array. R18 and R19 were found while this schematic was built. The runs named are those of ``reports/ldo_schematic.md`` (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 7 24 20
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+   * - R9
+     - Slow transistors never met low capacitors
+     - Every ss corner carries high resistors and capacitors, and the crossing run used the dc bench alone, which does not see Cm, Ca or Ccc.
+     - Medium
+     - The crossing run includes the loop and tran benches at ss with low passives and ff with high, at both temperatures and both VIN ends. A miss becomes a corner of our own.
+     - Open, listed as ``unbuilt:crossings``.
+   * - R10
+     - The dll bench never ran at VIN 1.4 V
+     - The bench fed VIN from a fixed 1.6 V, so its ss_cold corner saw 330 mV across the pass device after a 70 mV dip instead of 130 mV.
+     - Medium
+     - The 1 ohm and 2 nH are fed from {vdd}.
+     - Open, listed as ``unbuilt:bench:dll_aggressor``.
+   * - R11
+     - The 97 MHz aggressor almost cancels over a locked line
+     - A 20 ns line spans 1.94 aggressor periods and keeps 3% of the ripple, against 22% for logic at 73 MHz.
+     - Medium
+     - VCTRL is set to the 20 ns lock delay in each corner, a second aggressor runs at 73 MHz, and the larger shift is reported.
+     - Open, listed as ``unbuilt:bench:dll_aggressor``.
+   * - R12
+     - Phase margin can be lowest between 0 and 50 pF
+     - With no load the crossing moves about a decade as cload falls, and a dip between the Ca lead and the Ccc and Cm leads passes both ends.
+     - High
+     - The phase-margin rows at 0 and 10 mA run at 0, 5, 15 and 50 pF, and so does the sizing grid.
+     - Answered on the schematic. The loop bench ran at 0, 5, 15 and 50 pF at every corner and load of the rows. The least margins are 52.0 degrees at no load and 73.4 degrees at 10 mA, both at ff_cold, VIN 1.8 V and 50 pF, and no point at 5 or 15 pF is lower than its 50 pF neighbour. The sizing grid is open with ``unbuilt:sizing``.
+   * - R13
+     - The load-step window could open after the peak
+     - A loop with damping 0.35 at 5.5 MHz and 50 pF drops 223 mV 98 ns into a 1 us ramp, while a window opened at the ramp's end reads 180 mV.
+     - High
+     - Each window opens at the start of its ramp, and a unit case with that response must read 223 mV.
+     - Open until the tran bench is built.
+   * - R14
+     - Mismatch was drawn only at tt
+     - A 40 um2 PMOS pair over a 20 um2 NMOS mirror has about 10 mV of offset sigma at VOUT, so at ff_hot_rhigh about 5% of parts exceed 1.236 V while every tt row passes.
+     - Medium
+     - The lock gains vout_min_3sigma and vout_max_3sigma, 20 samples at every corner.
+     - Answered on the schematic, and missed. The sigma of VOUT is about 10 mV at every corner, as the review expected, and mean less three sigma is 1.1304 V at ff_hot, VIN 1.4 V, while mean plus three sigma is 1.2536 V at ff_hot_rhigh, VIN 1.8 V. Three tries on device area are in the report, and both rows are pending with their best figures.
+   * - R15
+     - Phase margin at 100 uA and 1 mA only at 0 and 50 pF
+     - The crossing moves from about 7 to 66 MHz at 100 uA and from 36 to 360 MHz at 1 mA as cload falls from 50 to 0 pF, so a dip between the ends passes.
+     - Medium
+     - phase_margin_between also runs at 5 and 15 pF.
+     - Answered on the schematic: 74.0 degrees at the least, at ff_cold, VIN 1.8 V, 100 uA and 50 pF, over 128 points.
+   * - R16
+     - PSRR at VIN 1.4 V and 10 mA with a pass device sized for dropout
+     - With its gate at 0.26 V at ss_cold and sf_hot the pass device is in triode and the amplifier's pull-down has no headroom, and PSRR at 10 kHz stayed between -23 and -28 dB.
+     - High
+     - The pass device is sized so that its gate at VIN 1.4 V, 10 mA and the worst corner stays above the pull-down's limit, and PSRR at VIN 1.4 V and 10 mA is the binding case of the sizing.
+     - In part. ``amesize size --estimate`` now sizes the pass device for a gate of at least 0.4 V at every corner with VIN 1.4 V: 12 rows of 52 fingers of 5 um at L 1 um, 0.405 V at ss_cold, and ``ldo_pass`` passes DRC, LVS and extraction at that size. PSRR at 10 kHz, VIN 1.4 V and 10 mA is -27.5 dB at sf_hot, -29.8 dB at ss_cold and -27.5 dB at ss_hot. It still misses -40 dB and stays pending, because the loop gain at 10 kHz is short (three tries in the report).
+   * - R17
+     - The no-load rule assumed a pull-up the amplifier cannot reach
+     - At ff and 100 C an OTA could not pull the pass gate closer than 93 mV to VIN, the pass device leaked more than the sink drew, and VOUT rose to 1.258 V.
+     - Medium
+     - The no-load rule is checked at the smallest VSG that the push side reaches, taken from the schematic.
+     - Answered on the schematic. ``amesize size --estimate`` runs the regulator at ff_hot_rhigh, VIN 1.8 V and no load with VREF at 0 V, so that the amplifier drives the gate as far toward VIN as it can: the push side reaches 43.7 mV, where the 3120 um array carries 14.3 uA, under the 16 uA it allows. The highest VOUT at VIN 1.8 V and 0 mA is 1.2287 V at ff_hot and 1.2298 V at ff_hot_rhigh, within 1.236 V.
+   * - R18
+     - A capacitor from the pass gate to VSENSE closes a loop outside the join
+     - The plan put Cm from the pass gate to VSENSE. With the probe in place, PG drives VSENSE through Cm and VSENSE drives PG through the divider and the amplifier, a positive loop that does not pass through the join. The probe's return ratio then has a right-half-plane pole. On our first schematic its phase rose from 0 to +102 degrees at the crossing, the measurement read 78 degrees, and a transient run at tt, VIN 1.4 V, no load and 50 pF oscillated between 1.16 and 1.40 V.
+     - High
+     - Cm goes from the pass gate to VOUT, a local loop around the pass device like its own gate-drain capacitance, and the loop measurement fails on a crossing where \|T\| falls through 1 with a leading phase.
+     - Answered. ``cells/ldo.spice`` has Cm to VOUT, and ``tests/test_measure_loop.py`` holds a right-half-plane pole and a falling leading crossing, which must fail.
+   * - R19
+     - The kit's res_xhigh_po gives false operating points
+     - The body of ``res_xhigh_po`` is a resistor whose value is an expression of its own voltages. With it in the divider, ngspice settled in 14 of 16 dc sweeps on points that break Kirchhoff's current law by milliamps (VOUT above VIN, or a supply current below the load current), and once on a divider node at -7e14 V. With ideal resistors or ``res_high_po`` in its place, every sweep was clean.
+     - Medium
+     - The divider uses ``res_high_po``, whose body model is linear. ``signoff/ldo.toml`` sets ``gminsteps=0``, and the dc bench walks its loads up in small steps from no load instead of solving each load afresh. Rcc and Rx stay ``res_xhigh_po``, since they carry no DC current.
+     - Answered by the dc runs of the report, all 336 of which are clean. No test catches a false operating point in general. A dc figure outside its limit by a wide margin on one sample only is the sign to look for.

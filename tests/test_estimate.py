@@ -1,5 +1,6 @@
 import os
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -22,116 +23,273 @@ print v_mid
 .end
 """
 
+# the drawn array of 12 rows of 56 fingers, held where it carries 10 mA
+ARRAY_DECK = """\
+* 3360 um array at {name}, gate held where it carries 10 mA
+.lib {lib} {process}
+.temp {temp}
+VIN vin 0 {vin}
+VD drain 0 {vd}
+XM1 drain gate vin vin sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=672
+HSENSE sense 0 VD 1
+VTARGET target 0 0.01
+VSTART start 0 0.4
+EGATE gate start sense target 1e4
+.control
+op
+let array_gate_v = v(gate)
+let array_current_a = i(VD)
+print array_gate_v array_current_a
+.endc
+.end
+"""
+
 
 @pytest.fixture
-def committed(repo):
-    return load(repo / "designs" / "ldo_10ma.toml")
+def limits(repo):
+    return repo / "signoff" / "ldo.limits.toml"
 
 
-# record against a hand calculation
-def test_width_carries_load(committed):
-    passdev, figures = committed.passdev, committed.estimate
-    load_ua = figures["load_ma"] * 1000
-    per_um = figures["current_per_um_ua"]
-    assert passdev.total_w_um * per_um >= load_ua
-    assert (passdev.rows - 1) * passdev.fingers_per_row * passdev.finger_w_um * per_um < load_ua
-    assert passdev.rows * (passdev.fingers_per_row - 2) * passdev.finger_w_um * per_um < load_ua
+@pytest.fixture
+def drawn(repo):
+    return load(repo / "designs" / "ldo_10ma.toml").passdev
 
 
-def test_finger_current_is_width_times_density(committed):
-    figures = committed.estimate
-    assert figures["finger_current_ua"] == pytest.approx(figures["current_per_um_ua"] * committed.passdev.finger_w_um, rel=1e-3)
+@pytest.fixture
+def standins(cases):
+    return cases / "estimate"
 
 
-def test_record_conditions(committed, repo):
-    figures = committed.estimate
-    corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml")
-    assert figures["corner"] == estimate.CORNER == "sf_hot"
-    assert figures["vin_v"] == corner["vdd"]
-    assert (figures["vsd_v"], figures["vgate_v"], figures["load_ma"]) == (estimate.VSD_V, estimate.VGATE_V, estimate.LOAD_MA)
-    assert figures["run"].startswith("amesize size --estimate designs/ldo_10ma.toml with ngspice-")
+def linear_finger(gates, fingers=672):
+    """One finger whose current falls linearly with its gate, so that `fingers` of them carry 10 mA at gates[corner]."""
+    def current(kit, passdev, corner, runs, vsd, vgate):
+        return 10000 / fingers * (corner["vdd"] - vgate) / (corner["vdd"] - gates[corner["name"]])
+    return current
+
+
+# headroom
+@pytest.mark.parametrize("gate, per_row", [(0.401, 56), (0.399, 58)])
+def test_headroom_limit(monkeypatch, drawn, limits, gate, per_row):
+    corners = estimate.headroom_corners(limits)
+    gates = {corner["name"]: 0.55 for corner in corners} | {"ss_cold": gate}
+    monkeypatch.setattr(estimate, "finger_current_ua", linear_finger(gates))
+    currents = estimate.headroom_currents("sky130A", drawn, corners, None)
+    assert estimate.fingers_per_row(currents, 12) == per_row
+
+
+def test_headroom_corners_from_limits(limits):
+    names = [corner["name"] for corner in estimate.headroom_corners(limits)]
+    assert names == ["ss_hot", "ss_cold", "sf_hot", "fs_cold"]
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_worst_corner_either_end(first):
+    gates = {"ss_hot": 0.52, "sf_hot": 0.48, "fs_cold": 0.59}
+    currents = {"ss_hot": 23.0, "sf_hot": 20.9, "fs_cold": 32.0}
+    if first:
+        gates, currents = {"ss_cold": 0.405} | gates, {"ss_cold": 16.45} | currents
+    else:
+        gates, currents = gates | {"ss_cold": 0.405}, currents | {"ss_cold": 16.45}
+    assert estimate.lowest_gate(gates) == ("ss_cold", 0.405)
+    # 10 mA over 16.45 uA is 607.9 fingers, 51 a row of 12
+    assert estimate.fingers_per_row(currents, 12) == 52
 
 
 @pytest.mark.slow
-def test_rerun_matches_record(committed, repo, tmp_path):
-    draft = tmp_path / "ldo_10ma.toml"
-    shutil.copy(committed.path, draft)
-    fresh = estimate.estimate(draft, repo / "signoff" / "ldo.limits.toml", tmp_path / "runs")
-    for key in ("finger_current_ua", "leakage_vsg0_ua", "leakage_vsg60mv_ua"):
-        assert fresh.estimate[key] == pytest.approx(committed.estimate[key], rel=0.01), key
-    assert fresh.passdev == committed.passdev
+def test_gate_against_array(repo, drawn, limits, tmp_path):
+    corner = estimate.corner_conditions(limits, "ss_cold")
+    found = estimate.gate_v("sky130A", drawn, corner, 672, tmp_path)
+    deck = ARRAY_DECK.format(lib=estimate.kit_lib("sky130A"), process=corner["process"], temp=corner["temp"],
+                             vin=corner["vdd"], vd=corner["vdd"] - estimate.HEADROOM_VSD_V, name=corner["name"])
+    array = ngspice.run(deck, ["array_gate_v", "array_current_a"], tmp_path)
+    assert array["array_current_a"] == pytest.approx(0.01, rel=1e-3)
+    assert found == pytest.approx(array["array_gate_v"], abs=0.005)
 
 
-# no-load leakage rule
-def test_leakage_against_plan_figure(committed):
-    # the plan measured 2.0 nA/um for L 1 um in 5 um fingers at ff, 100 C, VSG 0 and VSD 0.6 V
-    figures = committed.estimate
-    assert figures["leakage_corner"] == estimate.LEAK_CORNER == "ff_hot_rhigh"
-    per_um_na = figures["leakage_vsg0_ua"] / committed.passdev.total_w_um * 1000
-    assert per_um_na == pytest.approx(2.0, rel=0.1)
-
-
-def test_leakage_sense(committed):
-    figures = committed.estimate
-    assert figures["leakage_vsg0_ua"] < figures["leakage_vsg60mv_ua"] < figures["noload_pass_ua"]
-
-
-@pytest.mark.parametrize("leakage, passes", [(15.99, True), (16.0, False), (16.01, False)])
+# no-load leakage
+@pytest.mark.parametrize("leakage, passes", [(15.99, True), (16.0, False), (16.01, False), (float("nan"), False)])
 def test_leakage_limit(leakage, passes):
     if passes:
-        estimate.check_leakage(leakage)
+        estimate.check_leakage(leakage, 0.093)
     else:
         with pytest.raises(RecordError, match="no-load pass current"):
-            estimate.check_leakage(leakage)
+            estimate.check_leakage(leakage, 0.093)
 
 
-def test_leakage_nan_refused():
-    with pytest.raises(RecordError):
-        estimate.check_leakage(float("nan"))
+def test_leakage_at_push_vsg(monkeypatch, drawn, limits):
+    seen = []
+
+    def finger(kit, passdev, corner, runs, vsd, vgate):
+        seen.append((vsd, vgate))
+        return 0.02
+
+    monkeypatch.setattr(estimate, "finger_current_ua", finger)
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
+    assert estimate.leakage_ua("sky130A", drawn, corner, 672, 0.05, None) == pytest.approx(13.44)
+    assert seen == [(0.6, pytest.approx(1.75))]
 
 
-# corner from the limits file
+def test_push_vsg_sign(repo, standins, limits, tmp_path):
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
+    vsg = estimate.push_vsg_v("sky130A", corner, tmp_path, standins / "ldo_held_gate.spice", repo / "cells" / "ldo_pass.spice")
+    assert vsg == pytest.approx(0.093, abs=1e-6)
+
+
+def test_push_vsg_needs_pg(repo, standins, limits, tmp_path):
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
+    with pytest.raises(NgspiceError, match="xdut.pg"):
+        estimate.push_vsg_v("sky130A", corner, tmp_path, standins / "ldo_no_pg.spice", repo / "cells" / "ldo_pass.spice")
+
+
+@pytest.mark.parametrize("missing", ["regulator", "pass"])
+def test_push_vsg_netlist_missing(repo, standins, limits, tmp_path, missing):
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
+    regulator, pass_netlist = standins / "ldo_held_gate.spice", repo / "cells" / "ldo_pass.spice"
+    if missing == "regulator":
+        regulator = tmp_path / "ldo.spice"
+    else:
+        pass_netlist = tmp_path / "ldo_pass.spice"
+    with pytest.raises(RecordError, match=f"no such {missing}"):
+        estimate.push_vsg_v("sky130A", corner, tmp_path / "runs", regulator, pass_netlist)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_push_deck_drives_gate_up(limits):
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
+    lines = estimate.push_deck(["* models"], corner, "ldo.spice", "ldo_pass.spice").splitlines()
+    for line in ("VIN vin 0 1.8", "IBIAS vin ibias 1u", "VREF vref 0 0", "XDUT vin 0 vout vout vref ibias ldo",
+                 ".option gminsteps=0", ".temp 100"):
+        assert line in lines
+
+
+def test_passive_corner_swapped(limits):
+    lines = estimate.model_lines("sky130A", estimate.corner_conditions(limits, "ff_hot_rhigh"))
+    text = "\n".join(lines)
+    assert "parameters_fet_ff.spice" in text
+    assert "parameters_res_high.spice" in text and "parameters_cap_high.spice" in text
+    assert "res_high__cap_high.spice" in text
+    assert "_nom" not in text and "typical" not in text
+    assert estimate.model_lines("sky130A", estimate.corner_conditions(limits, "sf_hot")) == [
+        f".lib {estimate.kit_lib('sky130A')} sf"]
+
+
+# corners and the kit
 def test_corner_from_limits(cases):
-    corner = estimate.corner_conditions(cases / "limits" / "sf_hot.toml")
+    corner = estimate.corner_conditions(cases / "limits" / "sf_hot.toml", "sf_hot")
     assert corner == {"name": "sf_hot", "process": "sf", "vdd": 1.5, "temp": 85}
 
 
 def test_deck_uses_corner(cases):
-    corner = estimate.corner_conditions(cases / "limits" / "sf_hot.toml")
-    deck = estimate.finger_deck("models.lib", corner, load(cases / "records" / "good.toml").passdev)
-    lines = deck.splitlines()
+    corner = estimate.corner_conditions(cases / "limits" / "sf_hot.toml", "sf_hot")
+    passdev = load(cases / "records" / "good.toml").passdev
+    lines = estimate.finger_deck("models.lib", corner, passdev, 0.16, 0.15).splitlines()
     assert ".lib models.lib sf" in lines
     assert ".temp 85" in lines
     assert "VIN vin 0 1.5" in lines
     assert "VD drain 0 1.34" in lines
     assert "VG gate 0 0.15" in lines
     assert "XM1 drain gate vin vin sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=1" in lines
+    # 10 mA over 672 fingers
+    lines = estimate.gate_deck("models.lib", corner, passdev, 10000 / 672, 0.2).splitlines()
+    assert "VD drain 0 1.3" in lines
+    assert "meas dc gate_v when i(VD)=1.488095238e-05" in lines
 
 
-def test_corner_missing(cases, tmp_path):
+@pytest.mark.parametrize("limits_file, message", [
+    ("no_leak_corner.toml", "no corner named 'ff_hot_rhigh'"),
+    ("no_low_vin.toml", "no corner at VIN 1.4 V"),
+])
+def test_corner_missing(repo, standins, tmp_path, limits_file, message):
     draft = tmp_path / "ldo_10ma.toml"
-    shutil.copy(cases / "records" / "good.toml", draft)
+    shutil.copy(repo / "designs" / "ldo_10ma.toml", draft)
     before = draft.read_text()
-    with pytest.raises(RecordError, match="no corner named 'sf_hot'"):
-        estimate.estimate(draft, cases / "limits" / "no_sf_hot.toml", tmp_path / "runs")
+    with pytest.raises(RecordError, match=message):
+        estimate.estimate(draft, standins / limits_file, tmp_path / "runs", standins / "ldo_held_gate.spice")
     assert draft.read_text() == before
     assert not (tmp_path / "runs").exists()
 
 
 def test_limits_file_missing(tmp_path):
     with pytest.raises(RecordError, match="no such limits file"):
-        estimate.corner_conditions(tmp_path / "ldo.limits.toml")
+        estimate.read_corners(tmp_path / "ldo.limits.toml")
 
 
-@pytest.mark.parametrize("finger_ua, rows, per_row", [(30.30702, 8, 42), (100, 8, 14), (125, 8, 10), (10000, 8, 2)])
-def test_fingers_per_row(finger_ua, rows, per_row):
-    assert estimate.fingers_per_row(finger_ua, rows) == per_row
-
-
-def test_kit_nokit_refused(committed, repo, tmp_path):
-    corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml")
+def test_kit_nokit_refused(repo, standins, drawn, limits, tmp_path):
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
     with pytest.raises(RecordError, match="kit 'nokit' is not installed"):
-        estimate.finger_current_ua("nokit", committed.passdev, corner, tmp_path)
+        estimate.finger_current_ua("nokit", drawn, corner, tmp_path, 0.6, 1.8)
+    with pytest.raises(RecordError, match="kit 'nokit' is not installed"):
+        estimate.push_vsg_v("nokit", corner, tmp_path, standins / "ldo_held_gate.spice", repo / "cells" / "ldo_pass.spice")
+
+
+@pytest.mark.parametrize("printed, message", [
+    ("push_vsg_v = 0.0x93", "has no number"),
+    ("push_vsg = 0.093", "printed no push_vsg_v"),
+])
+def test_garbled_ngspice_output(repo, standins, limits, tmp_path, monkeypatch, printed, message):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho '{printed}'\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
+    corner = estimate.corner_conditions(limits, "ff_hot_rhigh")
+    with pytest.raises(NgspiceError, match=message):
+        estimate.push_vsg_v("sky130A", corner, tmp_path / "runs", standins / "ldo_held_gate.spice", repo / "cells" / "ldo_pass.spice")
+
+
+# the record
+def stub_runs(monkeypatch, push_vsg):
+    gates = {"ss_hot": 0.52, "ss_cold": 0.401, "sf_hot": 0.48, "fs_cold": 0.59}
+    conducting = linear_finger(gates, fingers=8)
+
+    def finger(kit, passdev, corner, runs, vsd, vgate):
+        if corner["name"] == "ff_hot_rhigh":
+            return 0.5 + 10 * (corner["vdd"] - vgate)
+        return conducting(kit, passdev, corner, runs, vsd, vgate)
+
+    monkeypatch.setattr(estimate, "finger_current_ua", finger)
+    monkeypatch.setattr(estimate, "gate_v", lambda kit, passdev, corner, fingers, runs: gates[corner["name"]])
+    monkeypatch.setattr(estimate, "push_vsg_v", lambda kit, corner, runs, regulator, pass_netlist: push_vsg)
+    monkeypatch.setattr(ngspice, "version", lambda: "ngspice-45")
+
+
+def test_record_keeps_other_tables(repo, standins, limits, tmp_path, monkeypatch):
+    stub_runs(monkeypatch, 0.05)
+    draft = tmp_path / "ldo_10ma.toml"
+    shutil.copy(standins / "regulator_record.toml", draft)
+    before = draft.read_text()
+    rec = estimate.estimate(draft, limits, tmp_path / "runs", standins / "ldo_held_gate.spice")
+
+    # 8 fingers carry 10 mA at a gate of 0.401 V at ss_cold, so 2 rows of 4
+    assert (rec.passdev.rows, rec.passdev.fingers_per_row) == (2, 4)
+    assert rec.estimate["worst_corner"] == "ss_cold"
+    assert rec.estimate["lowest_gate_v"] == 0.401
+    assert rec.estimate["push_vsg_v"] == 0.05
+    assert rec.estimate["leakage_push_ua"] == pytest.approx(8)
+    after = draft.read_text()
+    assert after.split("\n[pass]\n")[0] == before.split("\n[pass]\n")[0]
+    assert after.split("# regulator, written by hand\n")[1] == before.split("# regulator, written by hand\n")[1]
+    old, new = tomllib.loads(before), tomllib.loads(after)
+    assert {key: old[key] for key in old if key != "pass"} == {key: new[key] for key in new if key != "pass"}
+    assert "corner" not in new["pass"]["estimate"]
+
+
+def test_record_leakage_refused(repo, standins, limits, tmp_path, monkeypatch):
+    # at VSG 0.2 V each of the 8 stand-in fingers carries 2.5 uA
+    stub_runs(monkeypatch, 0.2)
+    draft = tmp_path / "ldo_10ma.toml"
+    shutil.copy(standins / "regulator_record.toml", draft)
+    before = draft.read_text()
+    with pytest.raises(RecordError, match="20 uA at ff_hot_rhigh, VSG 200 mV"):
+        estimate.estimate(draft, limits, tmp_path / "runs", standins / "ldo_held_gate.spice")
+    assert draft.read_text() == before
+
+
+def test_record_inline_pass_refused(standins):
+    text = (standins / "inline_pass.toml").read_text()
+    passdev = load(standins / "inline_pass.toml").passdev
+    with pytest.raises(RecordError, match="not written as a table of its own"):
+        estimate.record_text(text, passdev, 6, {"run": "test"})
 
 
 # runner

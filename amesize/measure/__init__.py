@@ -1,0 +1,119 @@
+"""Figures from the data files that the regulator's benches write in their run folders."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_table(path, real=(), complex=()):
+    """Named columns of a file that ngspice's wrdata wrote with wr_vecnames and wr_singlescale set.
+
+    A complex vector takes two columns under the same name, real part first.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: the file is empty")
+
+    header = lines[0][1]
+    if _is_number(header[0]):
+        raise MeasureError(f"{path}: the first line holds numbers, not vector names (set wr_vecnames)")
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} values under {len(header)} names")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            bad = next(field for field in fields if not _is_number(field))
+            raise MeasureError(f"{path}:{number}: {bad!r} is not a number") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data under the names")
+    data = np.array(rows)
+
+    columns = {}
+    for name in real:
+        places = [place for place, label in enumerate(header) if label == name]
+        if len(places) != 1:
+            raise MeasureError(f"{path}: expected one real column '{name}', found {len(places)}")
+        columns[name] = data[:, places[0]]
+    for name in complex:
+        places = [place for place, label in enumerate(header) if label == name]
+        if len(places) != 2 or places[1] != places[0] + 1:
+            raise MeasureError(f"{path}: expected a complex column pair '{name}', found {len(places)} columns")
+        columns[name] = data[:, places[0]] + 1j * data[:, places[1]]
+
+    for name, values in columns.items():
+        bad = np.flatnonzero(~np.isfinite(values))
+        if bad.size:
+            raise MeasureError(f"{path}: '{name}' is not finite in data row {bad[0] + 1}")
+    return columns
+
+
+def check_sweep(freq, points_per_decade):
+    """Sort order of a frequency sweep, after checking that it is dense enough."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2:
+        raise MeasureError(f"{freq.size} frequency points, too few for a sweep")
+    if np.any(freq <= 0):
+        raise MeasureError("the sweep holds a frequency at or below 0 Hz")
+    order = np.argsort(freq, kind="stable")
+    ordered = freq[order]
+    if np.any(np.diff(ordered) == 0):
+        raise MeasureError("the sweep holds the same frequency twice")
+
+    # a relative slack of 1e-9 lets an exact N points a decade pass despite rounding in log10
+    decades = math.log10(ordered[-1] / ordered[0])
+    if freq.size - 1 < points_per_decade * decades * (1 - 1e-9):
+        raise MeasureError(
+            f"{freq.size} points over {decades:.3g} decades, fewer than {points_per_decade} a decade"
+        )
+    return order
+
+
+def interpolate_log(freq, values, at):
+    """Linear interpolation of `values` in log frequency; `freq` ascending."""
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"the sweep from {freq[0]:.4g} Hz to {freq[-1]:.4g} Hz does not reach {at:.4g} Hz")
+    return float(np.interp(math.log10(at), np.log10(freq), values))
+
+
+def main(measure, file_name, argv=None, prog=None):
+    """Command line of a measurement: read FILE_NAME in the run folder, print `name = value` lines."""
+    parser = argparse.ArgumentParser(prog=prog, description=f"Figures from {file_name} in a bench's run folder.")
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{parser.prog}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures, notes = measure(Path(folder) / file_name)
+    except MeasureError as err:
+        print(f"{parser.prog}: {err}", file=sys.stderr)
+        return 1
+
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -31,26 +31,31 @@ Each stage of `amesize` reads files and writes files (`amesize --help` lists the
 
 | Stage | Reads | Writes |
 |---|---|---|
-| `amesize size --estimate` | the sizing record, the corners of `signoff/ldo.limits.toml` | `designs/ldo_10ma.toml` |
-| `amesize netlist` | the sizing record | `cells/ldo_pass.spice` |
+| `amesize size --estimate` | the sizing record, the corners of `signoff/ldo.limits.toml`, the regulator netlists (for the push side's reach) | `[pass]` and `[pass.estimate]` of `designs/ldo_10ma.toml` |
+| `amesize netlist` | the sizing record | `cells/ldo_pass.spice`, `cells/ldo.spice` |
 | `amesize layout` | the sizing record | `build/gds/ldo_pass.gds` |
 | `amesize wiring` | an extracted netlist with wiring resistors | the VIN and VOUT wiring resistance, against 2 ohm |
 
-The sizing record is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. The characterisation, fit, derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
+The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. The characterisation, fit, derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
 
 ## Sign-off
 
-The specification is `signoff/ldo.limits.toml`, an exact copy of the locked one. `signoff/ldo.toml` includes it and lists the cells. What is not met yet stands in `signoff/pending`, one row an item, with its reason. No release is cut while that list holds a row.
+The specification is `signoff/ldo.limits.toml`, an exact copy of the locked one. `signoff/ldo.toml` includes it and lists the cells and the benches. What is not met yet stands in `signoff/pending`, one row an item, with its reason. No release is cut while that list holds a row.
 
 ```
 signoff run signoff/ldo.toml
+signoff sim signoff/ldo.toml loop --schematic --corner ss_cold    # one bench while designing
 ```
+
+The benches in `benches/` are plain ngspice decks (dc, loop and psrr so far). Their figures are worked out by `amesize.measure`, which sign-off runs after each deck as the bench's `post` command. `doc/benches.md` describes them, `doc/ldo.md` the regulator, and `reports/ldo_schematic.md` gives its figures on the schematic.
 
 ## Repository layout
 
 | Path | Contents |
 |---|---|
-| `amesize/` | The package: `devices/` (ngspice runner), `sizing/`, `netlist/`, `layout/` with the laygo2 technology in `layout/tech/`, `verify/` |
+| `amesize/` | The package: `devices/` (ngspice runner), `sizing/`, `netlist/`, `layout/` with the laygo2 technology in `layout/tech/`, `measure/` (bench figures), `verify/` |
+| `benches/` | ngspice testbench decks that sign-off runs |
+| `scripts/` | `ldo_op.py`, the operating-point tables of `doc/ldo.md` |
 | `designs/` | Sizing records |
 | `cells/` | Schematic netlists of the signed-off cells, generated from the records |
 | `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
