@@ -95,9 +95,9 @@ def kit_lib(kit):
     return record.kit_root(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
-def finger_deck(lib, corner, passdev, vsd, vgate):
+def finger_bench(lib, corner, passdev, vsd, vgate, title):
     return f"""\
-* one finger of {passdev.model} at {corner['name']}
+* {title}
 .lib {lib} {corner['process']}
 .temp {number(corner['temp'])}
 .options itl1=100
@@ -105,6 +105,12 @@ VIN vin 0 {number(corner['vdd'])}
 VD drain 0 {number(corner['vdd'] - vsd)}
 VG gate 0 {number(vgate)}
 XM1 drain gate vin vin {passdev.model} w={number(passdev.finger_w_um)} l={number(passdev.l_um)} nf=1
+"""
+
+
+def finger_deck(lib, corner, passdev, vsd, vgate):
+    bench = finger_bench(lib, corner, passdev, vsd, vgate, f"one finger of {passdev.model} at {corner['name']}")
+    return bench + """\
 .control
 op
 let finger_current_a = i(VD)
@@ -123,15 +129,8 @@ def finger_current_ua(kit, passdev, corner, runs, vsd, vgate):
 
 
 def gate_deck(lib, corner, passdev, finger_ua, vsd):
-    return f"""\
-* gate of one finger of {passdev.model} at {corner['name']} for {number(finger_ua)} uA
-.lib {lib} {corner['process']}
-.temp {number(corner['temp'])}
-.options itl1=100
-VIN vin 0 {number(corner['vdd'])}
-VD drain 0 {number(corner['vdd'] - vsd)}
-VG gate 0 0
-XM1 drain gate vin vin {passdev.model} w={number(passdev.finger_w_um)} l={number(passdev.l_um)} nf=1
+    title = f"gate of one finger of {passdev.model} at {corner['name']} for {number(finger_ua)} uA"
+    return finger_bench(lib, corner, passdev, vsd, 0, title) + f"""\
 .control
 dc VG 0 {number(corner['vdd'])} 0.001
 meas dc gate_v when i(VD)={number(finger_ua * 1e-6)}
