@@ -32,7 +32,7 @@ The load-step and dropout rows wait for their benches. The phase-margin rows ran
 | R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -27.5 dB at sf_hot, -29.8 dB at ss_cold, -27.5 dB at ss_hot |
 | R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2287 V at ff_hot and 1.2298 V at ff_hot_rhigh |
 
-The pass device now sits at a gate of 0.405 V at ss_cold, VIN 1.4 V and 10 mA (`amesize size --estimate`), against 0.26 V for the first array. PSRR at VIN 1.4 V and 10 mA moved from the -23 to -28 dB of the feasibility run to -27.5 to -29.8 dB. It is still the loop gain at 10 kHz that is short: the amplifier is a single stage, its DC loop gain at 10 mA and VIN 1.4 V is about 36 dB, and the pass device in triode adds little.
+The pass device now sits at a gate of 0.405 V at ss_cold, VIN 1.4 V and 10 mA (`amesize size --estimate`), against 0.26 V for the first array. In the regulator at that point the gate is at 0.413 V, where the pull-down M8 carries 7.0 uA with a saturation voltage of 71 mV (ngspice operating point of `cells/ldo.spice`, ss at -40 C, same tree). PSRR at VIN 1.4 V and 10 mA moved from the -23 to -28 dB of the feasibility run to -27.5 to -29.8 dB. It is still the loop gain at 10 kHz that is short: the amplifier is a single stage, its DC loop gain at 10 mA and VIN 1.4 V is about 36 dB, and the pass device in triode adds little.
 
 ## Tries
 
