@@ -9,7 +9,8 @@ Vref VREF 0 dc 0.6
 
 * load, with the sense line joined at the load
 Vsense VSENSE VOUT dc 0
-Iload VOUT 0 dc 0
+Iload VOUT LOAD dc 0
+Vload LOAD 0 dc 0
 
 .control
 set wr_singlescale
@@ -23,24 +24,26 @@ set wr_vecnames
 dc Iload 0 100u 1u
 dc Iload 0 10m 0.25m
 
+* The load column is the current measured in Vload, so a point picked from the wrong index
+* of a sweep fails the load check of amesize.measure.dc.
 setplot const
-compose loads values 0 1u 10u 100u
-+ 0.25m 0.5m 0.75m 1m 1.25m 1.5m 1.75m 2m 2.25m 2.5m
-+ 2.75m 3m 3.25m 3.5m 3.75m 4m 4.25m 4.5m 4.75m 5m
-+ 5.25m 5.5m 5.75m 6m 6.25m 6.5m 6.75m 7m 7.25m 7.5m
-+ 7.75m 8m 8.25m 8.5m 8.75m 9m 9.25m 9.5m 9.75m 10m
-let vout_at = loads * 0
-let ivin_at = loads * 0
-let const.vout_at[0] = dc1.v(vout)[0]
-let const.ivin_at[0] = dc1.i(vin)[0]
-let const.vout_at[1] = dc1.v(vout)[1]
-let const.ivin_at[1] = dc1.i(vin)[1]
-let const.vout_at[2] = dc1.v(vout)[10]
-let const.ivin_at[2] = dc1.i(vin)[10]
-let const.vout_at[3] = dc1.v(vout)[100]
-let const.ivin_at[3] = dc1.i(vin)[100]
+let iload_at = vector(44) * 0
+let vout_at = vector(44) * 0
+let ivin_at = vector(44) * 0
+let picks = vector(4)
+let picks[1] = 1
+let picks[2] = 10
+let picks[3] = 100
+let point = 0
+while point < 4
+  let const.iload_at[point] = dc1.i(vload)[picks[point]]
+  let const.vout_at[point] = dc1.v(vout)[picks[point]]
+  let const.ivin_at[point] = dc1.i(vin)[picks[point]]
+  let point = point + 1
+end
 let point = 1
 while point < 41
+  let const.iload_at[point + 3] = dc2.i(vload)[point]
   let const.vout_at[point + 3] = dc2.v(vout)[point]
   let const.ivin_at[point + 3] = dc2.i(vin)[point]
   let point = point + 1
@@ -48,7 +51,7 @@ end
 
 * wrdata takes one scale from the plot, so the sweep gets a plot of its own
 setplot new
-let iload = const.loads
+let iload = const.iload_at
 let vout = const.vout_at
 let ivin = const.ivin_at
 setscale iload

@@ -2,48 +2,8 @@
 
 import re
 import sys
-from pathlib import Path
 
-from amesize.devices import ngspice
-from amesize.sizing import record
-
-REPO = Path(__file__).resolve().parents[1]
-NODES = ("VOUT", "FB", "TAIL", "D1", "D2", "PD", "PG", "REP", "NS", "X", "PC", "F", "SN")
-
-
-def devices():
-    found = []
-    for line in (REPO / "cells" / "ldo.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("XM"):
-            kind = "pfet" if "pfet" in line else "nfet"
-            found.append((words[0][1:], kind))
-    return found
-
-
-def operating_point(load_a):
-    lib = record.kit_root("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-    mos = devices()
-    lines = [
-        f"* ldo operating point at {load_a * 1e3:g} mA",
-        f".lib {lib} tt", ".temp 27", ".options gminsteps=0",
-        f".include {REPO / 'cells' / 'ldo_pass.spice'}", f".include {REPO / 'cells' / 'ldo.spice'}",
-        "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo", "Vin VIN 0 dc 1.6", "Ibias VIN IBIAS dc 1u",
-        "Vref VREF 0 dc 0.6", "Vsense VSENSE VOUT dc 0", f"Iload VOUT 0 dc {load_a}", ".control", "op",
-        "let iq_ua = -i(vin) * 1e6 - " + f"{load_a * 1e6:g}", "print iq_ua",
-    ]
-    names = ["iq_ua"]
-    for node in NODES:
-        name = f"v_{node.lower()}"
-        path = "vout" if node == "VOUT" else f"xdut.{node.lower()}"
-        lines += [f"let {name} = v({path})", f"print {name}"]
-        names.append(name)
-    for device, kind in mos + [("pass.xm1", "pfet")]:
-        name = "i_" + re.sub(r"\W", "_", device.lower())
-        lines += [f"let {name} = abs(@m.xdut.x{device.lower()}.msky130_fd_pr__{kind}_01v8_lvt[id]) * 1e6", f"print {name}"]
-        names.append(name)
-    lines += [".endc", ".end"]
-    return ngspice.run("\n".join(lines) + "\n", names)
+from amesize.verify.operating_point import NODES, devices, operating_point
 
 
 def main():

@@ -59,12 +59,15 @@ def test_deck_rules(repo, bench):
     assert lines[-1] == ".end"
 
 
-def test_dc_deck_sweeps_the_measured_loads(repo):
-    text = (repo / "benches" / "dc.sp").read_text()
-    found = re.search(r"^compose loads values (.*?)\n(?!\+)", text, re.MULTILINE | re.DOTALL)
-    words = found.group(1).replace("+", " ").split()
-    loads = [float(word[:-1]) * SUFFIXES[word[-1]] if word[-1] in SUFFIXES else float(word) for word in words]
-    assert loads == pytest.approx(list(dc.LOADS_A), abs=1e-15)
+@pytest.mark.slow
+def test_dc_deck_picking_a_wrong_point_fails(repo, simulate):
+    # the load column is measured in Vload, so a pick of 99 uA where 100 uA belongs is refused
+    deck = (repo / "benches" / "dc.sp").read_text()
+    assert "let picks[3] = 100" in deck
+    folder = simulate("dc", "dc_cell.spice", deck=deck.replace("let picks[3] = 100", "let picks[3] = 99"), vdd=1.6, rout=1, mirror=1)
+    done = post(folder, "dc")
+    assert done.returncode == 1
+    assert "missing 0.1 mA" in done.stderr
 
 
 # dc bench on a stand-in: 2 x VREF behind rout, with the output current mirrored into VIN

@@ -21,7 +21,7 @@ The bias current is drawn from VIN, so it is part of the quiescent current. VREF
 
 ## dc bench
 
-The load sink steps through 44 points: 0, 1 uA, 10 uA, 100 uA, then every 0.25 mA up to 10 mA. The deck takes them from two dc sweeps of `Iload`, 0 to 100 uA in 1 uA steps and 0 to 10 mA in 0.25 mA steps, each starting from its own no-load solution. On the regulator a fresh operating point at each load sometimes settled on a false solution (VOUT above VIN, or a supply current below the load current), while a sweep that walks up in small steps did not. `signoff/ldo.toml` also sets `gminsteps=0`, for the same reason. The vectors go to `dc.dat` as `iload`, `vout` and `ivin`, where `ivin` is ngspice's `i(vin)`.
+The load sink steps through 44 points: 0, 1 uA, 10 uA, 100 uA, then every 0.25 mA up to 10 mA. The deck takes them from two dc sweeps of `Iload`, 0 to 100 uA in 1 uA steps and 0 to 10 mA in 0.25 mA steps, each starting from its own no-load solution. On the regulator a fresh operating point at each load sometimes settled on a false solution (VOUT above VIN, or a supply current below the load current), while a sweep that walks up in small steps did not. `signoff/ldo.toml` also sets `gminsteps=0`, for the same reason. The vectors go to `dc.dat` as `iload`, `vout` and `ivin`, where `ivin` is ngspice's `i(vin)` and `iload` is the current measured in `Vload`, a 0 V source under the sink, so a point taken from the wrong place in a sweep fails the check of the load points.
 
 | Figure | Meaning |
 |---|---|
