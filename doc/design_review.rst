@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any part was built, the plan (*amesize architecture*) went through a design review. The table below gives each of its findings (R1 to R8), the fix it put into the plan and the test or run that answers it, or says open and names the part that will bring that test. So far the repository holds the laygo2 template for SKY130, the pass device array ``ldo_pass`` (drawn, extracted with ``parasitics = "rc"`` in sign-off) and the regulator's schematic ``ldo`` with its dc, loop and psrr benches. The regulator is not drawn yet, so sign-off holds its rows to the schematic.
+Before any part was built, the plan (*amesize architecture*) went through a design review. The table below gives each of its findings (R1 to R8), the fix it put into the plan and the test or run that answers it, or says open and names the part that will bring that test. So far the repository holds the laygo2 template for SKY130, the pass device array ``ldo_pass`` (drawn, extracted with ``parasitics = "rc"`` in sign-off) and the regulator's schematic ``ldo`` with its dc, loop, psrr, tran and dropout benches. The regulator is not drawn yet, so sign-off holds its rows to the schematic.
 
 Findings
 --------
@@ -41,13 +41,13 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The dissertation's peak deviation divides by Cout, so at 0 pF it is infinite, or fifty times the 50 pF value on the block's own few picofarads. With no load capacitor the 200 mV budget is spent 6 to 10 ns into the 1 us ramp.
      - High
      - A charge-balance model of the ramp with push, pull and enhancement currents and their response times, at 0 and 50 pF, with a short tran run on each finalist. NaN or infinity is an error.
-     - Open. The sizing part brings the unit test that calls the estimate at 0 pF. The tran bench at ss_cold and ss_hot, VIN 1.4 V and 0 pF is then held against the estimate.
+     - In part, on the bench side. The tran bench (``benches/tran.sp``) ran at ss_cold and ss_hot, VIN 1.4 V and 0 pF on the schematic (``signoff run signoff/ldo.toml``, working tree over commit 3e37a05, ``reports/ldo_schematic.md``). The undershoot is 280.9 and 417.9 mV, and the row misses. With the slew-rate enhancement disabled in a copy (gate of M25 tied to VSS) the same runs read 286.9 and 427.7 mV, so the enhancement as drawn holds only 6 to 10 mV. At 0 pF the lowest output comes 185 to 353 ns into the ramp, not 6 to 10 ns, because the pass gate follows VOUT through Cm. The sizing part brings the charge-balance estimate and its unit test at 0 pF, and the estimate is then held against these runs.
    * - R5
      - Sign-off never extracted the wiring resistance
      - The default extraction is capacitance only, so even the contacts of the pass device (about 0.34 ohm a side, 7 mV at 10 mA) reach no row. A block with 185 mV of device dropout and 3 ohm of wiring reads 185 mV but drops 215 mV.
      - Medium
      - The regulator is extracted with ``parasitics = "rc"``, and the extracted VIN to VOUT resistance is recorded against 2 ohm.
-     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: for the 12 rows of 52 fingers 0.238 and 0.242 ohm, 4.8 mV at 10 mA (working tree of this change over commit 0148d95). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 3.99 ohm and fails. The dropout bench on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, is open until the dropout bench exists.
+     - In part. ``ldo_pass`` is extracted with "rc" in sign-off, and ``make wiring`` reads its extracted netlist from the VIN pin to the sources and from the drains to the VOUT pin against the 2 ohm budget: for the 12 rows of 52 fingers 0.238 and 0.242 ohm, 4.8 mV at 10 mA (working tree of this change over commit 0148d95). The reading is held against one met3 strap's sheet resistance times its squares, and a planted fault with one contact per source and drain column reads 3.99 ohm and fails. The dropout bench now exists and reads 118.5 mV at sf_hot on the schematic. Its run on the "c" and "rc" extractions at sf_hot, whose difference must match 10 mA times the extracted resistance, waits for the regulator's layout.
    * - R6
      - A wrapped phase could pass an unstable loop
      - T = 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)) crosses at 411 kHz with a phase of -189.6 degrees, a margin of -9.6 degrees, yet 180 plus the wrapped phase reads 350 degrees and passes.
@@ -146,7 +146,7 @@ R9 to R12 are the four cases above, R13 to R15 came from a reading of the bench 
      - A loop with damping 0.35 at 5.5 MHz and 50 pF drops 223 mV 98 ns into a 1 us ramp, while a window opened at the ramp's end reads 180 mV.
      - High
      - Each window opens at the start of its ramp, and a unit case with that response must read 223 mV.
-     - Open until the tran bench is built.
+     - Answered on the bench side. Both windows of the tran bench open at the start of their ramp (``amesize/measure/tran.py``). The unit case in ``tests/test_measure_tran.py`` runs the bench on a stand-in with 1 ohm and 17 uH in parallel with 833 ohm and 50 pF, and reads 222.90 mV at 98.77 ns into the ramp against 222.88 mV at 97.96 ns from the closed-form response, while the output at the ramp's end is 179.58 mV. On the regulator's schematic the lowest output comes 185 to 353 ns into the rising ramp at every corner (``reports/ldo_schematic.md``).
    * - R14
      - Mismatch was drawn only at tt
      - A 40 um2 PMOS pair over a 20 um2 NMOS mirror has about 10 mV of offset sigma at VOUT, so at ff_hot_rhigh about 5% of parts exceed 1.236 V while every tt row passes.

@@ -1,9 +1,4 @@
-import itertools
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,38 +6,11 @@ from scipy.optimize import brentq
 
 from amesize.devices import ngspice
 from amesize.measure import MeasureError, dc, loop, psrr, read_table
+from conftest import post
 
-REPO = Path(__file__).resolve().parents[1]
 
-BENCHES = ("dc", "loop", "psrr")
+BENCHES = ("dc", "loop", "psrr", "tran", "dropout")
 SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
-
-
-@pytest.fixture
-def simulate(repo, cases, tmp_path):
-    """Run a bench deck on a stand-in cell the way sign-off stages it, and return the run folder."""
-    count = itertools.count()
-
-    def run(bench, cell, deck=None, **params):
-        deck = deck or (repo / "benches" / f"{bench}.sp").read_text()
-        title, *body = deck.splitlines()
-        lines = [title, *(f".param {name}={value}" for name, value in params.items())]
-        lines += [f".include {cases / 'benches' / cell}", *body]
-        runs = tmp_path / f"{bench}-{next(count)}"
-        ngspice.run("\n".join(lines) + "\n", [], runs=runs)
-        (folder,) = runs.glob("run-*")
-        return folder
-
-    return run
-
-
-def post(folder, bench):
-    """The post command as sign-off runs it: from the project root, with SIGNOFF_DIR set."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, "-m", f"amesize.measure.{bench}"],
-        capture_output=True, text=True, env=environment, cwd=REPO, timeout=60,
-    )
 
 
 # deck rules

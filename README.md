@@ -47,7 +47,7 @@ signoff run signoff/ldo.toml
 signoff sim signoff/ldo.toml loop --schematic --corner ss_cold    # one bench while designing
 ```
 
-The benches in `benches/` are plain ngspice decks (dc, loop and psrr so far). Their figures are worked out by `amesize.measure`, which sign-off runs after each deck as the bench's `post` command. `doc/benches.md` describes them, `doc/ldo.md` the regulator, and `reports/ldo_schematic.md` gives its figures on the schematic.
+The benches in `benches/` are plain ngspice decks (dc, loop, psrr, tran and dropout). Their figures are worked out by `amesize.measure`, which sign-off runs after each deck as the bench's `post` command. `doc/benches.md` describes them, `doc/ldo.md` the regulator, and `reports/ldo_schematic.md` gives its figures on the schematic.
 
 ## Repository layout
 

@@ -1,6 +1,6 @@
 # Testbenches of the regulator
 
-The regulator is judged by three ngspice decks in `benches/`: `dc.sp` for the output voltage and quiescent current over load, `loop.sp` for the stability of the regulation loop, and `psrr.sp` for supply rejection. Each deck instantiates the cell `ldo` once as `Xdut` and holds no models or cells of its own. Sign-off adds the kit's models, `.temp`, `.param vdd=...` and, for the rows that name them, `.param iload=...` and `.param cload=...`, then includes `cells.spice`. The deck runs in a fresh run folder and writes its AC or DC vectors there with `wrdata`. The post command then reads that file from `$SIGNOFF_DIR` and prints the figures as `name = value`.
+The regulator is judged by five ngspice decks in `benches/`: `dc.sp` for the output voltage and quiescent current over load, `loop.sp` for the stability of the regulation loop, `psrr.sp` for supply rejection, `tran.sp` for the output's deviation during a load step, and `dropout.sp` for the lowest supply at which the output holds. Each deck instantiates the cell `ldo` once as `Xdut` and holds no models or cells of its own. Sign-off adds the kit's models, `.temp`, `.param vdd=...` and, for the rows that name them, `.param iload=...` and `.param cload=...`, then includes `cells.spice`. The deck runs in a fresh run folder and writes its vectors there with `wrdata`. The post command then reads that file from `$SIGNOFF_DIR` and prints the figures as `name = value`.
 
 We keep the arithmetic in Python (`amesize/measure/`) rather than in `.meas` lines, so every rule below has a unit test. A post command that meets a missing or garbled data file, a missing column, a value that is not finite or a sweep with too few points prints the reason on stderr and exits with 1, and the run gives no figure.
 
@@ -10,10 +10,10 @@ Every bench drives the cell in the same way.
 
 | Pin | Driven by |
 |---|---|
-| VIN | `Vin`, DC `{vdd}` (with `ac 1` in the psrr bench) |
+| VIN | `Vin`, DC `{vdd}` (with `ac 1` in the psrr bench, swept from 1.8 V down in the dropout bench) |
 | VSS | ground |
-| VOUT | the load, a DC current sink and in the AC benches a capacitor `{cload}` to ground |
-| VSENSE | joined to VOUT by a 0 V source at the load (dc, psrr), or through the loop probe (loop) |
+| VOUT | the load, a current sink (DC, or a ramp in the tran bench) and in the loop, psrr and tran benches a capacitor `{cload}` to ground |
+| VSENSE | joined to VOUT by a 0 V source at the load, or through the probe in the loop bench |
 | VREF | `Vref`, 0.6 V to ground |
 | IBIAS | `Ibias`, 1 uA from VIN into the pin |
 
@@ -66,6 +66,35 @@ VIN carries 1 V of AC on top of `{vdd}`, VSENSE is joined to VOUT at the load, a
 
 A regulator that rejects the supply reads negative. Both figures are interpolated in log frequency between the two nearest points.
 
+## tran bench
+
+The load sink follows a piecewise-linear current: 0 until 5 us, a ramp to 10 mA from 5 to 6 us, 10 mA until 30 us, a ramp back to 0 from 30 to 31 us, and 0 until the run ends at 55 us. The load capacitor is `{cload}`. The run starts from the no-load operating point, and its time step is limited to 2 ns, because the output reaches its lowest point 185 to 353 ns into the rising ramp on the schematic (`reports/ldo_schematic.md`), and 55 to 105 ns in tries L1 and L2 of that report, which have a faster slew-rate enhancement. The deck writes `time`, `vout` and `iload` (the current in `Vload`, a 0 V source under the sink) to `tran.dat`.
+
+| Figure | Meaning |
+|---|---|
+| `undershoot_mv` | settled no-load output less the lowest VOUT from the start of the rising ramp (5 us) to the start of the falling one (30 us), in mV |
+| `overshoot_mv` | highest VOUT from the start of the falling ramp (30 us) to the end of the run, less the settled full-load output, in mV |
+| `settle_rise_us` | time from the start of the rising ramp to the last point more than 2 mV from the settled full-load output, in us |
+| `settle_fall_us` | the same from the start of the falling ramp, against the output at the end of the run |
+
+Each window opens at the start of its ramp. In an underdamped loop the output peaks inside the ramp and is already recovering when the ramp ends, so a window opened at the ramp's end reads a smaller figure (see R13 in `design_review.rst`). The settled outputs are the mean VOUT over the 2 us before each ramp and over the last 2 us of the run. In each of those three windows VOUT must span no more than 1 mV, or the run fails and prints no figure. The post command also fails when the file ends anywhere but 55 us, when a step inside the windows is longer than 2 ns, and when the load current differs from the schedule by more than 1 uA at any point.
+
+The schedule was set from a longer run (hold and tail of 99 us) of the regulator's schematic at every corner, VIN 1.4 and 1.8 V and 0 and 50 pF. The slowest settling to within 2 mV took 10.6 us after the rising ramp (ss_hot) and 13.9 us after the falling one (ss_cold, VIN 1.4 V, 0 pF). The 24 us after each ramp leave room for that and for the 2 us window. In the sign-off run with this schedule the slowest were 10.4 us and 12.7 us. The schedule is written twice, in the deck and as constants in `amesize/measure/tran.py`, and a test checks that the two agree.
+
+## dropout bench
+
+The load is 10 mA, and `Vin` is swept from 1.8 V down to 1.0 V in 1 mV steps, whatever `{vdd}` is. The deck writes `vin`, `vout` and `iload` to `dropout.dat`.
+
+| Figure | Meaning |
+|---|---|
+| `dropout_mv` | VIN less VOUT at the lowest VIN where VOUT is within 1% of its value at VIN 1.8 V, in mV |
+| `vout_ref_v` | VOUT at VIN 1.8 V |
+| `vin_dropout_v` | the VIN at which VOUT leaves the 1% band |
+
+Walking down from 1.8 V, the first point outside the band ends it, even if the output comes back further down. The band edge lies between that point and the one before it, and is interpolated linearly between them. A point exactly on the edge counts as inside. The post command fails when the sweep has no point at 1.8 V, when it never leaves the band, when a step is larger than 1 mV, and when the load current is more than 1 uA off 10 mA.
+
+Note that the band edge is 1% below the output at 1.8 V and 10 mA, which lies 17 to 27 mV under 1.2 V, so at ff_hot the dropout is read at 1.1616 V, under the 1.164 V of the output rows. On the regulator, ngspice could not continue the sweep from the previous point at about 40% of the points and solved them afresh by source stepping. The output of every such run was read for false solutions (VOUT above VIN, a jump or a return into the band), and none was found. VOUT moves by 0.1 to 0.7 mV from point to point within regulation, which is ngspice's default `reltol` of 1e-3. A scratch run at `reltol=1e-5` cut that to a few microvolts and moved the dropout by 0.01 mV or less.
+
 ## How the benches were checked
 
 The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases/benches/`, each with the six ports of the real cell, and held against values worked by hand. Every sweep must have at least 50 points a decade, and both data files and margins were also checked on analytic arrays. The tests run with `.venv/bin/pytest -q tests/test_measure*.py`, and those that run ngspice are marked `slow`.
@@ -77,6 +106,9 @@ The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases
 | psrr, 10k over 100 ohm and 1 nF, no load capacitor | -40.09 dB at 10 kHz, -41.51 dB at 1 MHz | within 0.01 dB |
 | loop, two stages, 10k at VOUT, 20k into a 10k leg at VSENSE, no load capacitor | 65.94 degrees at 3.73 MHz | within 0.01 degrees |
 | loop, the same with 5 pF | 43.21 degrees at 2.87 MHz, gain margin 22.23 dB | within 0.01 degrees and 0.01 dB |
+| tran, 1.2 V behind (1 ohm + 17 uH) in parallel with 833 ohm, 50 pF (R13) | 222.88 mV, 97.96 ns into the ramp, from the closed-form ramp response; 179.58 mV at the ramp's end | 222.90 mV at 98.77 ns, and the same on the falling edge |
+| tran, 10 nF behind 10 ohm on the rising edge, handed over during the hold to a source behind 5 ohm for the falling one, and the other order | 100 mV and 50 mV, settling 1.161 and 1.011 us | within 0.1 uV, settling within one step |
+| dropout, output min(1.2 V, VIN - 15.05 ohm x 10 mA) at VIN 1.4 and 1.8 V | 150.5 mV at VIN 1.3385 V | within 1 uV |
 
 On the loop stand-in, T from the bench equals the hand-worked return ratio within 1e-5 wherever |T| is above 1e-3. Two faults were tried there and both were caught. Feeding the two runs to the formula in the wrong order gives a T that starts on the negative real axis, and the margins are refused. Moving `Iprobe` from VSENSE to VOUT gives -54 dB at DC and a crossing at 3.4 MHz. The formula itself is derived in `tests/test_measure_loop.py` with sympy on a general two-port at the break, and on the unilateral case it reduces to the return ratio of the controlled source by Bode's definition.
 

@@ -10,7 +10,7 @@ The other blocks of the plan are around this core:
 
 - **Active feedback.** Ca couples VSENSE into the source of the common-gate PMOS Gma (MGA), whose drain feeds the push-side diode D1. A rising output raises the push current through M5, M6 and M7 within the high-pass corner of Ca and Ra = 1/gma. MGS is Gma's bias current (Gmb) and MGK takes the same current back out of D1.
 - **Dynamic biasing.** Ccc and Rcc form a high-pass from VSENSE to the gate of MF (Gmf), which draws extra current from the push mirror's diode PD when VOUT rises. MFP returns MF's steady current to PD, so the push current is unchanged in steady state.
-- **Slew-rate enhancement.** Cx and Rx couple VSENSE into the gate of MX (Gmx). When VOUT drops, MX turns on and M24 and M25 pull PG down. In steady state MX carries 61 nA and M25 about 0.15 uA.
+- **Slew-rate enhancement.** Cx and Rx couple VSENSE into the gate of MX (Gmx). When VOUT drops, MX turns on and M24 and M25 pull PG down. In steady state MX carries 61 nA and M25 about 0.15 uA. At these sizes it takes only 6 to 10 mV off the undershoot of a 0 to 10 mA step at 0 pF, and the load-step rows miss (see `reports/ldo_schematic.md`).
 - **Load adaptation.** MR is a small replica of the pass device with its gate on PG. Its current, which follows the load, raises the tail reference through MA1 and MA2 (4.2 uA of tail at no load, 10.8 uA at 10 mA) and steals the minimum-load reference through MA3.
 - **Minimum load.** MS sinks about 25 uA from VOUT at no load, mirrored from IBIAS through MBS and MSD, so that the pass device never runs below it. This sets gmP at no load and with it the output pole with 50 pF. MA3 takes the reference away as the load rises, and at 10 mA the sink is off, which leaves that current to the amplifier's larger tail within the 50 uA budget.
 - **Divider.** Two `res_high_po` strings of 250 um by 0.35 um, about 230 kohm each.
