@@ -123,6 +123,11 @@ def test_nan_fails():
         dropout.figures(VIN, vout, LOAD)
 
 
+def test_unequal_lengths_fail():
+    with pytest.raises(MeasureError, match="differ in length"):
+        dropout.figures(VIN, resistive(VIN)[:-1], LOAD)
+
+
 # data file and command line
 def write_table(folder, names=("vin", "vout", "iload"), columns=(VIN, resistive(VIN), LOAD)):
     lines = [" ".join(f"{name:<15}" for name in names)]

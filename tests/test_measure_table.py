@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from amesize.measure import MeasureError, check_sweep, interpolate_log, main, read_table
+from amesize.measure import MeasureError, check_sweep, interpolate_log, main, read_table, real_columns
 
 GOOD = """\
  frequency       vout            vout            vin             vin            
@@ -125,3 +125,25 @@ def test_no_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert main(lambda path: ({}, []), "bench.dat", [], prog="bench") == 2
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# columns handed to a measurement
+def test_real_columns_in_order():
+    first, second = real_columns(b=[1, 2], a=(3.0, 4.0))
+    assert first.tolist() == [1.0, 2.0] and second.tolist() == [3.0, 4.0]
+
+
+@pytest.mark.parametrize(
+    "named, message",
+    [
+        ({"x": [1.0, 2.0], "y": [1.0]}, "the x, y columns differ in length"),
+        ({"x": [1.0], "y": [1.0, 2.0]}, "the x, y columns differ in length"),
+        ({"x": [[1.0, 2.0]], "y": [[1.0, 2.0]]}, "differ in length"),
+        ({"x": [1.0, 2.0], "y": [1.0, np.nan]}, "'y' is not finite"),
+        ({"x": [np.inf, 2.0], "y": [1.0, 2.0]}, "'x' is not finite"),
+        ({"x": ["1.0", "a"], "y": [1.0, 2.0]}, "a column is not numeric"),
+    ],
+)
+def test_bad_columns_fail(named, message):
+    with pytest.raises(MeasureError, match=message):
+        real_columns(**named)

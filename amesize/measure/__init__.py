@@ -60,6 +60,20 @@ def read_table(path, real=(), complex=()):
     return columns
 
 
+def real_columns(**named):
+    """The named columns as float arrays, after checking that they are finite and of one length."""
+    try:
+        arrays = [np.asarray(values, dtype=float) for values in named.values()]
+    except (TypeError, ValueError) as err:
+        raise MeasureError(f"a column is not numeric ({err})") from None
+    if any(values.ndim != 1 for values in arrays) or len({values.shape for values in arrays}) != 1:
+        raise MeasureError(f"the {', '.join(named)} columns differ in length")
+    for name, values in zip(named, arrays):
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"'{name}' is not finite at every point")
+    return arrays
+
+
 def check_sweep(freq, points_per_decade):
     """Sort order of a frequency sweep, after checking that it is dense enough."""
     freq = np.asarray(freq, dtype=float)

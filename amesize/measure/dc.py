@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from amesize.measure import MeasureError, main as run_main, read_table
+from amesize.measure import MeasureError, main as run_main, read_table, real_columns
 
 FILE_NAME = "dc.dat"
 
@@ -15,12 +15,7 @@ LOAD_TOLERANCE_A = 1e-12
 
 def figures(iload, vout, ivin):
     """vout_min_v, vout_max_v and iq_max_ua; `ivin` is ngspice's i(vin), negative while VIN supplies."""
-    iload, vout, ivin = (np.asarray(values, dtype=float) for values in (iload, vout, ivin))
-    if not iload.shape == vout.shape == ivin.shape:
-        raise MeasureError("the load, output and supply columns differ in length")
-    for name, values in (("iload", iload), ("vout", vout), ("ivin", ivin)):
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"'{name}' is not finite at every load")
+    iload, vout, ivin = real_columns(iload=iload, vout=vout, ivin=ivin)
     check_loads(iload)
 
     # ngspice counts a source's current from its + node through the source, so a supplying VIN reads negative

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from amesize.measure import MeasureError, main as run_main, read_table
+from amesize.measure import MeasureError, main as run_main, read_table, real_columns
 
 FILE_NAME = "dropout.dat"
 VIN_START_V = 1.8
@@ -19,14 +19,9 @@ VIN_TOLERANCE_V = 1e-7
 
 def figures(vin, vout, iload):
     """dropout_mv, vout_ref_v and vin_dropout_v from a sweep in either order of VIN."""
-    vin, vout, iload = (np.asarray(values, dtype=float) for values in (vin, vout, iload))
-    if not vin.shape == vout.shape == iload.shape:
-        raise MeasureError("the supply, output and load columns differ in length")
+    vin, vout, iload = real_columns(vin=vin, vout=vout, iload=iload)
     if vin.size < 2:
         raise MeasureError(f"{vin.size} points, too few for a sweep")
-    for name, values in (("vin", vin), ("vout", vout), ("iload", iload)):
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"'{name}' is not finite at every point")
 
     # load
     off = np.abs(iload - LOAD_A)

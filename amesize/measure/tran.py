@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from amesize.measure import MeasureError, main as run_main, read_table
+from amesize.measure import MeasureError, main as run_main, read_table, real_columns
 
 FILE_NAME = "tran.dat"
 
@@ -52,14 +52,9 @@ def schedule(time):
 
 
 def load_step(time, vout, iload):
-    time, vout, iload = (np.asarray(values, dtype=float) for values in (time, vout, iload))
-    if time.ndim != 1 or not time.shape == vout.shape == iload.shape:
-        raise MeasureError("the time, output and load columns differ in length")
+    time, vout, iload = real_columns(time=time, vout=vout, iload=iload)
     if time.size < 2:
         raise MeasureError(f"{time.size} time points, too few for a transient run")
-    for name, values in (("time", time), ("vout", vout), ("iload", iload)):
-        if not np.all(np.isfinite(values)):
-            raise MeasureError(f"'{name}' is not finite at every time point")
     check_time(time)
     check_load(time, iload)
 
