@@ -4,9 +4,9 @@ BIN := $(VENV)/bin
 AMESIZE := $(BIN)/amesize
 RECORD := designs/ldo_10ma.toml
 
-.PHONY: all setup netlist layout signoff wiring test clean
+.PHONY: all setup characterise fit fit-check netlist layout signoff wiring test clean
 
-all: signoff wiring
+all: fit-check signoff wiring
 
 setup: $(AMESIZE)
 
@@ -14,6 +14,17 @@ $(AMESIZE): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install -q -e '.[test]'
 	touch $@
+
+characterise: $(AMESIZE)
+	$(AMESIZE) characterise $(RECORD)
+
+# writes the committed fit and its report
+fit: characterise
+	$(AMESIZE) fit $(RECORD)
+
+# rebuilds the fit in build/ and holds it against the committed one
+fit-check: characterise
+	$(AMESIZE) fit $(RECORD) --out build/models/lvt_fit.json --report build/device_fit.md --against models/lvt_fit.json
 
 netlist: $(AMESIZE)
 	$(AMESIZE) netlist $(RECORD)

@@ -1,9 +1,14 @@
 import argparse
+import os
 import sys
 
+# one thread a process: the fit runs one process a core, and ngspice runs are pinned the same way
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
 STAGES = [
-    ("characterise", "ngspice sweeps of the LVT devices at every corner", None),
-    ("fit", "EKV-style fit of the sweeps", None),
+    ("characterise", "ngspice sweeps of the LVT devices at every corner", "amesize.devices.characterise"),
+    ("fit", "EKV-style fit of the sweeps", "amesize.model.fit"),
     ("derive", "small-signal and large-signal expressions", None),
     ("size", "write the sizing record", "amesize.sizing.estimate"),
     ("netlist", "write the schematic netlists from the sizing record", "amesize.netlist.write"),

@@ -65,9 +65,8 @@ def parse(text, names):
     return values
 
 
-def run(deck, names, runs=RUNS, timeout=TIMEOUT_S):
-    """Run `deck` in a fresh folder under `runs` and return the printed figures in `names`."""
-    names = [name.lower() for name in names]
+def execute(deck, runs=RUNS, timeout=TIMEOUT_S):
+    """Run `deck` in a fresh folder under `runs` and return that folder and what ngspice printed."""
     command = binary()
     Path(runs).mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix="run-", dir=runs))
@@ -88,8 +87,14 @@ def run(deck, names, runs=RUNS, timeout=TIMEOUT_S):
     if result.returncode or errors:
         detail = "; ".join(errors[:4]) or "no error line"
         raise NgspiceError(f"{folder}: ngspice failed (exit {result.returncode}): {detail}")
+    return folder, result.stdout
 
+
+def run(deck, names, runs=RUNS, timeout=TIMEOUT_S):
+    """Run `deck` in a fresh folder under `runs` and return the printed figures in `names`."""
+    names = [name.lower() for name in names]
+    folder, printed = execute(deck, runs, timeout)
     try:
-        return parse(result.stdout, names)
+        return parse(printed, names)
     except NgspiceError as err:
         raise NgspiceError(f"{folder}: {err}") from None

@@ -1,0 +1,506 @@
+import json
+import math
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares, minimize_scalar, nnls
+
+from amesize.devices import characterise
+from amesize.devices.characterise import CharacteriseError
+from amesize.model import ekv
+from amesize.sizing import estimate, record
+from amesize.sizing.record import RecordError, display_path, number
+
+FIT = Path("models") / "lvt_fit.json"
+REPORT = Path("reports") / "device_fit.md"
+GENERATED_BY = "amesize fit"
+
+# The region the design uses. The inversion coefficient is taken against a fixed specific
+# current per square (tt, L 1 um, first fit) so that a poor fit cannot move its own region.
+SHEET_CURRENT_A = {"nfet_01v8_lvt": 0.53e-6, "pfet_01v8_lvt": 0.17e-6}
+IC_RANGE = (0.01, 30)
+VDS_RANGE_V = (0.1, 1.5)
+ERROR_LIMIT = 0.10
+JUDGED = ("id", "gm")
+
+# the least-squares pass is followed by one on the cubed residuals, which pulls the worst points in
+REFINE_POWER = 3
+SIGNIFICANT = 7
+# a rebuilt fit equals the committed one when each number agrees to this fraction of its scale
+REBUILD_RTOL = 1e-4
+SCALE = {
+    "is_a": 1e-7, "n": 1, "vt0_v": 1, "gamma": 1, "theta": 1, "lambda": 1, "sigma": 0.1, "zeta": 1,
+    "transition": 1, "weak_offset": 0.1, "weak_drain": 1, "lambda_fall": 0.1, "moderate_offset": 1,
+    "cox_f_um2": 1e-15, "cov_f_um": 1e-16, "charge_scale": 1,
+}
+ERROR_TOLERANCE = 1e-3
+
+START = {
+    "n": 1.3, "vt0_v": 0.45, "gamma": 0.35, "theta": 0.3, "lambda": 0.1, "sigma": 0.01, "zeta": 0.1,
+    "transition": 0.5, "weak_offset": 0.2, "weak_drain": 1.0, "lambda_fall": 0.1, "moderate_offset": 1.0,
+}
+# theta may go a little negative: with the moderate-inversion offset free it takes up the
+# pfet's rise of mobility with charge, and the lookup refuses any point where the current turns
+# negative
+BOUNDS = {
+    "n": (1.0, 3.0), "vt0_v": (-0.3, 1.2), "gamma": (0.0, 2.0), "theta": (-0.5, 5.0), "lambda": (0.0, 3.0),
+    "sigma": (0.0, 0.3), "zeta": (0.0, 10.0), "transition": (0.05, 0.95), "weak_offset": (0.005, 100.0),
+    "weak_drain": (0.5, 6.0), "lambda_fall": (1e-4, 100.0), "moderate_offset": (0.2, 3.0),
+}
+LOGARITHMIC = ("is_a", "weak_offset", "lambda_fall")
+CHARGE_SCALE_LOG = (math.log(0.05), math.log(20.0))
+
+
+class FitError(ValueError):
+    pass
+
+
+# worst error and the limit
+def worst(errors):
+    """Index and value of the largest error by magnitude."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise FitError("no errors to judge")
+    if not np.all(np.isfinite(errors)):
+        raise FitError("an error is not finite")
+    index = int(np.argmax(np.abs(errors)))
+    return index, float(abs(errors[index]))
+
+
+def judge(errors, limit=ERROR_LIMIT):
+    """Worst relative error of each judged quantity and whether the fit is kept."""
+    found = {}
+    for key in JUDGED:
+        if key not in errors:
+            raise FitError(f"no {key} errors to judge")
+        found[key] = worst(errors[key])[1]
+    return found, all(value <= limit for value in found.values())
+
+
+def agrees(predicted, simulated, limit=ERROR_LIMIT):
+    """A prediction agrees with a simulation when it is within the fit's error limit of it."""
+    if not np.isfinite(predicted) or not np.isfinite(simulated) or simulated == 0:
+        raise FitError(f"cannot compare {predicted} with {simulated}")
+    return abs(predicted / simulated - 1) <= limit
+
+
+def relative_error(model, simulated):
+    model, simulated = np.asarray(model, float), np.asarray(simulated, float)
+    if model.shape != simulated.shape:
+        raise FitError(f"{model.shape} model values against {simulated.shape} simulated ones")
+    if np.any(simulated <= 0):
+        raise FitError("a simulated value is not positive, so it has no relative error")
+    return model / simulated - 1
+
+
+# the region the design uses
+def used_region(model, bias, quantities, rejected, l_um, w_um):
+    current = quantities["id"]
+    coefficient = current / (SHEET_CURRENT_A[model] * w_um / l_um)
+    return (
+        ~rejected
+        & (current > 0)
+        & (quantities["gm"] > 0)
+        & (coefficient >= IC_RANGE[0]) & (coefficient <= IC_RANGE[1])
+        & (bias["vds"] >= VDS_RANGE_V[0] - 1e-9) & (bias["vds"] <= VDS_RANGE_V[1] + 1e-9)
+    )
+
+
+# one parameter set
+def unpack(vector):
+    params = dict(zip(ekv.CURRENT, vector))
+    for key in LOGARITHMIC:
+        params[key] = math.exp(params[key])
+    return params
+
+
+def fit_current(model, bias, quantities, ut, l_um, w_um):
+    start = dict(START, is_a=SHEET_CURRENT_A[model] * w_um / l_um)
+    low, high, first = [], [], []
+    for key in ekv.CURRENT:
+        bounds = (start[key] * math.exp(-6), start[key] * math.exp(6)) if key == "is_a" else BOUNDS[key]
+        value = start[key]
+        if key in LOGARITHMIC:
+            bounds, value = (math.log(bounds[0]), math.log(bounds[1])), math.log(value)
+        low.append(bounds[0])
+        high.append(bounds[1])
+        first.append(value)
+
+    vgs, vds, vsb = bias["vgs"], bias["vds"], bias["vsb"]
+    current, gm = quantities["id"], quantities["gm"]
+
+    def residuals(vector):
+        params = unpack(vector)
+        found = ekv.drain_current(params, vgs, vds, vsb, ut)
+        slope = (ekv.drain_current(params, vgs + ekv.STEP_V, vds, vsb, ut) - ekv.drain_current(params, vgs - ekv.STEP_V, vds, vsb, ut)) / (2 * ekv.STEP_V)
+        return np.concatenate([np.log(np.maximum(found, 1e-30) / current), slope / gm - 1])
+
+    def refined(vector):
+        values = residuals(vector)
+        return np.sign(values) * np.abs(values) ** REFINE_POWER
+
+    result = least_squares(residuals, first, bounds=(low, high), x_scale="jac")
+    result = least_squares(refined, result.x, bounds=(low, high), x_scale="jac")
+    return unpack(result.x)
+
+
+def capacitance_solution(params, bias, quantities, ut, l_um, w_um):
+    """Cox and Cov for the given partition, and the squared residual."""
+    cgs, cgd, cgb = ekv.capacitance_shapes(params, bias["vgs"], bias["vds"], bias["vsb"], ut)
+    area = w_um * l_um
+    rows = [
+        (np.column_stack([area * cgs, np.full_like(cgs, w_um)]), quantities["cgs"]),
+        (np.column_stack([area * cgd, np.full_like(cgd, w_um)]), quantities["cgd"]),
+        (np.column_stack([area * (cgs + cgd + cgb), np.full_like(cgs, 2 * w_um)]), quantities["cgg"]),
+    ]
+    # Each residual is taken against the point's cgg, because cgs and cgd fall to nearly
+    # nothing in weak inversion and would otherwise set the whole fit. Neither capacitance
+    # may go negative to make up for the shape.
+    scale = quantities["cgg"][:, None]
+    matrix = np.vstack([columns / scale for columns, _ in rows])
+    target = np.concatenate([values / quantities["cgg"] for _, values in rows])
+    solution, residual = nnls(matrix, target)
+    return {"cox_f_um2": float(solution[0]), "cov_f_um": float(solution[1])}, residual
+
+
+def fit_capacitance(params, bias, quantities, ut, l_um, w_um):
+    # The kit's gate capacitance leaves weak inversion later than the EKV partition of the
+    # current's charges, so the partition takes its own scale on them.
+    def residual(log_scale):
+        trial = dict(params, charge_scale=math.exp(log_scale))
+        return capacitance_solution(trial, bias, quantities, ut, l_um, w_um)[1]
+
+    found = minimize_scalar(residual, bounds=CHARGE_SCALE_LOG, method="bounded", options={"xatol": 1e-4})
+    scale = math.exp(found.x)
+    solution, _ = capacitance_solution(dict(params, charge_scale=scale), bias, quantities, ut, l_um, w_um)
+    return {**solution, "charge_scale": scale}
+
+
+def errors_of(params, bias, quantities, ut, l_um, w_um):
+    found = ekv.small_signal(params, bias["vgs"], bias["vds"], bias["vsb"], ut)
+    found.update(ekv.capacitances(params, bias["vgs"], bias["vds"], bias["vsb"], ut, w_um, l_um))
+    return {key: relative_error(found[key], quantities[key]) for key in ("id", "gm", "gds", "cgg")}
+
+
+def rounded(value):
+    return float(f"{value:.{SIGNIFICANT}g}")
+
+
+def summary(errors, bias):
+    rows = {}
+    for key, values in errors.items():
+        index, value = worst(values)
+        rows[key] = {
+            "median": rounded(float(np.median(np.abs(values)))),
+            "worst": rounded(value),
+            "at": {name: rounded(float(bias[name][index])) for name in ("vgs", "vds", "vsb")},
+        }
+    return rows
+
+
+def fit_geometry(table, index):
+    model, corner = table["model"], table["corner"]
+    l_um, w_um = float(table["lengths_um"][index]), float(table["widths_um"][index])
+    quantities = {key: values[index] for key, values in table["quantities"].items()}
+    mask = used_region(model, table["bias"], quantities, table["rejected"][index], l_um, w_um)
+    where = f"{model} L {number(l_um)} um, W {number(w_um)} um at {corner['name']}"
+    if mask.sum() < len(ekv.CURRENT) * 10:
+        raise FitError(f"{where}: only {int(mask.sum())} points in the used region")
+
+    bias = {key: values[mask] for key, values in table["bias"].items()}
+    quantities = {key: values[mask] for key, values in quantities.items()}
+    ut = ekv.thermal_voltage(corner["temp"])
+    params = fit_current(model, bias, quantities, ut, l_um, w_um)
+    params.update(fit_capacitance(params, bias, quantities, ut, l_um, w_um))
+    params = {key: rounded(value) for key, value in params.items()}
+
+    errors = errors_of(params, bias, quantities, ut, l_um, w_um)
+    worst_errors, accepted = judge(errors)
+    return {
+        "model": model,
+        "corner": corner["name"],
+        "l_um": l_um,
+        "w_um": w_um,
+        "temp_c": corner["temp"],
+        "vsb_range_v": [float(table["bias"]["vsb"].min()), float(table["bias"]["vsb"].max())],
+        # The model holds its form down to VDS 0, but above the judged region it was never fitted.
+        "vds_range_v": [0.0, VDS_RANGE_V[1]],
+        "points": int(mask.sum()),
+        "params": params,
+        "errors": summary(errors, bias),
+        "accepted": accepted,
+    }
+
+
+def fit_table(folder, model, corner_name):
+    table = characterise.load(folder, model, corner_name)
+    return [fit_geometry(table, index) for index in range(len(table["lengths_um"]))]
+
+
+# the whole fit
+def fit_all(rec, limits, tables, jobs=None):
+    corners = estimate.read_corners(limits)
+    if not corners:
+        raise RecordError(f"{display_path(limits)}: no corners")
+    shapes = characterise.geometries(rec)
+    on_disk = sorted(Path(tables).glob("*.json"))
+    known = {characterise.table_stem(model, name) for model in shapes for name in corners}
+    strangers = [path.stem for path in on_disk if path.stem not in known]
+    if strangers:
+        raise FitError(f"{tables}: table {strangers[0]} is of no corner of {display_path(limits)} or no drawn device")
+
+    work = [(model, name) for model in shapes for name in corners]
+    with ProcessPoolExecutor(max_workers=characterise.workers(jobs)) as pool:
+        found = list(pool.map(fit_table, [tables] * len(work), *zip(*work)))
+
+    sets = []
+    for (model, name), results in zip(work, found):
+        expected = sorted(shapes[model])
+        got = sorted((entry["l_um"], entry["w_um"]) for entry in results)
+        if got != [(float(l_um), float(w_um)) for l_um, w_um in expected]:
+            raise FitError(f"the table of {model} at {name} does not hold the geometries the record draws")
+        sets += results
+    return document(rec, sets)
+
+
+def document(rec, sets):
+    return {
+        "generated_by": f"{GENERATED_BY}; do not edit, run the command again",
+        "kit": rec.kit,
+        "model_form": "amesize.model.ekv",
+        "region": {
+            "inversion_coefficient": list(IC_RANGE),
+            "vds_v": list(VDS_RANGE_V),
+            "sheet_current_a": SHEET_CURRENT_A,
+        },
+        "error_limit": ERROR_LIMIT,
+        "units": ekv.UNITS,
+        "sets": sets,
+    }
+
+
+# lookup
+class DeviceFit:
+    def __init__(self, entry):
+        self.entry = entry
+        self.params = entry["params"]
+        self.ut = ekv.thermal_voltage(entry["temp_c"])
+
+    def __getattr__(self, name):
+        try:
+            return self.entry[name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+    def _bias(self, vgs, vds, vsb):
+        vgs, vds, vsb = (np.asarray(value, float) for value in (vgs, vds, vsb))
+        low, high = self.entry["vsb_range_v"]
+        if np.any(vsb < low - 1e-9) or np.any(vsb > high + 1e-9):
+            raise FitError(f"{self.label()}: no fit at body bias VSB {number(float(np.min(vsb)))} to {number(float(np.max(vsb)))} V (fitted {number(low)} to {number(high)} V)")
+        low, high = self.entry["vds_range_v"]
+        if np.any(vds < 0) or np.any(vds > high + 1e-9):
+            raise FitError(f"{self.label()}: no fit at VDS over {number(high)} V or below 0")
+        return vgs, vds, vsb
+
+    def label(self):
+        return f"{self.model} L {number(self.l_um)} um, W {number(self.w_um)} um at {self.corner}"
+
+    def small_signal(self, vgs, vds, vsb=0.0, fingers=1):
+        vgs, vds, vsb = self._bias(vgs, vds, vsb)
+        found = ekv.small_signal(self.params, vgs, vds, vsb, self.ut)
+        conducting = np.broadcast_to(vds > 0, np.shape(found["id"]))
+        if not np.all(np.isfinite(found["id"])) or np.any(found["id"][conducting] <= 0):
+            raise FitError(f"{self.label()}: the model gives no positive current at VGS {vgs}, VDS {vds}, VSB {vsb}")
+        return {key: value * fingers for key, value in found.items()}
+
+    def capacitances(self, vgs, vds, vsb=0.0, fingers=1):
+        vgs, vds, vsb = self._bias(vgs, vds, vsb)
+        found = ekv.capacitances(self.params, vgs, vds, vsb, self.ut, self.w_um, self.l_um)
+        return {key: value * fingers for key, value in found.items()}
+
+    def current(self, vgs, vds, vsb=0.0, fingers=1):
+        return self.small_signal(vgs, vds, vsb, fingers)["id"]
+
+
+class Fits:
+    def __init__(self, data, path="fit"):
+        self.path = path
+        self.data = data
+        self.sets = {}
+        for entry in data["sets"]:
+            key = (entry["model"], entry["corner"], float(entry["l_um"]), float(entry["w_um"]))
+            if key in self.sets:
+                raise FitError(f"{path}: two fits of {key}")
+            self.sets[key] = entry
+
+    def device(self, model, corner, l_um, w_um, rejected_too=False):
+        """The fit of one finger; a geometry, corner or body bias with no fit is refused."""
+        entry = self.sets.get((model, corner, float(l_um), float(w_um)))
+        if entry is None:
+            widths = sorted({key[3] for key in self.sets if key[:3] == (model, corner, float(l_um))})
+            drawn = ", ".join(number(width) for width in widths) or "none"
+            raise FitError(f"{self.path}: no fit of {model} L {number(l_um)} um, W {number(w_um)} um at {corner} (fitted widths: {drawn})")
+        if not entry["accepted"] and not rejected_too:
+            worst_errors = ", ".join(f"{key} {100 * entry['errors'][key]['worst']:.1f}%" for key in JUDGED)
+            raise FitError(f"{self.path}: the fit of {model} L {number(l_um)} um, W {number(w_um)} um at {corner} was rejected (worst {worst_errors})")
+        return DeviceFit(entry)
+
+
+def load(path=FIT):
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise FitError(f"{path}: no such fit") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise FitError(f"{path}: not a readable fit ({err})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("sets"), list):
+        raise FitError(f"{path}: no fitted sets")
+    for entry in data["sets"]:
+        missing = [key for key in ("model", "corner", "l_um", "w_um", "temp_c", "vsb_range_v", "vds_range_v", "params", "errors", "accepted") if key not in entry]
+        missing += [f"params.{key}" for key in ekv.CURRENT + ekv.CAPACITANCE if key not in entry.get("params", {})]
+        if missing:
+            raise FitError(f"{path}: a fitted set has no {missing[0]}")
+        values = [entry["temp_c"], *entry["params"].values()]
+        if any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) for value in values):
+            raise FitError(f"{path}: the set of {entry['model']} at {entry['corner']} holds a value that is not a finite number")
+    return Fits(data, path)
+
+
+# rebuilt against committed
+def differences(committed, rebuilt, rtol=REBUILD_RTOL):
+    """Where a rebuilt fit departs from the committed one by more than the tolerance."""
+    found = []
+    if committed.sets.keys() != rebuilt.sets.keys():
+        missing = sorted(committed.sets.keys() - rebuilt.sets.keys())
+        extra = sorted(rebuilt.sets.keys() - committed.sets.keys())
+        found += [f"set {key} is not rebuilt" for key in missing] + [f"set {key} is new" for key in extra]
+    for key in sorted(committed.sets.keys() & rebuilt.sets.keys()):
+        old, new = committed.sets[key], rebuilt.sets[key]
+        if old["accepted"] != new["accepted"]:
+            found.append(f"{key}: accepted {old['accepted']} against {new['accepted']}")
+        for name, scale in SCALE.items():
+            a, b = old["params"][name], new["params"][name]
+            if abs(a - b) > rtol * max(abs(a), abs(b), scale):
+                found.append(f"{key}: {name} {a} against {b}")
+        for quantity in JUDGED:
+            a, b = old["errors"][quantity]["worst"], new["errors"][quantity]["worst"]
+            if abs(a - b) > ERROR_TOLERANCE:
+                found.append(f"{key}: worst {quantity} error {a} against {b}")
+    return found
+
+
+# report
+def run_name(command):
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, timeout=30, check=True).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        commit = "outside a git work tree"
+    return f"`{command}` at commit {commit}"
+
+
+def percent(value):
+    return f"{100 * value:.1f}"
+
+
+def report(data, run, seconds):
+    sets = data["sets"]
+    lines = [
+        "# LVT device fit",
+        "",
+        f"Generated by {GENERATED_BY} from the ngspice tables of `amesize characterise`. Do not edit.",
+        f"Made by {run}, fitting in {seconds:.0f} s.",
+        "",
+        "Each set is one finger of one device, length and corner. Errors are relative, model against",
+        f"ngspice, over the region the design uses: inversion coefficient {number(IC_RANGE[0])} to {number(IC_RANGE[1])}",
+        f"(drain current over {number(SHEET_CURRENT_A['nfet_01v8_lvt'] * 1e6)} uA per square for the nfet and "
+        f"{number(SHEET_CURRENT_A['pfet_01v8_lvt'] * 1e6)} uA for the pfet), VDS {number(VDS_RANGE_V[0])} to {number(VDS_RANGE_V[1])} V,",
+        "VSB over the characterised range, and no point whose body current passes 1% of its drain current.",
+        f"A set is rejected when its worst ID or gm error passes {percent(ERROR_LIMIT)}%. The gds and cgg errors are given",
+        "for information and are not judged.",
+        "",
+    ]
+    groups = {}
+    for entry in sets:
+        groups.setdefault((entry["model"], entry["l_um"], entry["corner"]), []).append(entry)
+
+    lines += [
+        "| Device | L (um) | Corner | Widths (um) | ID median % | ID worst % | gm median % | gm worst % | gds worst % | cgg worst % | Kept |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for (model, l_um, corner), entries in groups.items():
+        widths = ", ".join(number(entry["w_um"]) for entry in entries)
+        cells = [model, number(l_um), corner, widths]
+        for quantity in ("id", "gm"):
+            cells.append(percent(max(entry["errors"][quantity]["median"] for entry in entries)))
+            cells.append(percent(max(entry["errors"][quantity]["worst"] for entry in entries)))
+        cells += [percent(max(entry["errors"][key]["worst"] for entry in entries)) for key in ("gds", "cgg")]
+        kept = sum(entry["accepted"] for entry in entries)
+        cells.append("all" if kept == len(entries) else f"{kept} of {len(entries)}")
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", "Medians are the largest median over the widths of the row, worst values the largest worst.", ""]
+
+    misses = [entry for entry in sets if not entry["accepted"]]
+    lines += ["## Misses", ""]
+    if not misses:
+        lines += ["None: every set holds its worst ID and gm errors within the limit.", ""]
+    else:
+        lines += [
+            f"{len(misses)} of {len(sets)} sets are rejected. Each stays in `models/lvt_fit.json`, marked as not accepted, and the sizing refuses it.",
+            "",
+            "| Device | L (um) | W (um) | Corner | ID worst % | at VGS, VDS, VSB (V) | gm worst % | at VGS, VDS, VSB (V) |",
+            "|---|---|---|---|---|---|---|---|",
+        ]
+        for entry in misses:
+            cells = [entry["model"], number(entry["l_um"]), number(entry["w_um"]), entry["corner"]]
+            for quantity in JUDGED:
+                worst_error = entry["errors"][quantity]
+                cells += [percent(worst_error["worst"]), ", ".join(number(worst_error["at"][name]) for name in ("vgs", "vds", "vsb"))]
+            lines.append("| " + " | ".join(cells) + " |")
+        lines.append("")
+    return "\n".join(lines)
+
+
+# command
+def add_arguments(parser):
+    parser.add_argument("record", help="sizing record whose finger widths were characterised")
+    parser.add_argument("--limits", default=str(estimate.LIMITS), help="specification whose corners are fitted (default %(default)s)")
+    parser.add_argument("--tables", default=str(characterise.TABLES), help="folder of the characterisation tables (default %(default)s)")
+    parser.add_argument("--out", default=str(FIT), help="fit file to write (default %(default)s)")
+    parser.add_argument("--report", default=str(REPORT), help="report to write (default %(default)s)")
+    parser.add_argument("--against", help="committed fit file the new one must equal within the stated tolerance")
+    parser.add_argument("-j", "--jobs", type=int, help="fits at once (default: the cores this process may use)")
+
+
+def run(args):
+    started = time.monotonic()
+    command = " ".join(["amesize fit", *sys.argv[2:]]) if len(sys.argv) > 2 else "amesize fit"
+    try:
+        rec = record.load(args.record)
+        data = fit_all(rec, args.limits, args.tables, args.jobs)
+        seconds = time.monotonic() - started
+        Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text(report(data, run_name(command), seconds))
+        rebuilt = load(args.out)
+        found = differences(load(args.against), rebuilt) if args.against else []
+    except (RecordError, CharacteriseError, FitError) as err:
+        print(f"amesize fit: {err}", file=sys.stderr)
+        return 1
+
+    misses = [entry for entry in data["sets"] if not entry["accepted"]]
+    for entry in misses:
+        errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'])}%" for key in JUDGED)
+        print(f"rejected: {entry['model']} L {number(entry['l_um'])} um, W {number(entry['w_um'])} um at {entry['corner']}: worst {errors}, over {percent(ERROR_LIMIT)}%")
+    print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s")
+    if found:
+        print(f"amesize fit: {display_path(args.out)} differs from {args.against}:", file=sys.stderr)
+        for line in found[:20]:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    return 0

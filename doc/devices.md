@@ -1,0 +1,72 @@
+# LVT device characterisation and fit
+
+The sizing stage needs the drain current, conductances and gate capacitances of `nfet_01v8_lvt` and `pfet_01v8_lvt` at many thousands of operating points, so it cannot call ngspice for each one. We sweep the kit's models once per corner, fit a compact EKV-style model to the sweeps, and commit the fitted parameters in `models/lvt_fit.json`. The sizing reads only that file.
+
+## Characterisation
+
+`amesize characterise designs/ldo_10ma.toml` runs one ngspice deck per device and corner of `signoff/ldo.limits.toml`. Each deck holds one finger of every geometry the record draws, each with its own drain and body ammeter, and sweeps VGS from 0 to 1.8 V in 25 mV steps at every VDS and VSB of the grid below. The kit's LVT models are binned in width, so each finger width the record draws is characterised on its own (design review R2). Instances are written the way `amesize netlist` writes them (`w`, `l`, `nf=1`, no diffusion areas).
+
+| Grid | Values |
+|---|---|
+| L (um) | 0.35, 0.5, 1, 2, and the pass device's L when it differs |
+| Finger W (um) | every finger width the record draws for the model (today 2, 4, 5 for the nfet and 0.42, 1, 2, 4, 5, 10 for the pfet) |
+| VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8 |
+| VSB (V) | 0, 0.2, 0.4, 0.6, 0.8 |
+
+Every n-well sits at VIN, so the pfet body steps from its source up toward VIN. The plan's range ends at 0.6 V, but the input pair's source sits at VREF plus VSG, about 0.7 V under a 1.8 V VIN, so the grid goes on to 0.8 V. The nfet body is at VSS and steps below its source over the same range, for the devices whose source is above VSS. A point whose body current passes 1% of its drain current is marked as forward-biased and left out of the fit. With the body in the right sense this only catches points under about 0.3 nA, where the gmin current of the junctions is larger than the channel current. A pfet with its body at VSS forward-biases the well and is rejected at every point.
+
+Each point keeps ID, the body current, gm, gds, gmb, cgg, cgs and cgd (the last two with the sign that makes them positive). The tables go to `build/devices/` as one npz file and one JSON file per device and corner. A deck is refused above 400,000 device points, and its table is checked against the grid before it is saved. A run that errors, a missing sweep or a value that is not finite stops the stage.
+
+## Model
+
+The model is in `amesize/model/ekv.py`. It keeps the EKV form, with the drain current set by the normalised inversion charges at source and drain, and adds what the LVT devices need.
+
+| Parameter | Meaning |
+|---|---|
+| `is_a` | specific current of one finger |
+| `n` | slope factor at VSB 0, falling with VSB as 1/sqrt(2phiF + VSB) |
+| `vt0_v` | threshold at VSB 0 and VDS 0 |
+| `gamma` | body effect, against a fixed 2phiF of 0.8 V |
+| `theta` | mobility degradation with inversion charge (may go slightly negative, see below) |
+| `lambda`, `lambda_fall` | channel-length modulation, falling with inversion charge as 1/(1 + lambda_fall q) |
+| `sigma` | drain-induced threshold shift |
+| `zeta` | velocity saturation |
+| `transition`, `weak_offset` | shape of the moderate-inversion transition (0.5 and 1 give the plain EKV relation) |
+| `moderate_offset` | linear term of the current in the charge, q(q + c) (1 for plain EKV) |
+| `weak_drain` | VDS scale of the weak-inversion triode (1 for plain EKV) |
+| `cox_f_um2`, `cov_f_um`, `charge_scale` | gate capacitance per area, overlap capacitance per width, and a scale on the charges in the EKV partition |
+
+The LVT pfet departs from the plain EKV form in three ways, and each took a parameter.
+
+- It leaves weak inversion over a much wider span of VGS (its gm/ID falls from 27 to 21 /V while ID is still under 30 nA in a 5 um finger), so the source charge uses the BSIM4 moderate-inversion form with a fitted width, and the current is q(q + c) as in BSIM4 rather than q(q + 1).
+- In weak inversion its current rises with VDS as 1 - exp(-VDS/(m UT)) with m of 1.6 to 2.4, not m = 1, so VDS is scaled there by `weak_drain`.
+- Its output slope falls with inversion level (an Early voltage near 1.4 V in weak inversion at L 1 um, lambda near 0.05 /V in strong), hence `lambda_fall`.
+
+The drain charge follows from the source charge through the EKV charge-voltage relation 2q + ln q = (VP - V)/UT, solved with a few Newton steps on the Lambert W function. In deep weak inversion the model reduces to gm/ID = 1/(n UT), which a unit test holds. With the moderate-inversion offset free, `theta` fits to between about -0.4 and 0.3 /V. A negative value can drive the mobility term to zero far above the fitted region, so the lookup refuses any point where the model's current is not positive.
+
+## Fit
+
+`amesize fit designs/ldo_10ma.toml` fits one parameter set per device, length, finger width and corner with `scipy.optimize.least_squares`, on the log ratio of ID and the relative error of gm. A second pass on the cubed residuals pulls in the worst points. The capacitances are fitted afterwards by non-negative least squares on cgs, cgd and cgg, each taken against the point's cgg, with the charge scale of the partition found by a bounded one-dimensional search around it.
+
+Errors are judged over the region the design uses.
+
+| Bound | Value | Why |
+|---|---|---|
+| Inversion coefficient | 0.01 to 30 | the pass device runs from about 0.012 (leakage at ff_hot_rhigh) and 0.03 (no load) to about 20 (10 mA) |
+| VDS | 0.1 to 1.5 V | the pass device at dropout sits at 0.12 V, and no device of the regulator sees more than 1.5 V |
+| VSB | the whole grid | |
+
+The inversion coefficient is ID over a fixed specific current per square (0.53 uA for the nfet and 0.17 uA for the pfet, from a first fit at tt and L 1 um), so that a poor fit cannot move its own region. A set whose worst ID or gm error passes 10% is rejected. It stays in the file, marked as not accepted, and `Fits.device` refuses it unless the caller asks for rejected sets too. A request for a finger width, length, corner or body bias that was not fitted is refused.
+
+`reports/device_fit.md` gives the median and worst errors per device, length and corner, and lists every rejected set with the bias of its worst point. CI runs the characterisation and the fit again with `make fit-check` and compares the new file with the committed one. They must agree to 1e-4 of each parameter's size and to 0.1 percentage point in each worst error, with the same sets kept.
+
+## Using the fit
+
+```python
+from amesize.model import fit
+
+fits = fit.load()
+passdev = fits.device("pfet_01v8_lvt", "ss_cold", l_um=1, w_um=5)
+passdev.small_signal(vgs=0.8, vds=0.2, vsb=0, fingers=624)   # id, gm, gds, gmb
+passdev.capacitances(vgs=0.8, vds=0.2, fingers=624)          # cgs, cgd, cgg
+```
