@@ -137,8 +137,8 @@ CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.4, "temp": 100.0}
 
 
 @pytest.mark.parametrize("model, body, drain, sweep", [
-    (NFET, "0 -0.2 -0.4 -0.6 -0.8", "0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.5 1.8", "dc VG 0 1.8 0.025"),
-    (PFET, "0 0.2 0.4 0.6 0.8", "-0.05 -0.1 -0.2 -0.3 -0.45 -0.6 -0.9 -1.2 -1.5 -1.8", "dc VG 0 -1.8 -0.025"),
+    (NFET, "0 -0.2 -0.4 -0.6 -0.8 -1", "0.05 0.1 0.2 0.3 0.45 0.6 0.9 1.2 1.5 1.8", "dc VG 0 1.8 0.025"),
+    (PFET, "0 0.2 0.4 0.6 0.8 1", "-0.05 -0.1 -0.2 -0.3 -0.45 -0.6 -0.9 -1.2 -1.5 -1.8", "dc VG 0 -1.8 -0.025"),
 ])
 def test_deck(model, body, drain, sweep):
     lines = characterise.deck("/kit/sky130.lib.spice", CORNER, model, [(0.35, 0.84), (2, 3)]).splitlines()
@@ -154,7 +154,7 @@ def test_deck(model, body, drain, sweep):
     assert f"wrdata table.txt {' '.join(characterise.saved_vectors(model, 2))}" in lines
 
 
-@pytest.mark.parametrize("count, points", [(109, 397_850), (110, 401_500)])
+@pytest.mark.parametrize("count, points", [(91, 398_580), (92, 402_960)])
 def test_deck_point_limit(count, points):
     shapes = [(1, 1)] * count
     if points <= characterise.MAX_POINTS:

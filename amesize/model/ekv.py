@@ -12,11 +12,11 @@ EXPONENT_LIMIT = 60.0
 
 CURRENT = (
     "is_a", "n", "vt0_v", "gamma", "theta", "lambda", "sigma", "zeta", "transition", "weak_offset",
-    "weak_drain", "lambda_fall", "moderate_offset",
+    "weak_drain", "lambda_fall", "moderate_offset", "theta_square",
 )
 CAPACITANCE = ("cox_f_um2", "cov_f_um", "charge_scale")
 UNITS = {
-    "is_a": "A", "n": "", "vt0_v": "V", "gamma": "V^0.5", "theta": "1/V", "lambda": "1/V", "sigma": "V/V",
+    "is_a": "A", "n": "", "vt0_v": "V", "gamma": "V^0.5", "theta": "1/V", "theta_square": "1/V", "lambda": "1/V", "sigma": "V/V",
     "zeta": "1/V", "transition": "", "weak_offset": "", "weak_drain": "", "lambda_fall": "", "moderate_offset": "",
     "cox_f_um2": "F/um^2", "cov_f_um": "F/um", "charge_scale": "",
 }
@@ -25,7 +25,8 @@ MEANING = {
     "n": "slope factor at VSB 0",
     "vt0_v": "threshold at VSB 0 and VDS 0",
     "gamma": "body effect",
-    "theta": "mobility degradation with inversion charge",
+    "theta": "mobility degradation, linear in the vertical field",
+    "theta_square": "mobility degradation, quadratic in the vertical field",
     "lambda": "channel-length modulation",
     "sigma": "drain-induced threshold shift",
     "zeta": "velocity saturation",
@@ -91,12 +92,23 @@ def charges(params, vgs, vds, vsb, ut):
     return source, drain_charge(source, vds / drain_scale(params, source), ut), slope
 
 
+def vertical_field(params, source, drain, slope, vsb, ut):
+    """Gate overdrive plus twice the body-effect threshold shift, in volts (BSIM4 mobMod 0 takes VGST + 2 VTH)."""
+    body = params["gamma"] * (np.sqrt(PHI_V + vsb) - math.sqrt(PHI_V))
+    return slope * ut * (source + drain) + 2 * body
+
+
 def drain_current(params, vgs, vds, vsb, ut):
     vgs, vds, vsb = (np.asarray(value, float) for value in (vgs, vds, vsb))
     source, drain, slope = charges(params, vgs, vds, vsb, ut)
     offset = params["moderate_offset"]
     forward, reverse = source * (source + offset), drain * (drain + offset)
-    field = 1 + slope * ut * (params["theta"] * (source + drain) + 2 * params["zeta"] * (source - drain))
+
+    # The body bias raises the vertical field at a given charge, so the pfet's triode gm at
+    # high VGS and VSB 0.8 V falls faster than the charge alone gives.
+    vertical = vertical_field(params, source, drain, slope, vsb, ut)
+    mobility = 1 + params["theta"] * vertical + (params["theta_square"] * vertical) ** 2
+    field = mobility + 2 * slope * ut * params["zeta"] * (source - drain)
     modulation = 1 + params["lambda"] * vds / (1 + params["lambda_fall"] * source)
     return params["is_a"] * (forward - reverse) * modulation / field
 

@@ -34,7 +34,7 @@ SIGNIFICANT = 7
 REBUILD_RTOL = 1e-4
 SCALE = {
     "is_a": 1e-7, "n": 1, "vt0_v": 1, "gamma": 1, "theta": 1, "lambda": 1, "sigma": 0.1, "zeta": 1,
-    "transition": 1, "weak_offset": 0.1, "weak_drain": 1, "lambda_fall": 0.1, "moderate_offset": 1,
+    "transition": 1, "weak_offset": 0.1, "weak_drain": 1, "lambda_fall": 0.1, "moderate_offset": 1, "theta_square": 1,
     "cox_f_um2": 1e-15, "cov_f_um": 1e-16, "charge_scale": 1,
 }
 ERROR_TOLERANCE = 1e-3
@@ -42,14 +42,16 @@ ERROR_TOLERANCE = 1e-3
 START = {
     "n": 1.3, "vt0_v": 0.45, "gamma": 0.35, "theta": 0.3, "lambda": 0.1, "sigma": 0.01, "zeta": 0.1,
     "transition": 0.5, "weak_offset": 0.2, "weak_drain": 1.0, "lambda_fall": 0.1, "moderate_offset": 1.0,
+    "theta_square": 0.1,
 }
-# theta may go a little negative: with the moderate-inversion offset free it takes up the
-# pfet's rise of mobility with charge, and the lookup refuses any point where the current turns
-# negative
+# theta may go negative against theta_square, and the lookup refuses any point where the
+# current turns negative. lambda reaches 10/V because at L 0.35 um the falling channel-length
+# modulation also carries the weak-inversion DIBL.
 BOUNDS = {
-    "n": (1.0, 3.0), "vt0_v": (-0.3, 1.2), "gamma": (0.0, 2.0), "theta": (-0.5, 5.0), "lambda": (0.0, 3.0),
+    "n": (1.0, 3.0), "vt0_v": (-0.3, 1.2), "gamma": (0.0, 2.0), "theta": (-0.5, 5.0), "lambda": (0.0, 10.0),
     "sigma": (0.0, 0.3), "zeta": (0.0, 10.0), "transition": (0.05, 0.95), "weak_offset": (0.005, 100.0),
     "weak_drain": (0.5, 6.0), "lambda_fall": (1e-4, 100.0), "moderate_offset": (0.2, 3.0),
+    "theta_square": (0.0, 5.0),
 }
 LOGARITHMIC = ("is_a", "weak_offset", "lambda_fall")
 CHARGE_SCALE_LOG = (math.log(0.05), math.log(20.0))
@@ -345,7 +347,7 @@ class Fits:
             drawn = ", ".join(number(width) for width in widths) or "none"
             raise FitError(f"{self.path}: no fit of {model} L {number(l_um)} um, W {number(w_um)} um at {corner} (fitted widths: {drawn})")
         if not entry["accepted"] and not rejected_too:
-            worst_errors = ", ".join(f"{key} {100 * entry['errors'][key]['worst']:.1f}%" for key in JUDGED)
+            worst_errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'], 2)}%" for key in JUDGED)
             raise FitError(f"{self.path}: the fit of {model} L {number(l_um)} um, W {number(w_um)} um at {corner} was rejected (worst {worst_errors})")
         return DeviceFit(entry)
 
@@ -403,8 +405,8 @@ def run_name(command):
     return f"`{command}` at commit {commit}"
 
 
-def percent(value):
-    return f"{100 * value:.1f}"
+def percent(value, digits=1):
+    return f"{100 * value:.{digits}f}"
 
 
 def report(data, run, seconds):
@@ -442,7 +444,12 @@ def report(data, run, seconds):
         kept = sum(entry["accepted"] for entry in entries)
         cells.append("all" if kept == len(entries) else f"{kept} of {len(entries)}")
         lines.append("| " + " | ".join(cells) + " |")
-    lines += ["", "Medians are the largest median over the widths of the row, worst values the largest worst.", ""]
+    lines += [
+        "",
+        "Medians are the largest median over the widths of the row, worst values the largest worst.",
+        "A row's worst error can round to 10.0 and still be over the limit, so the misses below give two decimals.",
+        "",
+    ]
 
     misses = [entry for entry in sets if not entry["accepted"]]
     lines += ["## Misses", ""]
@@ -459,7 +466,7 @@ def report(data, run, seconds):
             cells = [entry["model"], number(entry["l_um"]), number(entry["w_um"]), entry["corner"]]
             for quantity in JUDGED:
                 worst_error = entry["errors"][quantity]
-                cells += [percent(worst_error["worst"]), ", ".join(number(worst_error["at"][name]) for name in ("vgs", "vds", "vsb"))]
+                cells += [percent(worst_error["worst"], 2), ", ".join(number(worst_error["at"][name]) for name in ("vgs", "vds", "vsb"))]
             lines.append("| " + " | ".join(cells) + " |")
         lines.append("")
     return "\n".join(lines)
@@ -495,7 +502,7 @@ def run(args):
 
     misses = [entry for entry in data["sets"] if not entry["accepted"]]
     for entry in misses:
-        errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'])}%" for key in JUDGED)
+        errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'], 2)}%" for key in JUDGED)
         print(f"rejected: {entry['model']} L {number(entry['l_um'])} um, W {number(entry['w_um'])} um at {entry['corner']}: worst {errors}, over {percent(ERROR_LIMIT)}%")
     print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s")
     if found:

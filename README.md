@@ -44,7 +44,7 @@ The sizing record holds the pass device and every other device of the regulator,
 
 | Part | State |
 |---|---|
-| Device fit | Built. 87 of 288 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses; every pfet set misses (worst 12 to 51% in ID). See `reports/device_fit.md`. |
+| Device fit | Built. 278 of 288 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 10 misses are pfet sets at ff_cold and fs_cold, worst 12.1% in gm. See `reports/device_fit.md` and `doc/devices.md`. |
 | Derivation | Not built |
 | Sizing | Pass device only (`amesize size --estimate`); the other devices are set by hand |
 | Layout | `ldo_pass` only |

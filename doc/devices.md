@@ -11,9 +11,9 @@ The sizing stage needs the drain current, conductances and gate capacitances of 
 | L (um) | 0.35, 0.5, 1, 2, and the pass device's L when it differs |
 | Finger W (um) | every finger width the record draws for the model (today 2, 4, 5 for the nfet and 0.42, 1, 2, 4, 5, 10 for the pfet) |
 | VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8 |
-| VSB (V) | 0, 0.2, 0.4, 0.6, 0.8 |
+| VSB (V) | 0, 0.2, 0.4, 0.6, 0.8, 1.0 |
 
-Every n-well sits at VIN, so the pfet body steps from its source up toward VIN. The plan's range ends at 0.6 V, but the input pair's source sits at VREF plus VSG, about 0.7 V under a 1.8 V VIN, so the grid goes on to 0.8 V. The nfet body is at VSS and steps below its source over the same range, for the devices whose source is above VSS. A point whose body current passes 1% of its drain current is marked as forward-biased and left out of the fit. With the body in the right sense this only catches points under about 0.3 nA, where the gmin current of the junctions is larger than the channel current. A pfet with its body at VSS forward-biases the well and is rejected at every point.
+Every n-well sits at VIN, so the pfet body steps from its source up toward VIN. The plan's range ends at 0.6 V, but the input pair's source sits at VREF plus VSG, and at ff_hot with VIN 1.8 V that is 0.80 V under the body (0.26 uA in one 10 um finger, from an ngspice operating point), so the grid goes on to 1.0 V. The nfet body is at VSS and steps below its source over the same range, for the devices whose source is above VSS. A point whose body current passes 1% of its drain current is marked as forward-biased and left out of the fit. With the body in the right sense this only catches points under about 0.3 nA, where the gmin current of the junctions is larger than the channel current. A pfet with its body at VSS forward-biases the well and is rejected at every point.
 
 Each point keeps ID, the body current, gm, gds, gmb, cgg, cgs and cgd (the last two with the sign that makes them positive). The tables go to `build/devices/` as one npz file and one JSON file per device and corner. A deck is refused above 400,000 device points, and its table is checked against the grid before it is saved. A run that errors, a missing sweep or a value that is not finite stops the stage.
 
@@ -59,6 +59,19 @@ Errors are judged over the region the design uses.
 The inversion coefficient is ID over a fixed specific current per square (0.53 uA for the nfet and 0.17 uA for the pfet, from a first fit at tt and L 1 um), so that a poor fit cannot move its own region. A set whose worst ID or gm error passes 10% is rejected. It stays in the file, marked as not accepted, and `Fits.device` refuses it unless the caller asks for rejected sets too. A request for a finger width, length, corner or body bias that was not fitted is refused.
 
 `reports/device_fit.md` gives the median and worst errors per device, length and corner, and lists every rejected set with the bias of its worst point. CI runs the characterisation and the fit again with `make fit-check` and compares the new file with the committed one. They must agree to 1e-4 of each parameter's size and to 0.1 percentage point in each worst error, with the same sets kept.
+
+## Attempts
+
+Three model forms were fitted over the whole grid before the one above. Each line is `amesize fit designs/ldo_10ma.toml -j 2` on the working tree over commit 61a3fc1, pinned to two cores, with the tables of `amesize characterise` at VSB up to 0.8 V.
+
+| Form | Sets kept of 288 | pfet sets kept |
+|---|---|---|
+| EKV with the BSIM4 moderate-inversion transition, slope factor falling with VSB, velocity saturation, and the plain EKV drain charge | 36 | 0 |
+| The same with the drain charge from the source charge through 2q + ln q, and a bounded capacitance fit | 87 | 0 |
+| Weak-inversion drain scale, channel-length modulation falling with charge, q(q + c) | 175 | 82 |
+| Mobility degradation in the vertical field with the body term and a quadratic term (the form above) | 284 | 188 |
+
+With the grid extended to VSB 1.0 V the form above keeps 278 sets, and the 10 it rejects are pfet sets at ff_cold and fs_cold with worst errors of 10.0 to 12.1% (`reports/device_fit.md`).
 
 ## Using the fit
 
