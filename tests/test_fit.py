@@ -233,7 +233,7 @@ def test_width_without_fit_refused(fits):
 
 
 def test_rejected_set_refused(fits, raised):
-    worst = ", ".join(f"{key} {100 * raised['errors'][key]['worst']:.1f}%" for key in fit.JUDGED)
+    worst = ", ".join(f"{key} {100 * raised['errors'][key]['worst']:.2f}%" for key in fit.JUDGED)
     with pytest.raises(FitError, match=re.escape(f"L 1 um, W 1 um at ss_hot was rejected (worst {worst})")):
         fits.device(NFET, "ss_hot", 1, 1)
     device = fits.device(NFET, "ss_hot", 1, 1, rejected_too=True)
