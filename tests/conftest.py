@@ -4,9 +4,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from amesize.devices import ngspice
+from amesize.devices import characterise, ngspice
+from amesize.model import ekv
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases"
@@ -51,3 +53,30 @@ def post(folder, bench):
         [sys.executable, "-m", f"amesize.measure.{bench}"],
         capture_output=True, text=True, env=environment, cwd=REPO, timeout=60,
     )
+
+
+def model_table(model, corner, shapes, params, vgs, vds, vsb):
+    """A characterise table whose devices follow the EKV model exactly; params(l_um, w_um) gives each set."""
+    bias = {
+        "vgs": np.tile(vgs, len(vds) * len(vsb)),
+        "vds": np.tile(np.repeat(vds, len(vgs)), len(vsb)),
+        "vsb": np.repeat(vsb, len(vds) * len(vgs)),
+    }
+    ut = ekv.thermal_voltage(corner["temp"])
+    found = []
+    for l_um, w_um in shapes:
+        values = ekv.small_signal(params(l_um, w_um), bias["vgs"], bias["vds"], bias["vsb"], ut)
+        values.update(ekv.capacitances(params(l_um, w_um), bias["vgs"], bias["vds"], bias["vsb"], ut, w_um, l_um))
+        values["ib"] = 1e-4 * values["id"]
+        found.append(values)
+    quantities = {key: np.array([values[key] for values in found]) for key in characterise.QUANTITIES}
+    return {
+        "model": model,
+        "corner": corner,
+        "lengths_um": np.array([shape[0] for shape in shapes], float),
+        "widths_um": np.array([shape[1] for shape in shapes], float),
+        "rejected": characterise.forward_biased(quantities),
+        "bias": bias,
+        "quantities": quantities,
+        "run": "build/ngspice/devices/run-1",
+    }

@@ -1,3 +1,4 @@
+import json
 import os
 import shutil
 import subprocess
@@ -54,3 +55,34 @@ def test_one_contact_per_column_is_caught(repo, tmp_path):
     reading = wiring_in(faulty)
     assert reading.returncode == 1
     assert "over the 2 ohm budget" in reading.stderr
+
+
+def body_rejections(copy, runs):
+    """Share of a pfet finger's points over 1 nA that the body-current check rejects, in a copy."""
+    script = (
+        "import json, sys\n"
+        "from amesize.devices import characterise\n"
+        "corner = {'name': 'tt', 'process': 'tt', 'vdd': 1.6, 'temp': 27.0}\n"
+        "table = characterise.characterise('sky130A', corner, 'pfet_01v8_lvt', [(1, 5)], sys.argv[1], vds=(0.6,), vsb=(0.8,))\n"
+        "conducting = table['quantities']['id'][0] > 1e-9\n"
+        "print(json.dumps([int(conducting.sum()), int(table['rejected'][0][conducting].sum())]))\n"
+    )
+    done = subprocess.run([sys.executable, "-c", script, str(runs)], cwd=copy, capture_output=True, text=True, env=_env(copy))
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+@pytest.mark.slow
+def test_body_below_source_is_caught(repo, tmp_path):
+    clean = tmp_path / "clean"
+    tracked_copy(repo, clean)
+    conducting, rejected = body_rejections(clean, tmp_path / "runs-clean")
+    assert conducting > 20 and rejected == 0
+
+    faulty = tmp_path / "faulty"
+    tracked_copy(repo, faulty)
+    patch = FAULTS / "body_below_source.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=faulty, check=True, capture_output=True)
+    conducting, rejected = body_rejections(faulty, tmp_path / "runs-faulty")
+    assert conducting > 20 and rejected == conducting

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from amesize.devices import characterise
-from amesize.model import ekv, fit
+from amesize.model import fit
 from amesize.model.fit import FitError
+from conftest import model_table
 
 NFET = "nfet_01v8_lvt"
 TT = {"name": "tt", "process": "tt", "vdd": 1.6, "temp": 27.0}
@@ -33,29 +34,8 @@ def true_params(w_um):
 
 def synthetic_table(corner):
     """A characterise table whose devices follow the model exactly."""
-    bias = {
-        "vgs": np.tile(VGS, len(VDS) * len(VSB)),
-        "vds": np.tile(np.repeat(VDS, len(VGS)), len(VSB)),
-        "vsb": np.repeat(VSB, len(VDS) * len(VGS)),
-    }
-    ut = ekv.thermal_voltage(corner["temp"])
-    found = []
-    for w_um in WIDTHS_UM:
-        values = ekv.small_signal(true_params(w_um), bias["vgs"], bias["vds"], bias["vsb"], ut)
-        values.update(ekv.capacitances(true_params(w_um), bias["vgs"], bias["vds"], bias["vsb"], ut, w_um, L_UM))
-        values["ib"] = 1e-4 * values["id"]
-        found.append(values)
-    quantities = {key: np.array([values[key] for values in found]) for key in characterise.QUANTITIES}
-    return {
-        "model": NFET,
-        "corner": corner,
-        "lengths_um": np.full(len(WIDTHS_UM), L_UM),
-        "widths_um": np.array(WIDTHS_UM),
-        "rejected": characterise.forward_biased(quantities),
-        "bias": bias,
-        "quantities": quantities,
-        "run": "build/ngspice/devices/run-1",
-    }
+    shapes = [(L_UM, w_um) for w_um in WIDTHS_UM]
+    return model_table(NFET, corner, shapes, lambda l_um, w_um: true_params(w_um), VGS, VDS, VSB)
 
 
 def point(table, vgs, vds, vsb):

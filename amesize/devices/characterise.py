@@ -1,6 +1,6 @@
 import json
-import sys
 import os
+import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

@@ -221,7 +221,7 @@ def fit_geometry(table, index):
     params = {key: rounded(value) for key, value in params.items()}
 
     errors = errors_of(params, bias, quantities, ut, l_um, w_um)
-    worst_errors, accepted = judge(errors)
+    _, accepted = judge(errors)
     return {
         "model": model,
         "corner": corner["name"],

@@ -38,7 +38,7 @@ Each stage of `amesize` reads files and writes files (`amesize --help` lists the
 | `amesize layout` | the sizing record | `build/gds/ldo_pass.gds` |
 | `amesize wiring` | an extracted netlist with wiring resistors | the VIN and VOUT wiring resistance, against 2 ohm |
 
-The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices and fits them again (`make fit-check`), and the new fit must equal `models/lvt_fit.json` within the tolerance given in `doc/devices.md`. The derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
+The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices and fits them again (`make fit-check`), and the new fit must equal `models/lvt_fit.json` within the tolerance given in `doc/devices.md`. `make fit` writes the committed fit and `reports/device_fit.md` after a change to the model, the grid or the record's finger widths. The derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
 
 ## Status
 

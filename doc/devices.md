@@ -13,7 +13,7 @@ The sizing stage needs the drain current, conductances and gate capacitances of 
 | VDS (V) | 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8 |
 | VSB (V) | 0, 0.2, 0.4, 0.6, 0.8, 1.0 |
 
-Every n-well sits at VIN, so the pfet body steps from its source up toward VIN. The plan's range ends at 0.6 V, but the input pair's source sits at VREF plus VSG, and at ff_hot with VIN 1.8 V that is 0.80 V under the body (0.26 uA in one 10 um finger, from an ngspice operating point), so the grid goes on to 1.0 V. The nfet body is at VSS and steps below its source over the same range, for the devices whose source is above VSS. A point whose body current passes 1% of its drain current is marked as forward-biased and left out of the fit. With the body in the right sense this only catches points under about 0.3 nA, where the gmin current of the junctions is larger than the channel current. A pfet with its body at VSS forward-biases the well and is rejected at every point.
+Every n-well sits at VIN, so the pfet body steps from its source up toward VIN. The plan's range ends at 0.6 V, but the input pair's source sits at VREF plus VSG, and at ff_hot with VIN 1.8 V that is 0.80 V under the body (0.26 uA in one 10 um finger, from an ngspice operating point), so the grid goes on to 1.0 V. The nfet body is at VSS and steps below its source over the same range, for the devices whose source is above VSS. A point whose body current passes 1% of its drain current is marked as forward-biased and left out of the fit. With the body in the right sense this only catches points under about 0.3 nA, where the gmin current of the junctions is larger than the channel current. A pfet with its body at VSS forward-biases the well and is rejected at every point. The planted fault `tests/faults/body_below_source.patch` steps the body the wrong way, and `tests/test_faults.py` checks that every conducting point of a pfet finger is then rejected.
 
 Each point keeps ID, the body current, gm, gds, gmb, cgg, cgs and cgd (the last two with the sign that makes them positive). The tables go to `build/devices/` as one npz file and one JSON file per device and corner. A deck is refused above 400,000 device points, and its table is checked against the grid before it is saved. A run that errors, a missing sweep or a value that is not finite stops the stage.
 
