@@ -29,7 +29,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The LVT models are binned in width. At ff, 100 C and L 1 um the pfet leaks 1.5 nA/um in 7 um fingers and 6.6 nA/um in 1 um fingers, so a pass device fitted at 7 um and drawn in 1.65 um fingers leaks 7.4 uA instead of 2.7 uA and VOUT rises at no load.
      - High
      - Characterisation and fit are keyed by finger width, the pfet body steps from its source to VIN, points with body current above 1% of drain current are rejected, and the no-load rule is checked at the drawn width at VSG 60 mV. The specification gains ff_hot_rhigh.
-     - In part. ``amesize size --estimate`` runs the drawn 5 um finger at ff_hot_rhigh and VSD 0.6 V. Since R17 the rule is taken at the smallest VSG the push side reaches rather than at 60 mV: the 3120 um array carries 6.3 uA at VSG 0 and 14.3 uA at the 43.7 mV the push side reaches, under the 16 uA allowed, and a figure at or above it is refused. The fit part brings the unit test in which a 7 um fit checked at 1 um fails, and the operating point of the drawn array against the fit. The dc row at ff_hot_rhigh comes with the regulator as a whole.
+     - In part. ``amesize size --estimate`` runs the drawn 5 um finger at ff_hot_rhigh and VSD 0.6 V. Since R17 the rule is taken at the smallest VSG the push side reaches rather than at 60 mV: the 3120 um array carries 6.3 uA at VSG 0 and 14.3 uA at the 43.7 mV the push side reaches, under the 16 uA allowed, and a figure at or above it is refused. The fit is keyed by finger width and corner, its pfet body steps from 0 to 1.0 V above the source, and points with body current over 1% are left out (``tests/faults/body_below_source.patch`` plants the wrong body sense and every conducting point is then rejected). With the operating points of ``tests/test_device_fit_kit.py`` and ``models/lvt_fit.json`` of commit eb3689d, a pfet fitted at 7 um fingers and scaled to 1 um predicts 1.42 nA against 6.63 nA from ngspice at ff_hot_rhigh, VSG 0, VSD 0.6 V, and the comparison fails as it must. The fit of the drawn 5 um finger gives 9.88 and 30.7 nA at VSG 0 and 60 mV against 10.07 and 30.96 nA from ngspice. The dc row at ff_hot_rhigh comes with the regulator as a whole.
    * - R3
      - The quiescent budget could not hold both phase margin and PSRR
      - At ss_cold, VIN 1.4 V, 0 mA and 50 pF a 200 kohm divider leaves the pass device 4.4 uA and 108 uS, so the output pole stays below about 340 kHz and the loop gain at 10 kHz supports only about -31 dB against the -40 dB row.

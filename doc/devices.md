@@ -27,7 +27,7 @@ The model is in `amesize/model/ekv.py`. It keeps the EKV form, with the drain cu
 | `n` | slope factor at VSB 0, falling with VSB as 1/sqrt(2phiF + VSB) |
 | `vt0_v` | threshold at VSB 0 and VDS 0 |
 | `gamma` | body effect, against a fixed 2phiF of 0.8 V |
-| `theta` | mobility degradation with inversion charge (may go slightly negative, see below) |
+| `theta`, `theta_square` | mobility degradation, linear and quadratic in the vertical field |
 | `lambda`, `lambda_fall` | channel-length modulation, falling with inversion charge as 1/(1 + lambda_fall q) |
 | `sigma` | drain-induced threshold shift |
 | `zeta` | velocity saturation |
@@ -36,17 +36,18 @@ The model is in `amesize/model/ekv.py`. It keeps the EKV form, with the drain cu
 | `weak_drain` | VDS scale of the weak-inversion triode (1 for plain EKV) |
 | `cox_f_um2`, `cov_f_um`, `charge_scale` | gate capacitance per area, overlap capacitance per width, and a scale on the charges in the EKV partition |
 
-The LVT pfet departs from the plain EKV form in three ways, and each took a parameter.
+The LVT pfet departs from the plain EKV form in four ways, and each took a parameter or two.
 
 - It leaves weak inversion over a much wider span of VGS (its gm/ID falls from 27 to 21 /V while ID is still under 30 nA in a 5 um finger), so the source charge uses the BSIM4 moderate-inversion form with a fitted width, and the current is q(q + c) as in BSIM4 rather than q(q + 1).
 - In weak inversion its current rises with VDS as 1 - exp(-VDS/(m UT)) with m of 1.6 to 2.4, not m = 1, so VDS is scaled there by `weak_drain`.
-- Its output slope falls with inversion level (an Early voltage near 1.4 V in weak inversion at L 1 um, lambda near 0.05 /V in strong), hence `lambda_fall`.
+- Its output slope falls with inversion level (an Early voltage near 1.4 V in weak inversion at L 1 um, lambda near 0.05 /V in strong), hence `lambda_fall`. At L 0.35 um the same term also carries the weak-inversion DIBL, and lambda fits up to 8.8 /V there.
+- At the hot corners its triode gm at high VGS falls faster when the body is reverse-biased. The mobility term therefore takes the vertical field as in BSIM4 mobMod 0, the overdrive plus twice the body-effect threshold shift, with a linear and a quadratic coefficient.
 
-The drain charge follows from the source charge through the EKV charge-voltage relation 2q + ln q = (VP - V)/UT, solved with a few Newton steps on the Lambert W function. In deep weak inversion the model reduces to gm/ID = 1/(n UT), which a unit test holds. With the moderate-inversion offset free, `theta` fits to between about -0.4 and 0.3 /V. A negative value can drive the mobility term to zero far above the fitted region, so the lookup refuses any point where the model's current is not positive.
+The drain charge follows from the source charge through the EKV charge-voltage relation 2q + ln q = (VP - V)/UT, solved with a few Newton steps on the Lambert W function. In deep weak inversion the model reduces to gm/ID = 1/(n UT), which a unit test holds. For 130 of the 192 pfet sets `theta` sits at its lower bound of -0.5 /V, held up by `theta_square`. The mobility term stays positive over the characterised grid, but a negative `theta` could drive it to zero far above the fitted region, so the lookup refuses any point where the model's current is not positive.
 
 ## Fit
 
-`amesize fit designs/ldo_10ma.toml` fits one parameter set per device, length, finger width and corner with `scipy.optimize.least_squares`, on the log ratio of ID and the relative error of gm. A second pass on the cubed residuals pulls in the worst points. The capacitances are fitted afterwards by non-negative least squares on cgs, cgd and cgg, each taken against the point's cgg, with the charge scale of the partition found by a bounded one-dimensional search around it.
+`amesize fit designs/ldo_10ma.toml` fits one parameter set per device, length, finger width and corner with `scipy.optimize.least_squares`, on the log ratio of ID and the relative error of gm. A second pass on the cubed residuals pulls in the worst points. The capacitances are fitted afterwards by non-negative least squares on cgs, cgd and cgg, each taken against the point's cgg. The charge scale of the partition is set by a bounded one-dimensional search that wraps that solution.
 
 Errors are judged over the region the design uses.
 
