@@ -61,7 +61,7 @@ def raised():
     quantities = {key: values[0] for key, values in table["quantities"].items()}
     assert fit.used_region(NFET, table["bias"], quantities, table["rejected"][0], L_UM, WIDTHS_UM[0])[index]
     # The cubed-residual pass spreads a lone deviation over its neighbours, so a 12% raise
-    # here ends at 7.3% and is kept. A 30% raise ends at 16%.
+    # here ends at 7.0% and is kept. A 30% raise ends at 15.6%.
     table["quantities"]["id"][0, index] *= 1.3
     return fit.fit_geometry(table, 0)
 
