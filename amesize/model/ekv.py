@@ -113,20 +113,26 @@ def drain_current(params, vgs, vds, vsb, ut):
     return params["is_a"] * (forward - reverse) * modulation / field
 
 
+def derivative(params, vgs, vds, vsb, ut, dg=0.0, dd=0.0, db=0.0):
+    """Central difference of the drain current along one terminal voltage."""
+    high = drain_current(params, vgs + dg, vds + dd, vsb + db, ut)
+    low = drain_current(params, vgs - dg, vds - dd, vsb - db, ut)
+    return (high - low) / (2 * STEP_V)
+
+
+def current_and_gm(params, vgs, vds, vsb, ut):
+    return drain_current(params, vgs, vds, vsb, ut), derivative(params, vgs, vds, vsb, ut, dg=STEP_V)
+
+
 def small_signal(params, vgs, vds, vsb, ut):
     """Drain current and its conductances, gmb taken against VBS."""
     vgs, vds, vsb = (np.asarray(value, float) for value in (vgs, vds, vsb))
-
-    def slope(dg, dd, db):
-        high = drain_current(params, vgs + dg, vds + dd, vsb + db, ut)
-        low = drain_current(params, vgs - dg, vds - dd, vsb - db, ut)
-        return (high - low) / (2 * STEP_V)
-
+    current, gm = current_and_gm(params, vgs, vds, vsb, ut)
     return {
-        "id": drain_current(params, vgs, vds, vsb, ut),
-        "gm": slope(STEP_V, 0, 0),
-        "gds": slope(0, STEP_V, 0),
-        "gmb": -slope(0, 0, STEP_V),
+        "id": current,
+        "gm": gm,
+        "gds": derivative(params, vgs, vds, vsb, ut, dd=STEP_V),
+        "gmb": -derivative(params, vgs, vds, vsb, ut, db=STEP_V),
     }
 
 

@@ -136,10 +136,8 @@ def fit_current(model, bias, quantities, ut, l_um, w_um):
     current, gm = quantities["id"], quantities["gm"]
 
     def residuals(vector):
-        params = unpack(vector)
-        found = ekv.drain_current(params, vgs, vds, vsb, ut)
-        slope = (ekv.drain_current(params, vgs + ekv.STEP_V, vds, vsb, ut) - ekv.drain_current(params, vgs - ekv.STEP_V, vds, vsb, ut)) / (2 * ekv.STEP_V)
-        return np.concatenate([np.log(np.maximum(found, 1e-30) / current), slope / gm - 1])
+        found, transconductance = ekv.current_and_gm(unpack(vector), vgs, vds, vsb, ut)
+        return np.concatenate([np.log(np.maximum(found, 1e-30) / current), transconductance / gm - 1])
 
     def refined(vector):
         values = residuals(vector)
