@@ -49,9 +49,13 @@ def slope_factor(params, vsb):
     return 1 + (params["n"] - 1) * math.sqrt(PHI_V) / np.sqrt(PHI_V + vsb)
 
 
+def body_shift(params, vsb):
+    """Threshold shift of the body effect."""
+    return params["gamma"] * (np.sqrt(PHI_V + vsb) - math.sqrt(PHI_V))
+
+
 def threshold(params, vds, vsb):
-    body = params["gamma"] * (np.sqrt(PHI_V + vsb) - math.sqrt(PHI_V))
-    return params["vt0_v"] + body - params["sigma"] * vds
+    return params["vt0_v"] + body_shift(params, vsb) - params["sigma"] * vds
 
 
 def inversion_charge(params, normalised):
@@ -94,8 +98,7 @@ def charges(params, vgs, vds, vsb, ut):
 
 def vertical_field(params, source, drain, slope, vsb, ut):
     """Gate overdrive plus twice the body-effect threshold shift, in volts (BSIM4 mobMod 0 takes VGST + 2 VTH)."""
-    body = params["gamma"] * (np.sqrt(PHI_V + vsb) - math.sqrt(PHI_V))
-    return slope * ut * (source + drain) + 2 * body
+    return slope * ut * (source + drain) + 2 * body_shift(params, vsb)
 
 
 def drain_current(params, vgs, vds, vsb, ut):
