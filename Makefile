@@ -4,9 +4,9 @@ BIN := $(VENV)/bin
 AMESIZE := $(BIN)/amesize
 RECORD := designs/ldo_10ma.toml
 
-.PHONY: all setup characterise fit fit-check netlist layout signoff wiring test clean
+.PHONY: all setup characterise fit fit-check refit-check netlist layout signoff wiring test clean
 
-all: fit-check signoff wiring
+all: fit-check refit-check signoff wiring
 
 setup: $(AMESIZE)
 
@@ -22,9 +22,18 @@ characterise: $(AMESIZE)
 fit: characterise
 	$(AMESIZE) fit $(RECORD)
 
-# rebuilds the fit in build/ and holds it against the committed one
+# the committed parameters on fresh tables, with no optimiser
 fit-check: characterise
-	$(AMESIZE) fit $(RECORD) --out build/models/lvt_fit.json --report build/device_fit.md --against models/lvt_fit.json
+	$(AMESIZE) fit $(RECORD) --replay models/lvt_fit.json
+
+# The fit again under the machine's OpenBLAS kernel and under a second one, each held to the
+# committed figures. CI runs on the developers' kind of machine, so it would not see another
+# CPU's kernel otherwise.
+SECOND_KERNEL ?= $(if $(filter Sandybridge,$(OPENBLAS_CORETYPE)),Nehalem,Sandybridge)
+refit-check: characterise
+	$(AMESIZE) fit $(RECORD) --out build/refit/own/lvt_fit.json --report build/refit/own/device_fit.md --against models/lvt_fit.json
+	OPENBLAS_CORETYPE=$(SECOND_KERNEL) $(AMESIZE) fit $(RECORD) --kernel $(SECOND_KERNEL) \
+		--out build/refit/second/lvt_fit.json --report build/refit/second/device_fit.md --against models/lvt_fit.json
 
 netlist: $(AMESIZE)
 	$(AMESIZE) netlist $(RECORD)

@@ -60,7 +60,7 @@ def raised():
     index = point(table, **RAISED_AT)
     quantities = {key: values[0] for key, values in table["quantities"].items()}
     assert fit.used_region(NFET, table["bias"], quantities, table["rejected"][0], L_UM, WIDTHS_UM[0])[index]
-    # The cubed-residual pass spreads a lone deviation over its neighbours, so a 12% raise
+    # The worst-point stage spreads a lone deviation over its neighbours, so a 12% raise
     # here ends at 7.0% and is kept. A 30% raise ends at 15.6%.
     table["quantities"]["id"][0, index] *= 1.3
     return fit.fit_geometry(table, 0)
@@ -235,42 +235,6 @@ def test_current_outside_the_fitted_body_bias_refused(fits, vsb):
         device.current(0.6, 0.3, vsb)
     with pytest.raises(FitError, match="no fit at body bias"):
         device.capacitances(0.6, 0.3, vsb)
-
-
-# rebuilt against committed
-def rebuilt_fits(document, edit):
-    data = copy.deepcopy(document)
-    edit(data)
-    return fit.Fits(data)
-
-
-def test_identical_fits_have_no_differences(document):
-    assert fit.differences(fit.Fits(document), rebuilt_fits(document, lambda data: None)) == []
-
-
-@pytest.mark.parametrize("name", ["n", "is_a"])
-@pytest.mark.parametrize("moved, reported", [(1.01, True), (0.99, False)])
-def test_moved_parameter(document, name, moved, reported):
-    old = document["sets"][0]["params"][name]
-    new = old * (1 + moved * fit.REBUILD_RTOL)
-    assert abs(old) > fit.SCALE[name]
-
-    def edit(data):
-        data["sets"][0]["params"][name] = new
-
-    found = fit.differences(fit.Fits(document), rebuilt_fits(document, edit))
-    assert found == ([f"('nfet_01v8_lvt', 'tt', 1.0, 1.0): {name} {old} against {new}"] if reported else [])
-
-
-def test_missing_set_and_flipped_acceptance(document):
-    def edit(data):
-        data["sets"][1]["accepted"] = False
-        del data["sets"][2]
-
-    assert fit.differences(fit.Fits(document), rebuilt_fits(document, edit)) == [
-        "set ('nfet_01v8_lvt', 'ss_hot', 1.0, 1.0) is not rebuilt",
-        "('nfet_01v8_lvt', 'tt', 1.0, 2.5): accepted True against False",
-    ]
 
 
 # prediction against a simulation

@@ -1,4 +1,5 @@
 import json
+import re
 from argparse import Namespace
 from pathlib import Path
 
@@ -86,12 +87,45 @@ def test_rebuilt_fit_against_committed(setup, data, tmp_path, capsys):
     arguments = dict(
         record=str(CASES / "records" / "good.toml"), limits=str(limits), tables=str(tables),
         out=str(tmp_path / "rebuilt.json"), report=str(tmp_path / "report.md"), against=str(committed), jobs=1,
+        replay=None, kernel=None,
     )
     assert fit.run(Namespace(**arguments)) == 0
     assert "Misses" in (tmp_path / "report.md").read_text()
 
     moved = json.loads(committed.read_text())
-    moved["sets"][0]["params"]["vt0_v"] += 0.01
+    moved["sets"][0]["errors"]["id"]["worst"] += 1.01 * fit.REFIT_TOLERANCE["id"]
     committed.write_text(json.dumps(moved))
     assert fit.run(Namespace(**arguments)) == 1
-    assert "differs from" in capsys.readouterr().err
+    assert "depart from" in capsys.readouterr().err
+
+
+def test_replay_command(setup, data, tmp_path, capsys):
+    _, limits, tables, _ = setup
+    committed = tmp_path / "committed.json"
+    committed.write_text(json.dumps(data))
+    arguments = dict(record=str(CASES / "records" / "good.toml"), limits=str(limits), tables=str(tables), replay=str(committed))
+    assert fit.run(Namespace(**arguments)) == 0
+    assert f"{len(data['sets'])} sets replayed" in capsys.readouterr().out
+
+    moved = json.loads(committed.read_text())
+    moved["sets"][-1]["params"]["vt0_v"] += 1e-3
+    committed.write_text(json.dumps(moved))
+    assert fit.run(Namespace(**arguments)) == 1
+    assert "do not hold on" in capsys.readouterr().err
+
+    moved["sets"].pop()
+    committed.write_text(json.dumps(moved))
+    assert fit.run(Namespace(**arguments)) == 1
+    assert "no committed set" in capsys.readouterr().err
+
+
+def test_replay_of_a_set_the_record_does_not_draw_fails(setup, data, tmp_path, capsys):
+    _, limits, tables, _ = setup
+    extra = json.loads(json.dumps(data))
+    stranger = dict(extra["sets"][0], w_um=77.0)
+    extra["sets"].append(stranger)
+    committed = tmp_path / "committed.json"
+    committed.write_text(json.dumps(extra))
+    arguments = dict(record=str(CASES / "records" / "good.toml"), limits=str(limits), tables=str(tables), replay=str(committed))
+    assert fit.run(Namespace(**arguments)) == 1
+    assert re.search(r"W 77 um at \w+: committed but not drawn", capsys.readouterr().err)

@@ -16,7 +16,7 @@ CURRENT = (
 )
 CAPACITANCE = ("cox_f_um2", "cov_f_um", "charge_scale")
 UNITS = {
-    "is_a": "A", "n": "", "vt0_v": "V", "gamma": "V^0.5", "theta": "1/V", "theta_square": "1/V", "lambda": "1/V", "sigma": "V/V",
+    "is_a": "A", "n": "", "vt0_v": "V", "gamma": "V^0.5", "theta": "1/V", "theta_square": "1/V^2", "lambda": "1/V", "sigma": "V/V",
     "zeta": "1/V", "transition": "", "weak_offset": "", "weak_drain": "", "lambda_fall": "", "moderate_offset": "",
     "cox_f_um2": "F/um^2", "cov_f_um": "F/um", "charge_scale": "",
 }
@@ -110,7 +110,7 @@ def drain_current(params, vgs, vds, vsb, ut):
     # The body bias raises the vertical field at a given charge, so the pfet's triode gm at
     # high VGS and VSB 0.8 V falls faster than the charge alone gives.
     vertical = vertical_field(params, source, drain, slope, vsb, ut)
-    mobility = 1 + params["theta"] * vertical + (params["theta_square"] * vertical) ** 2
+    mobility = 1 + params["theta"] * vertical + params["theta_square"] * vertical**2
     field = mobility + 2 * slope * ut * params["zeta"] * (source - drain)
     modulation = 1 + params["lambda"] * vds / (1 + params["lambda_fall"] * source)
     return params["is_a"] * (forward - reverse) * modulation / field

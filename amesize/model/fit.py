@@ -7,6 +7,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
+import scipy
 from scipy.optimize import least_squares, minimize_scalar, nnls
 
 from amesize.devices import characterise
@@ -27,22 +28,12 @@ VDS_RANGE_V = (0.1, 1.5)
 ERROR_LIMIT = 0.10
 JUDGED = ("id", "gm")
 
-# the least-squares pass is followed by one on the cubed residuals, which pulls the worst points in
-REFINE_POWER = 3
 SIGNIFICANT = 7
-# a rebuilt fit equals the committed one when each number agrees to this fraction of its scale
-REBUILD_RTOL = 1e-4
-SCALE = {
-    "is_a": 1e-7, "n": 1, "vt0_v": 1, "gamma": 1, "theta": 1, "lambda": 1, "sigma": 0.1, "zeta": 1,
-    "transition": 1, "weak_offset": 0.1, "weak_drain": 1, "lambda_fall": 0.1, "moderate_offset": 1, "theta_square": 1,
-    "cox_f_um2": 1e-15, "cov_f_um": 1e-16, "charge_scale": 1,
-}
-ERROR_TOLERANCE = 1e-3
 
 START = {
     "n": 1.3, "vt0_v": 0.45, "gamma": 0.35, "theta": 0.3, "lambda": 0.1, "sigma": 0.01, "zeta": 0.1,
     "transition": 0.5, "weak_offset": 0.2, "weak_drain": 1.0, "lambda_fall": 0.1, "moderate_offset": 1.0,
-    "theta_square": 0.1,
+    "theta_square": 0.01,
 }
 # theta may go negative against theta_square, and the lookup refuses any point where the
 # current turns negative. lambda reaches 10/V because at L 0.35 um the falling channel-length
@@ -50,11 +41,31 @@ START = {
 BOUNDS = {
     "n": (1.0, 3.0), "vt0_v": (-0.3, 1.2), "gamma": (0.0, 2.0), "theta": (-0.5, 5.0), "lambda": (0.0, 10.0),
     "sigma": (0.0, 0.3), "zeta": (0.0, 10.0), "transition": (0.05, 0.95), "weak_offset": (0.005, 100.0),
-    "weak_drain": (0.5, 6.0), "lambda_fall": (1e-4, 100.0), "moderate_offset": (0.2, 3.0),
-    "theta_square": (0.0, 5.0),
+    "weak_drain": (0.5, 6.0), "lambda_fall": (0.0, 100.0), "moderate_offset": (0.2, 3.0),
+    "theta_square": (0.0, 25.0),
 }
-LOGARITHMIC = ("is_a", "weak_offset", "lambda_fall")
+LOGARITHMIC = ("is_a", "weak_offset")
+IS_A_SPAN = 6.0
 CHARGE_SCALE_LOG = (math.log(0.05), math.log(20.0))
+
+# The fit runs in stages from the start values. Each stage pulls the parameters toward the
+# start with a weight on their range, so a direction the data leave flat stays where it
+# began instead of going wherever rounding sends it. The weight falls stage by stage to
+# PRIOR_WEIGHT. A last stage grows each residual r to r (1 + (r/TAIL_KNEE)^2), which pulls
+# in the worst points as a cubed residual would, without a cube's flat bottom.
+PRIOR_WEIGHTS = (10, 3, 1, 0.3, 0.1, 0.03, 0.01, 0.003)
+PRIOR_WEIGHT = 1e-3
+TAIL_KNEE = 0.005
+SOLVER_TOLERANCE = 1e-10
+MAX_EVALUATIONS = 2000
+
+# Tolerances on the error figures, as fractions (doc/devices.md gives the runs behind them).
+# A replay only evaluates the committed parameters again, so it differs by rounding. A refit
+# runs the solver again, and gds and cgg, which it does not aim at, move further.
+FIGURES = ("id", "gm", "gds", "cgg")
+STATISTICS = ("worst", "median")
+REPLAY_TOLERANCE = 1e-4
+REFIT_TOLERANCE = {"id": 0.002, "gm": 0.002, "gds": 0.01, "cgg": 0.01}
 
 
 class FitError(ValueError):
@@ -120,18 +131,32 @@ def unpack(vector):
     return params
 
 
-def fit_current(model, bias, quantities, ut, l_um, w_um):
+def start_and_bounds(model, l_um, w_um):
     start = dict(START, is_a=SHEET_CURRENT_A[model] * w_um / l_um)
-    low, high, first = [], [], []
-    for key in ekv.CURRENT:
-        bounds = (start[key] * math.exp(-6), start[key] * math.exp(6)) if key == "is_a" else BOUNDS[key]
-        value = start[key]
+    bounds = dict(BOUNDS, is_a=(start["is_a"] * math.exp(-IS_A_SPAN), start["is_a"] * math.exp(IS_A_SPAN)))
+    first = np.array([start[key] for key in ekv.CURRENT])
+    low, high = (np.array([bounds[key][side] for key in ekv.CURRENT]) for side in (0, 1))
+    for position, key in enumerate(ekv.CURRENT):
         if key in LOGARITHMIC:
-            bounds, value = (math.log(bounds[0]), math.log(bounds[1])), math.log(value)
-        low.append(bounds[0])
-        high.append(bounds[1])
-        first.append(value)
+            first[position], low[position], high[position] = (math.log(value) for value in (first[position], low[position], high[position]))
+    return first, low, high
 
+
+def solve(function, start, low, high, where, stage):
+    result = least_squares(
+        function, start, bounds=(low, high), x_scale="jac",
+        ftol=SOLVER_TOLERANCE, xtol=SOLVER_TOLERANCE, gtol=SOLVER_TOLERANCE, max_nfev=MAX_EVALUATIONS,
+    )
+    if result.status == 0:
+        raise FitError(f"{where}: the {stage} stage stopped at its limit of {MAX_EVALUATIONS} evaluations")
+    if not np.all(np.isfinite(result.x)):
+        raise FitError(f"{where}: the {stage} stage ended on a value that is not finite")
+    return result.x
+
+
+def fit_current(model, bias, quantities, ut, l_um, w_um, where):
+    first, low, high = start_and_bounds(model, l_um, w_um)
+    span = high - low
     vgs, vds, vsb = bias["vgs"], bias["vds"], bias["vsb"]
     current, gm = quantities["id"], quantities["gm"]
 
@@ -139,13 +164,14 @@ def fit_current(model, bias, quantities, ut, l_um, w_um):
         found, transconductance = ekv.current_and_gm(unpack(vector), vgs, vds, vsb, ut)
         return np.concatenate([np.log(np.maximum(found, 1e-30) / current), transconductance / gm - 1])
 
-    def refined(vector):
-        values = residuals(vector)
-        return np.sign(values) * np.abs(values) ** REFINE_POWER
+    def pulled(weight, shape=lambda values: values):
+        return lambda vector: np.concatenate([shape(residuals(vector)), weight * (vector - first) / span])
 
-    result = least_squares(residuals, first, bounds=(low, high), x_scale="jac")
-    result = least_squares(refined, result.x, bounds=(low, high), x_scale="jac")
-    return unpack(result.x)
+    vector = first
+    for weight in (*PRIOR_WEIGHTS, PRIOR_WEIGHT):
+        vector = solve(pulled(weight), vector, low, high, where, f"least-squares (pull {weight:g})")
+    tail = pulled(PRIOR_WEIGHT, lambda values: values * (1 + (values / TAIL_KNEE) ** 2))
+    return unpack(solve(tail, vector, low, high, where, "worst-point"))
 
 
 def capacitance_solution(params, bias, quantities, ut, l_um, w_um):
@@ -202,37 +228,57 @@ def summary(errors, bias):
     return rows
 
 
-def fit_geometry(table, index):
+def label(model, l_um, w_um, corner_name):
+    return f"{model} L {number(l_um)} um, W {number(w_um)} um at {corner_name}"
+
+
+def region(table, index):
+    """The points of one geometry that the design uses, with what the fit needs of them."""
     model, corner = table["model"], table["corner"]
     l_um, w_um = float(table["lengths_um"][index]), float(table["widths_um"][index])
     quantities = {key: values[index] for key, values in table["quantities"].items()}
     mask = used_region(model, table["bias"], quantities, table["rejected"][index], l_um, w_um)
-    where = f"{model} L {number(l_um)} um, W {number(w_um)} um at {corner['name']}"
+    where = label(model, l_um, w_um, corner["name"])
     if mask.sum() < len(ekv.CURRENT) * 10:
         raise FitError(f"{where}: only {int(mask.sum())} points in the used region")
-
-    bias = {key: values[mask] for key, values in table["bias"].items()}
-    quantities = {key: values[mask] for key, values in quantities.items()}
-    ut = ekv.thermal_voltage(corner["temp"])
-    params = fit_current(model, bias, quantities, ut, l_um, w_um)
-    params.update(fit_capacitance(params, bias, quantities, ut, l_um, w_um))
-    params = {key: rounded(value) for key, value in params.items()}
-
-    errors = errors_of(params, bias, quantities, ut, l_um, w_um)
-    _, accepted = judge(errors)
     return {
+        "where": where,
         "model": model,
-        "corner": corner["name"],
         "l_um": l_um,
         "w_um": w_um,
-        "temp_c": corner["temp"],
+        "ut": ekv.thermal_voltage(corner["temp"]),
+        "bias": {key: values[mask] for key, values in table["bias"].items()},
+        "quantities": {key: values[mask] for key, values in quantities.items()},
+    }
+
+
+def figures(params, used):
+    """Errors and verdict of one parameter set over its used region."""
+    errors = errors_of(params, used["bias"], used["quantities"], used["ut"], used["l_um"], used["w_um"])
+    _, accepted = judge(errors)
+    return {"points": len(used["bias"]["vgs"]), "errors": summary(errors, used["bias"]), "accepted": accepted}
+
+
+def fit_geometry(table, index):
+    used = region(table, index)
+    arguments = (used["bias"], used["quantities"], used["ut"], used["l_um"], used["w_um"])
+    params = fit_current(used["model"], *arguments, used["where"])
+    params.update(fit_capacitance(params, *arguments))
+    params = {key: rounded(value) for key, value in params.items()}
+    found = figures(params, used)
+    return {
+        "model": used["model"],
+        "corner": table["corner"]["name"],
+        "l_um": used["l_um"],
+        "w_um": used["w_um"],
+        "temp_c": table["corner"]["temp"],
         "vsb_range_v": [float(table["bias"]["vsb"].min()), float(table["bias"]["vsb"].max())],
         # The model holds its form down to VDS 0, but above the judged region it was never fitted.
         "vds_range_v": [0.0, VDS_RANGE_V[1]],
-        "points": int(mask.sum()),
+        "points": found["points"],
         "params": params,
-        "errors": summary(errors, bias),
-        "accepted": accepted,
+        "errors": found["errors"],
+        "accepted": found["accepted"],
     }
 
 
@@ -278,6 +324,7 @@ def document(rec, sets):
             "sheet_current_a": SHEET_CURRENT_A,
         },
         "error_limit": ERROR_LIMIT,
+        "made_with": made_with(),
         "units": ekv.UNITS,
         "sets": sets,
     }
@@ -371,27 +418,86 @@ def load(path=FIT):
     return Fits(data, path)
 
 
-# rebuilt against committed
-def differences(committed, rebuilt, rtol=REBUILD_RTOL):
-    """Where a rebuilt fit departs from the committed one by more than the tolerance."""
-    found = []
-    if committed.sets.keys() != rebuilt.sets.keys():
-        missing = sorted(committed.sets.keys() - rebuilt.sets.keys())
-        extra = sorted(rebuilt.sets.keys() - committed.sets.keys())
-        found += [f"set {key} is not rebuilt" for key in missing] + [f"set {key} is new" for key in extra]
+# figures against the committed ones
+def departures(where, committed, found, tolerance):
+    """Figures of one set that differ from the committed ones by more than the tolerance of their quantity."""
+    lines = []
+    if committed["points"] != found["points"]:
+        return [f"{where}: {found['points']} points in the used region against {committed['points']} committed"]
+    for quantity in FIGURES:
+        for statistic in STATISTICS:
+            old, new = committed["errors"][quantity][statistic], found["errors"][quantity][statistic]
+            if not abs(old - new) <= tolerance[quantity]:
+                lines.append(f"{where}: {statistic} {quantity} error {percent(new, 3)}% against {percent(old, 3)}% committed (tolerance {percent(tolerance[quantity], 3)} points)")
+    return lines
+
+
+def near_limit(entry, tolerance):
+    return any(abs(entry["errors"][quantity]["worst"] - ERROR_LIMIT) <= tolerance[quantity] for quantity in JUDGED)
+
+
+def compare_sets(committed, rebuilt, tolerance):
+    """Departures of a refit from the committed fit, and the verdicts that changed within the tolerance of the limit."""
+    lines = [f"{label(key[0], key[2], key[3], key[1])}: not refitted" for key in sorted(committed.sets.keys() - rebuilt.sets.keys())]
+    lines += [f"{label(key[0], key[2], key[3], key[1])}: not in the committed fit" for key in sorted(rebuilt.sets.keys() - committed.sets.keys())]
+    changed = []
     for key in sorted(committed.sets.keys() & rebuilt.sets.keys()):
         old, new = committed.sets[key], rebuilt.sets[key]
+        where = label(key[0], key[2], key[3], key[1])
+        lines += departures(where, old, new, tolerance)
         if old["accepted"] != new["accepted"]:
-            found.append(f"{key}: accepted {old['accepted']} against {new['accepted']}")
-        for name, scale in SCALE.items():
-            a, b = old["params"][name], new["params"][name]
-            if abs(a - b) > rtol * max(abs(a), abs(b), scale):
-                found.append(f"{key}: {name} {a} against {b}")
-        for quantity in JUDGED:
-            a, b = old["errors"][quantity]["worst"], new["errors"][quantity]["worst"]
-            if abs(a - b) > ERROR_TOLERANCE:
-                found.append(f"{key}: worst {quantity} error {a} against {b}")
-    return found
+            if near_limit(old, tolerance):
+                changed.append(key)
+            else:
+                lines.append(f"{where}: kept {new['accepted']} against {old['accepted']} committed, with the committed worst errors away from the limit")
+    return lines, changed
+
+
+def replay_table(committed, table, tolerance=None):
+    """Departures of the committed sets of one table when their parameters are evaluated on it again."""
+    tolerance = tolerance or dict.fromkeys(FIGURES, REPLAY_TOLERANCE)
+    lines = []
+    for index in range(len(table["lengths_um"])):
+        used = region(table, index)
+        entry = committed.sets.get((used["model"], table["corner"]["name"], used["l_um"], used["w_um"]))
+        if entry is None:
+            lines.append(f"{used['where']}: no committed set")
+            continue
+        found = figures(entry["params"], used)
+        lines += departures(used["where"], entry, found, tolerance)
+        if found["accepted"] != entry["accepted"]:
+            lines.append(f"{used['where']}: kept {found['accepted']} against {entry['accepted']} committed")
+    return lines
+
+
+def replay(committed, rec, limits, tables):
+    """Departures of every committed set on fresh tables; no optimiser runs."""
+    corners = estimate.read_corners(limits)
+    if not corners:
+        raise RecordError(f"{display_path(limits)}: no corners")
+    shapes = characterise.geometries(rec)
+    expected = {(model, name, float(l_um), float(w_um)) for model in shapes for name in corners for l_um, w_um in shapes[model]}
+    lines = [f"{label(key[0], key[2], key[3], key[1])}: committed but not drawn by the record at a corner of the limits" for key in sorted(committed.sets.keys() - expected)]
+    for model in shapes:
+        for name in corners:
+            table = characterise.load(tables, model, name)
+            if sorted(zip(table["lengths_um"].tolist(), table["widths_um"].tolist())) != sorted((float(l_um), float(w_um)) for l_um, w_um in shapes[model]):
+                raise FitError(f"the table of {model} at {name} does not hold the geometries the record draws")
+            lines += replay_table(committed, table)
+    return lines
+
+
+# where the fit was made
+def blas_kernels():
+    """OpenBLAS kernels of the numpy and scipy loaded in this process."""
+    from threadpoolctl import threadpool_info
+
+    return sorted({library.get("architecture") or "unknown" for library in threadpool_info() if library.get("internal_api") == "openblas"})
+
+
+def made_with():
+    kernels = blas_kernels()
+    return {"numpy": np.__version__, "scipy": scipy.__version__, "openblas_kernel": ", ".join(kernels) or "none found"}
 
 
 # report
@@ -407,13 +513,14 @@ def percent(value, digits=1):
     return f"{100 * value:.{digits}f}"
 
 
-def report(data, run, seconds):
+def report(data, run, seconds, changed=()):
     sets = data["sets"]
+    made = data["made_with"]
     lines = [
         "# LVT device fit",
         "",
         f"Generated by {GENERATED_BY} from the ngspice tables of `amesize characterise`. Do not edit.",
-        f"Made by {run}, fitting in {seconds:.0f} s.",
+        f"Made by {run}, fitting in {seconds:.0f} s, with numpy {made['numpy']} and scipy {made['scipy']} on the OpenBLAS {made['openblas_kernel']} kernel.",
         "",
         "Each set is one finger of one device, length and corner. Errors are relative, model against",
         f"ngspice, over the region the design uses: inversion coefficient {number(IC_RANGE[0])} to {number(IC_RANGE[1])}",
@@ -467,6 +574,20 @@ def report(data, run, seconds):
                 cells += [percent(worst_error["worst"], 2), ", ".join(number(worst_error["at"][name]) for name in ("vgs", "vds", "vsb"))]
             lines.append("| " + " | ".join(cells) + " |")
         lines.append("")
+
+    if changed:
+        lines += [
+            "## Verdicts that differ from the committed fit",
+            "",
+            "These sets were within the refit tolerance of the limit in the committed fit, and the refit judged them the other way.",
+            "",
+        ]
+        by_key = {(entry["model"], entry["corner"], entry["l_um"], entry["w_um"]): entry for entry in sets}
+        for key in changed:
+            entry = by_key[key]
+            errors = ", ".join(f"{quantity} {percent(entry['errors'][quantity]['worst'], 2)}%" for quantity in JUDGED)
+            lines.append(f"- {label(key[0], key[2], key[3], key[1])}: {'kept' if entry['accepted'] else 'rejected'} in the refit, worst {errors}")
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -477,23 +598,51 @@ def add_arguments(parser):
     parser.add_argument("--tables", default=str(characterise.TABLES), help="folder of the characterisation tables (default %(default)s)")
     parser.add_argument("--out", default=str(FIT), help="fit file to write (default %(default)s)")
     parser.add_argument("--report", default=str(REPORT), help="report to write (default %(default)s)")
-    parser.add_argument("--against", help="committed fit file the new one must equal within the stated tolerance")
+    parser.add_argument("--against", help="committed fit file whose figures the refit must hold within the refit tolerance")
+    parser.add_argument("--replay", metavar="FIT", help="evaluate this fit file on the tables and hold its figures, fitting nothing")
+    parser.add_argument("--kernel", help="refuse to run unless numpy and scipy use this OpenBLAS kernel")
     parser.add_argument("-j", "--jobs", type=int, help="fits at once (default: the cores this process may use)")
 
 
+def check_kernel(wanted):
+    kernels = blas_kernels()
+    if kernels != [wanted]:
+        raise FitError(f"OpenBLAS runs the {', '.join(kernels) or 'no'} kernel, not {wanted}")
+
+
+def run_replay(args):
+    try:
+        rec = record.load(args.record)
+        committed = load(args.replay)
+        found = replay(committed, rec, args.limits, args.tables)
+    except (RecordError, CharacteriseError, FitError) as err:
+        print(f"amesize fit: {err}", file=sys.stderr)
+        return 1
+    if found:
+        print(f"amesize fit: {len(found)} figures of {args.replay} do not hold on {args.tables}:", file=sys.stderr)
+        for line in found[:20]:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    print(f"{args.replay}: {len(committed.sets)} sets replayed on {args.tables}, every figure within {percent(REPLAY_TOLERANCE, 2)} points")
+    return 0
+
+
 def run(args):
+    if args.replay:
+        return run_replay(args)
     started = time.monotonic()
     command = " ".join(["amesize fit", *sys.argv[2:]]) if len(sys.argv) > 2 else "amesize fit"
     try:
+        if args.kernel:
+            check_kernel(args.kernel)
         rec = record.load(args.record)
         data = fit_all(rec, args.limits, args.tables, args.jobs)
         seconds = time.monotonic() - started
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
+        found, changed = compare_sets(load(args.against), load(args.out), REFIT_TOLERANCE) if args.against else ([], [])
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report(data, run_name(command), seconds))
-        rebuilt = load(args.out)
-        found = differences(load(args.against), rebuilt) if args.against else []
+        Path(args.report).write_text(report(data, run_name(command), seconds, changed))
     except (RecordError, CharacteriseError, FitError) as err:
         print(f"amesize fit: {err}", file=sys.stderr)
         return 1
@@ -501,10 +650,12 @@ def run(args):
     misses = [entry for entry in data["sets"] if not entry["accepted"]]
     for entry in misses:
         errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'], 2)}%" for key in JUDGED)
-        print(f"rejected: {entry['model']} L {number(entry['l_um'])} um, W {number(entry['w_um'])} um at {entry['corner']}: worst {errors}, over {percent(ERROR_LIMIT)}%")
-    print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s")
+        print(f"rejected: {label(entry['model'], entry['l_um'], entry['w_um'], entry['corner'])}: worst {errors}, over {percent(ERROR_LIMIT)}%")
+    for key in changed:
+        print(f"verdict changed within the tolerance of the limit: {label(key[0], key[2], key[3], key[1])} (listed in {display_path(args.report)})")
+    print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s, {data['made_with']['openblas_kernel']} kernel")
     if found:
-        print(f"amesize fit: {display_path(args.out)} differs from {args.against}:", file=sys.stderr)
+        print(f"amesize fit: {len(found)} figures of {display_path(args.out)} depart from {args.against}:", file=sys.stderr)
         for line in found[:20]:
             print(f"  {line}", file=sys.stderr)
         return 1
