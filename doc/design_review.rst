@@ -183,3 +183,25 @@ R9 to R12 are the four cases above, R13 to R15 came from a reading of the bench 
      - Medium
      - The divider uses ``res_high_po``, whose body model is linear. ``signoff/ldo.toml`` sets ``gminsteps=0``, and the dc bench walks its loads up in small steps from no load instead of solving each load afresh. Rcc and Rx stay ``res_xhigh_po``, since they carry no DC current.
      - Answered by the dc runs of the report, all 336 of which are clean. No test catches a false operating point in general. A dc figure outside its limit by a wide margin on one sample only is the sign to look for.
+
+Finding R22
+-----------
+
+R22 came from a fresh clone run as a new user would, on a machine whose OpenBLAS picked another kernel than the one the committed fit was made on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 7 24 20
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+   * - R22
+     - The fit could not be rebuilt on another CPU
+     - ``make`` stopped at the fit check, because the rebuilt fit differed from the committed one in the nfet ff_cold sets. Under ``OPENBLAS_CORETYPE=Sandybridge`` every one of the 288 sets changed, worst errors moved by up to 4.4 points on ID, and two sets changed verdict. The cubed-residual pass stopped at its evaluation limit on some sets and had more than one minimum, ``theta_square`` had no gradient at 0, and the check compared raw parameters.
+     - High
+     - ``make fit-check`` replays the committed parameters on fresh tables with no optimiser. The fit runs in stages that pull every parameter toward its start with a falling weight, every parameter has a gradient where it starts, a stage at its evaluation limit is an error, and numpy and scipy are pinned. ``make refit-check`` refits under the machine's kernel and a second one and holds the figures within stated tolerances.
+     - Answered. The replay holds all 288 sets within 0.01 points, and a refit under Sandybridge departs from the committed Haswell fit by at most 0.002 points on ID and gm (``doc/devices.md``). ``tests/test_fit_check.py`` and ``tests/test_fit_kernels.py`` hold a moved parameter, a missing point, a changed number and the evaluation limit, and refit three of the sets that moved most under two kernels.

@@ -182,3 +182,15 @@ def test_made_with_names_the_versions_and_the_kernel():
     made = fit.made_with()
     assert made["numpy"] == np.__version__
     assert made["openblas_kernel"] and made["openblas_kernel"] != "none found"
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_largest_departure_picks_the_larger_in_either_order(committed, first, second):
+    data = copy.deepcopy(committed.data)
+    data["sets"][first]["errors"]["gm"]["median"] += 0.003
+    data["sets"][second]["errors"]["gm"]["median"] -= 0.001
+    largest = fit.largest_departures(committed, fit.Fits(data))
+    change, where = largest[("gm", "median")]
+    assert change == pytest.approx(0.003)
+    assert where == fit.label(NFET, *SHAPES[first], "tt")
+    assert largest[("id", "worst")][0] == 0.0

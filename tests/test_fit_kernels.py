@@ -9,6 +9,7 @@ import pytest
 from amesize.devices import characterise
 from amesize.model import fit
 from amesize.sizing import estimate
+from conftest import REPO
 
 pytestmark = pytest.mark.slow
 
@@ -30,8 +31,8 @@ print(json.dumps({"kernel": fit.made_with()["openblas_kernel"], "sets": entries}
 
 
 @pytest.fixture(scope="module")
-def tables(repo, tmp_path_factory):
-    corners = estimate.read_corners(repo / "signoff" / "ldo.limits.toml")
+def tables(tmp_path_factory):
+    corners = estimate.read_corners(REPO / "signoff" / "ldo.limits.toml")
     folder = tmp_path_factory.mktemp("devices")
     runs = tmp_path_factory.mktemp("runs")
     for (model, corner), shapes in MOVED.items():
@@ -40,27 +41,27 @@ def tables(repo, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def committed(repo):
-    return fit.load(repo / "models" / "lvt_fit.json")
+def committed():
+    return fit.load(REPO / "models" / "lvt_fit.json")
 
 
-def refit(repo, tables, model, corner, kernel=None):
+def refit(tables, model, corner, kernel=None):
     """The sets of one table fitted in a process of their own, under the machine's kernel or the one named."""
     environment = dict(os.environ, OPENBLAS_NUM_THREADS="1")
     if kernel:
         environment["OPENBLAS_CORETYPE"] = kernel
     done = subprocess.run(
         [sys.executable, "-c", REFIT, str(tables), model, corner],
-        capture_output=True, text=True, env=environment, cwd=repo, timeout=600,
+        capture_output=True, text=True, env=environment, cwd=REPO, timeout=600,
     )
     assert done.returncode == 0, done.stderr
     return json.loads(done.stdout)
 
 
 @pytest.fixture(scope="module")
-def refits(repo, tables):
+def refits(tables):
     return {
-        (model, corner, kernel): refit(repo, tables, model, corner, kernel)
+        (model, corner, kernel): refit(tables, model, corner, kernel)
         for model, corner in MOVED for kernel in (None, SECOND_KERNEL)
     }
 

@@ -453,6 +453,18 @@ def compare_sets(committed, rebuilt, tolerance):
     return lines, changed
 
 
+def largest_departures(committed, rebuilt):
+    """The largest change of each figure over the sets both fits hold, with the set it is in."""
+    largest = {}
+    for key in sorted(committed.sets.keys() & rebuilt.sets.keys()):
+        for quantity in FIGURES:
+            for statistic in STATISTICS:
+                change = abs(committed.sets[key]["errors"][quantity][statistic] - rebuilt.sets[key]["errors"][quantity][statistic])
+                if (quantity, statistic) not in largest or change > largest[(quantity, statistic)][0]:
+                    largest[(quantity, statistic)] = (change, label(key[0], key[2], key[3], key[1]))
+    return largest
+
+
 def replay_table(committed, table, tolerance=None):
     """Departures of the committed sets of one table when their parameters are evaluated on it again."""
     tolerance = tolerance or dict.fromkeys(FIGURES, REPLAY_TOLERANCE)
@@ -632,6 +644,8 @@ def run(args):
         return run_replay(args)
     started = time.monotonic()
     command = " ".join(["amesize fit", *sys.argv[2:]]) if len(sys.argv) > 2 else "amesize fit"
+    # named before the fit writes anything, so a clean tree reads as clean
+    made_by = run_name(command)
     try:
         if args.kernel:
             check_kernel(args.kernel)
@@ -640,9 +654,13 @@ def run(args):
         seconds = time.monotonic() - started
         Path(args.out).parent.mkdir(parents=True, exist_ok=True)
         Path(args.out).write_text(json.dumps(data, indent=1) + "\n")
-        found, changed = compare_sets(load(args.against), load(args.out), REFIT_TOLERANCE) if args.against else ([], [])
+        found, changed, largest = [], [], {}
+        if args.against:
+            committed, rebuilt = load(args.against), load(args.out)
+            found, changed = compare_sets(committed, rebuilt, REFIT_TOLERANCE)
+            largest = largest_departures(committed, rebuilt)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-        Path(args.report).write_text(report(data, run_name(command), seconds, changed))
+        Path(args.report).write_text(report(data, made_by, seconds, changed))
     except (RecordError, CharacteriseError, FitError) as err:
         print(f"amesize fit: {err}", file=sys.stderr)
         return 1
@@ -651,6 +669,8 @@ def run(args):
     for entry in misses:
         errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'], 2)}%" for key in JUDGED)
         print(f"rejected: {label(entry['model'], entry['l_um'], entry['w_um'], entry['corner'])}: worst {errors}, over {percent(ERROR_LIMIT)}%")
+    for (quantity, statistic), (change, where) in largest.items():
+        print(f"largest change of the {statistic} {quantity} error from {args.against}: {percent(change, 4)} points, {where}")
     for key in changed:
         print(f"verdict changed within the tolerance of the limit: {label(key[0], key[2], key[3], key[1])} (listed in {display_path(args.report)})")
     print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s, {data['made_with']['openblas_kernel']} kernel")

@@ -7,7 +7,7 @@ amesize sizes output-capacitorless LDO regulators on the SKY130 low-threshold de
 On a fresh machine of the project's kind, two commands do all of the set-up:
 
 ```
-make         # the main job on the default specification: netlists, layout, sign-off, wiring reading
+make         # the main job on the default specification: fit checks, netlists, layout, sign-off, wiring reading
 make test    # the unit tests
 ```
 
@@ -38,13 +38,13 @@ Each stage of `amesize` reads files and writes files (`amesize --help` lists the
 | `amesize layout` | the sizing record | `build/gds/ldo_pass.gds` |
 | `amesize wiring` | an extracted netlist with wiring resistors | the VIN and VOUT wiring resistance, against 2 ohm |
 
-The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices and fits them again (`make fit-check`), and the new fit must equal `models/lvt_fit.json` within the tolerance given in `doc/devices.md`. `make fit` writes the committed fit and `reports/device_fit.md` after a change to the model, the grid or the record's finger widths. The derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
+The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices again and replays `models/lvt_fit.json` on the fresh tables (`make fit-check`), and then fits them again under the machine's OpenBLAS kernel and under a second one (`make refit-check`). Both hold the figures of the committed fit within the tolerances given in `doc/devices.md`. `make fit` writes the committed fit and `reports/device_fit.md` after a change to the model, the grid or the record's finger widths. The derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
 
 ## Status
 
 | Part | State |
 |---|---|
-| Device fit | Built. 278 of 288 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 10 misses are pfet sets at ff_cold and fs_cold, worst 12.1% in gm. See `reports/device_fit.md` and `doc/devices.md`. |
+| Device fit | Built. 277 of 288 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 11 misses are pfet sets at ff_cold and fs_cold, worst 12.6% in gm. See `reports/device_fit.md` and `doc/devices.md`. |
 | Derivation | Not built |
 | Sizing | Pass device only (`amesize size --estimate`); the other devices are set by hand |
 | Layout | `ldo_pass` only |

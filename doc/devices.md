@@ -43,11 +43,18 @@ The LVT pfet departs from the plain EKV form in four ways, and each took a param
 - Its output slope falls with inversion level (an Early voltage near 1.4 V in weak inversion at L 1 um, lambda near 0.05 /V in strong), hence `lambda_fall`. At L 0.35 um the same term also carries the weak-inversion DIBL, and lambda fits up to 8.8 /V there.
 - At the hot corners its triode gm at high VGS falls faster when the body is reverse-biased. The mobility term therefore takes the vertical field as in BSIM4 mobMod 0, the overdrive plus twice the body-effect threshold shift, with a linear and a quadratic coefficient.
 
-The drain charge follows from the source charge through the EKV charge-voltage relation 2q + ln q = (VP - V)/UT, solved with a few Newton steps on the Lambert W function. In deep weak inversion the model reduces to gm/ID = 1/(n UT), which a unit test holds. For 130 of the 192 pfet sets `theta` sits at its lower bound of -0.5 /V, held up by `theta_square`. The mobility term stays positive over the characterised grid, but a negative `theta` could drive it to zero far above the fitted region, so the lookup refuses any point where the model's current is not positive.
+The drain charge follows from the source charge through the EKV charge-voltage relation 2q + ln q = (VP - V)/UT, solved with a few Newton steps on the Lambert W function. In deep weak inversion the model reduces to gm/ID = 1/(n UT), which a unit test holds. For 155 of the 192 pfet sets `theta` sits at its lower bound of -0.5 /V, held up by `theta_square`. The mobility term stays positive over the characterised grid (smallest 0.26, pfet fs_cold L 2 um, W 0.42 um), but a negative `theta` could drive it to zero far above the fitted region, so the lookup refuses any point where the model's current is not positive.
 
 ## Fit
 
-`amesize fit designs/ldo_10ma.toml` fits one parameter set per device, length, finger width and corner with `scipy.optimize.least_squares`, on the log ratio of ID and the relative error of gm. A second pass on the cubed residuals pulls in the worst points. The capacitances are fitted afterwards by non-negative least squares on cgs, cgd and cgg, each taken against the point's cgg. The charge scale of the partition is set by a bounded one-dimensional search that wraps that solution.
+`amesize fit designs/ldo_10ma.toml` fits one parameter set per device, length, finger width and corner with `scipy.optimize.least_squares`, on the log ratio of ID and the relative error of gm. The capacitances are fitted afterwards by non-negative least squares on cgs, cgd and cgg, each taken against the point's cgg. The charge scale of the partition is set by a bounded one-dimensional search that wraps that solution.
+
+The current fit must land on the same answer on any machine, so it is built to have one.
+
+- Every parameter has a gradient where it starts. `theta_square` is a plain coefficient of the squared vertical field, and only `is_a` and `weak_offset`, which scale the current, are fitted on a log scale. On a log scale `lambda_fall` crept toward its lower bound without moving any figure, so it is fitted linearly down to 0.
+- The fit runs in nine least-squares stages. Each stage adds a residual that pulls every parameter toward its start value, weighted on the parameter's range, and each starts where the last ended. The weight falls from 10 to 0.001, so the first stages have one minimum and the later ones follow it. A direction the data leave flat stays near its start instead of going wherever rounding sends it.
+- A last stage grows each residual r to r(1 + (r/0.005)^2). Above 0.5% this is the cubed residual of the earlier fit, which pulls in the worst points. Below it the cost stays quadratic, so the stage ends on a well-defined point.
+- Every stage stops on its tolerance (1e-10 on cost, step and gradient). A stage that reaches its limit of 2000 evaluations stops the fit with an error that names the set.
 
 Errors are judged over the region the design uses.
 
@@ -59,7 +66,22 @@ Errors are judged over the region the design uses.
 
 The inversion coefficient is ID over a fixed specific current per square (0.53 uA for the nfet and 0.17 uA for the pfet, from a first fit at tt and L 1 um), so that a poor fit cannot move its own region. A set whose worst ID or gm error passes 10% is rejected. It stays in the file, marked as not accepted, and `Fits.device` refuses it unless the caller asks for rejected sets too. A request for a finger width, length, corner or body bias that was not fitted is refused.
 
-`reports/device_fit.md` gives the median and worst errors per device, length and corner, and lists every rejected set with the bias of its worst point. CI runs the characterisation and the fit again with `make fit-check` and compares the new file with the committed one. They must agree to 1e-4 of each parameter's size and to 0.1 percentage point in each worst error, with the same sets kept.
+`reports/device_fit.md` gives the median and worst errors per device, length and corner, lists every rejected set with the bias of its worst point, and names the commit, the numpy and scipy versions and the OpenBLAS kernel it was made with. numpy 2.4.6 and scipy 1.17.1 are pinned in `pyproject.toml`, because another optimiser would give another fit.
+
+## Holding the fit on another machine
+
+The sizing reads only the committed parameters, so the check that guards it runs no optimiser. `make fit-check` characterises the devices again and replays `models/lvt_fit.json` on the fresh tables. For every set the number of points in the used region and the verdict must be the same, and the worst and median errors of ID, gm, gds and cgg must equal the committed ones within 1e-4 (0.01 percentage point). These figures depend only on the tables and the parameters, so a replay differs from the committed file by rounding alone. A committed parameter moved by 1 mV in `vt0_v`, or by 0.1% in `is_a` or `cox_f_um2`, moves a figure by about 1e-3 and fails (`tests/test_fit_check.py` on stand-in tables, `tests/test_fit_kernels.py` on the committed file).
+
+`make refit-check` runs the whole fit again twice, under the machine's OpenBLAS kernel and under a second one (`Sandybridge`, or `Nehalem` where the machine itself runs Sandybridge), and holds each refit's figures against the committed ones.
+
+| Figure | Refit tolerance | Largest change seen |
+|---|---|---|
+| Worst and median ID error | 0.2 percentage point | 0.002 |
+| Worst and median gm error | 0.2 percentage point | 0.002 |
+| Worst and median gds error | 1 percentage point | 0.086 |
+| Worst and median cgg error | 1 percentage point | 0.010 |
+
+The largest changes, in percentage points, come from refits of all 288 sets against a Haswell fit: under Nehalem, and under Sandybridge with numpy's AVX-512 code paths turned off (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"`) to stand in for a CPU without them, from the script of the attempts below, and under Sandybridge by `make refit-check` at commit 48192b8. A refit under the kernel the committed file was made with gives the same file byte for byte. The tolerances leave about a hundred times the largest change for ID, gm and cgg, and ten times for gds, which moves most because the fit does not aim at it. They are still twenty times finer than the 4.4 points that the earlier fit moved between two kernels. A set whose committed worst ID or gm error lies within the tolerance of the 10% limit may change its verdict in a refit. The refit's report then lists it, and any other change of verdict fails the check.
 
 ## Attempts
 
@@ -72,7 +94,24 @@ Three model forms were fitted over the whole grid before the one above. Each lin
 | Weak-inversion drain scale, channel-length modulation falling with charge, q(q + c) | 175 | 82 |
 | Mobility degradation in the vertical field with the body term and a quadratic term (the form above) | 284 | 188 |
 
-With the grid extended to VSB 1.0 V the form above keeps 278 sets, and the 10 it rejects are pfet sets at ff_cold and fs_cold with worst errors of 10.0 to 12.1% (`reports/device_fit.md`).
+With the grid extended to VSB 1.0 V the form above kept 278 sets with the earlier fit procedure, and the 10 it rejects are pfet sets at ff_cold and fs_cold with worst errors of 10.0 to 12.1% (`reports/device_fit.md`).
+
+The fit procedure was then changed so that a refit gives the same figures under another OpenBLAS kernel. Each line below is a refit of all 288 sets on the tables of one `amesize characterise` run, one set a process and one thread each, under the Haswell kernel and under Nehalem or Sandybridge, made by a script outside the repository around the stage functions of `amesize/model/fit.py`. The last column is the largest change of a worst ID or gm error between the kernels.
+
+| Procedure | Sets kept | Largest change (points) |
+|---|---|---|
+| Least squares, then cubed residuals, `theta_square` squared, `lambda_fall` on a log scale (the earlier fit) | 277 and 278 | 4.4, and 3 sets at the evaluation limit |
+| The same with `theta_square` as a plain coefficient | 279 and 278 | 4.4 |
+| Least squares alone, every parameter but `is_a` linear | 177 | 13.6 |
+| The same with a pull of 0.001 toward the start | 177 | 0.44 |
+| Then a last stage of r(1 + (r/0.005)^2) | 256 | 0.003 |
+| The same with `weak_offset` on a log scale | 277 | 1.3 |
+| The same with central differences in the Jacobian (step 1e-6) | 277 | 9.7 |
+| The same with pulls of 1, 0.1 and 0.01 before the last two stages | 278 | 0.56 |
+| Nine pulls from 10 to 0.001 with central differences | 271 to 274 | up to 6 sets stopped at the evaluation limit |
+| Nine pulls from 10 to 0.001 with forward differences (the fit above) | 277 | 0.002 |
+
+The kept procedure rejects 11 sets, all pfet at ff_cold and fs_cold, with worst errors of 10.1 to 12.6% (`reports/device_fit.md`).
 
 ## Using the fit
 
