@@ -86,3 +86,34 @@ def test_body_below_source_is_caught(repo, tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=faulty, check=True, capture_output=True)
     conducting, rejected = body_rejections(faulty, tmp_path / "runs-faulty")
     assert conducting > 20 and rejected == conducting
+
+
+def replay_departures(copy, runs):
+    """Departures of the committed fit of one pfet finger at ff_hot_rhigh, replayed in a copy."""
+    script = (
+        "import json, sys\n"
+        "from amesize.devices import characterise\n"
+        "from amesize.model import fit\n"
+        "from amesize.sizing import estimate\n"
+        "corner = estimate.read_corners('signoff/ldo.limits.toml')['ff_hot_rhigh']\n"
+        "table = characterise.characterise('sky130A', corner, 'pfet_01v8_lvt', [(0.5, 4)], sys.argv[1])\n"
+        "print(json.dumps(fit.replay_table(fit.load('models/lvt_fit.json'), table)))\n"
+    )
+    done = subprocess.run([sys.executable, "-c", script, str(runs)], cwd=copy, capture_output=True, text=True, env=_env(copy))
+    assert done.returncode == 0, done.stderr
+    return json.loads(done.stdout)
+
+
+@pytest.mark.slow
+def test_theta_square_squared_is_caught(repo, tmp_path):
+    clean = tmp_path / "clean"
+    tracked_copy(repo, clean)
+    assert replay_departures(clean, tmp_path / "runs-clean") == []
+
+    faulty = tmp_path / "faulty"
+    tracked_copy(repo, faulty)
+    patch = FAULTS / "theta_square_squared.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=faulty, check=True, capture_output=True)
+    found = replay_departures(faulty, tmp_path / "runs-faulty")
+    assert found and all(line.startswith("pfet_01v8_lvt L 0.5 um, W 4 um at ff_hot_rhigh: ") for line in found)

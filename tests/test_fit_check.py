@@ -110,19 +110,23 @@ def with_error(entry, quantity, statistic, value):
     return entry
 
 
+REPLAY = dict.fromkeys(fit.FIGURES, fit.REPLAY_TOLERANCE)
+
+
+@pytest.mark.parametrize("tolerances", [fit.REFIT_TOLERANCE, REPLAY], ids=["refit", "replay"])
 @pytest.mark.parametrize("quantity", fit.FIGURES)
 @pytest.mark.parametrize("statistic", fit.STATISTICS)
 @pytest.mark.parametrize("sign", [1, -1])
-def test_departure_just_past_the_tolerance(committed, quantity, statistic, sign):
+def test_departure_just_past_the_tolerance(committed, tolerances, quantity, statistic, sign):
     entry = committed.sets[(NFET, "tt", 1.0, 1.0)]
-    tolerance = fit.REFIT_TOLERANCE[quantity]
+    tolerance = tolerances[quantity]
     old = entry["errors"][quantity][statistic]
-    inside = with_error(entry, quantity, statistic, old + sign * 0.999 * tolerance)
-    outside = with_error(entry, quantity, statistic, old + sign * 1.001 * tolerance)
-    assert fit.departures(WHERE, entry, inside, fit.REFIT_TOLERANCE) == []
-    assert fit.departures(WHERE, inside, entry, fit.REFIT_TOLERANCE) == []
+    inside = with_error(entry, quantity, statistic, old + sign * 0.99 * tolerance)
+    outside = with_error(entry, quantity, statistic, old + sign * 1.01 * tolerance)
+    assert fit.departures(WHERE, entry, inside, tolerances) == []
+    assert fit.departures(WHERE, inside, entry, tolerances) == []
     for committed_entry, found in ((entry, outside), (outside, entry)):
-        (line,) = fit.departures(WHERE, committed_entry, found, fit.REFIT_TOLERANCE)
+        (line,) = fit.departures(WHERE, committed_entry, found, tolerances)
         assert line.startswith(f"{WHERE}: {statistic} {quantity} error {fit.percent(found['errors'][quantity][statistic], 3)}% against ")
 
 

@@ -70,7 +70,7 @@ The inversion coefficient is ID over a fixed specific current per square (0.53 u
 
 ## Holding the fit on another machine
 
-The sizing reads only the committed parameters, so the check that guards it runs no optimiser. `make fit-check` characterises the devices again and replays `models/lvt_fit.json` on the fresh tables. For every set the number of points in the used region and the verdict must be the same, and the worst and median errors of ID, gm, gds and cgg must equal the committed ones within 1e-4 (0.01 percentage point). These figures depend only on the tables and the parameters, so a replay differs from the committed file by rounding alone. A committed parameter moved by 1 mV in `vt0_v`, or by 0.1% in `is_a` or `cox_f_um2`, moves a figure by about 1e-3 and fails (`tests/test_fit_check.py` on stand-in tables, `tests/test_fit_kernels.py` on the committed file).
+The sizing reads only the committed parameters, so the check that guards it runs no optimiser. `make fit-check` characterises the devices again and replays `models/lvt_fit.json` on the fresh tables. For every set the number of points in the used region and the verdict must be the same, and the worst and median errors of ID, gm, gds and cgg must equal the committed ones within 1e-4 (0.01 percentage point). These figures depend only on the tables and the parameters, so a replay differs from the committed file by rounding alone. A committed parameter moved by 1 mV in `vt0_v`, or by 0.1% in `is_a` or `cox_f_um2`, moves a figure by about 1e-3 and fails (`tests/test_fit_check.py` on stand-in tables, `tests/test_fit_kernels.py` on the committed file). The planted fault `tests/faults/theta_square_squared.patch` puts back the earlier mobility term, and `tests/test_faults.py` checks that the replay of the committed fit then fails.
 
 `make refit-check` runs the whole fit again twice, under the machine's OpenBLAS kernel and under a second one (`Sandybridge`, or `Nehalem` where the machine itself runs Sandybridge), and holds each refit's figures against the committed ones.
 
