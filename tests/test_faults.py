@@ -67,7 +67,12 @@ def body_rejections(copy, runs):
         "conducting = table['quantities']['id'][0] > 1e-9\n"
         "print(json.dumps([int(conducting.sum()), int(table['rejected'][0][conducting].sum())]))\n"
     )
-    done = subprocess.run([sys.executable, "-c", script, str(runs)], cwd=copy, capture_output=True, text=True, env=_env(copy))
+    return script_in(copy, script, runs)
+
+
+def script_in(copy, script, *arguments):
+    """Run a Python script in a copy of the project and return what it prints as JSON."""
+    done = subprocess.run([sys.executable, "-c", script, *map(str, arguments)], cwd=copy, capture_output=True, text=True, env=_env(copy))
     assert done.returncode == 0, done.stderr
     return json.loads(done.stdout)
 
@@ -99,9 +104,7 @@ def replay_departures(copy, runs):
         "table = characterise.characterise('sky130A', corner, 'pfet_01v8_lvt', [(0.5, 4)], sys.argv[1])\n"
         "print(json.dumps(fit.replay_table(fit.load('models/lvt_fit.json'), table)))\n"
     )
-    done = subprocess.run([sys.executable, "-c", script, str(runs)], cwd=copy, capture_output=True, text=True, env=_env(copy))
-    assert done.returncode == 0, done.stderr
-    return json.loads(done.stdout)
+    return script_in(copy, script, runs)
 
 
 @pytest.mark.slow

@@ -198,3 +198,12 @@ def test_largest_departure_picks_the_larger_in_either_order(committed, first, se
     assert change == pytest.approx(0.003)
     assert where == fit.label(NFET, *SHAPES[first], "tt")
     assert largest[("id", "worst")][0] == 0.0
+
+
+def test_report_names_the_run_and_lists_a_changed_verdict(committed):
+    data = dict(committed.data, made_with={"numpy": "2.4.6", "scipy": "1.17.1", "openblas_kernel": "Sandybridge"})
+    text = fit.report(data, "`amesize fit` at commit 0000000", 1.0, [(NFET, "tt", 1.0, 1.0)])
+    assert "with numpy 2.4.6 and scipy 1.17.1 on the OpenBLAS Sandybridge kernel" in text
+    assert "## Verdicts that differ from the committed fit" in text
+    assert f"- {WHERE}: kept in the refit, worst id " in text
+    assert "## Verdicts" not in fit.report(data, "`amesize fit` at commit 0000000", 1.0)

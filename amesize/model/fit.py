@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import scipy
 from scipy.optimize import least_squares, minimize_scalar, nnls
+from threadpoolctl import threadpool_info
 
 from amesize.devices import characterise
 from amesize.devices.characterise import CharacteriseError
@@ -232,6 +233,11 @@ def label(model, l_um, w_um, corner_name):
     return f"{model} L {number(l_um)} um, W {number(w_um)} um at {corner_name}"
 
 
+def set_label(key):
+    model, corner_name, l_um, w_um = key
+    return label(model, l_um, w_um, corner_name)
+
+
 def region(table, index):
     """The points of one geometry that the design uses, with what the fit needs of them."""
     model, corner = table["model"], table["corner"]
@@ -438,12 +444,12 @@ def near_limit(entry, tolerance):
 
 def compare_sets(committed, rebuilt, tolerance):
     """Departures of a refit from the committed fit, and the verdicts that changed within the tolerance of the limit."""
-    lines = [f"{label(key[0], key[2], key[3], key[1])}: not refitted" for key in sorted(committed.sets.keys() - rebuilt.sets.keys())]
-    lines += [f"{label(key[0], key[2], key[3], key[1])}: not in the committed fit" for key in sorted(rebuilt.sets.keys() - committed.sets.keys())]
+    lines = [f"{set_label(key)}: not refitted" for key in sorted(committed.sets.keys() - rebuilt.sets.keys())]
+    lines += [f"{set_label(key)}: not in the committed fit" for key in sorted(rebuilt.sets.keys() - committed.sets.keys())]
     changed = []
     for key in sorted(committed.sets.keys() & rebuilt.sets.keys()):
         old, new = committed.sets[key], rebuilt.sets[key]
-        where = label(key[0], key[2], key[3], key[1])
+        where = set_label(key)
         lines += departures(where, old, new, tolerance)
         if old["accepted"] != new["accepted"]:
             if near_limit(old, tolerance):
@@ -461,7 +467,7 @@ def largest_departures(committed, rebuilt):
             for statistic in STATISTICS:
                 change = abs(committed.sets[key]["errors"][quantity][statistic] - rebuilt.sets[key]["errors"][quantity][statistic])
                 if (quantity, statistic) not in largest or change > largest[(quantity, statistic)][0]:
-                    largest[(quantity, statistic)] = (change, label(key[0], key[2], key[3], key[1]))
+                    largest[(quantity, statistic)] = (change, set_label(key))
     return largest
 
 
@@ -489,7 +495,7 @@ def replay(committed, rec, limits, tables):
         raise RecordError(f"{display_path(limits)}: no corners")
     shapes = characterise.geometries(rec)
     expected = {(model, name, float(l_um), float(w_um)) for model in shapes for name in corners for l_um, w_um in shapes[model]}
-    lines = [f"{label(key[0], key[2], key[3], key[1])}: committed but not drawn by the record at a corner of the limits" for key in sorted(committed.sets.keys() - expected)]
+    lines = [f"{set_label(key)}: committed but not drawn by the record at a corner of the limits" for key in sorted(committed.sets.keys() - expected)]
     for model in shapes:
         for name in corners:
             table = characterise.load(tables, model, name)
@@ -502,8 +508,6 @@ def replay(committed, rec, limits, tables):
 # where the fit was made
 def blas_kernels():
     """OpenBLAS kernels of the numpy and scipy loaded in this process."""
-    from threadpoolctl import threadpool_info
-
     return sorted({library.get("architecture") or "unknown" for library in threadpool_info() if library.get("internal_api") == "openblas"})
 
 
@@ -598,7 +602,7 @@ def report(data, run, seconds, changed=()):
         for key in changed:
             entry = by_key[key]
             errors = ", ".join(f"{quantity} {percent(entry['errors'][quantity]['worst'], 2)}%" for quantity in JUDGED)
-            lines.append(f"- {label(key[0], key[2], key[3], key[1])}: {'kept' if entry['accepted'] else 'rejected'} in the refit, worst {errors}")
+            lines.append(f"- {set_label(key)}: {'kept' if entry['accepted'] else 'rejected'} in the refit, worst {errors}")
         lines.append("")
     return "\n".join(lines)
 
@@ -672,7 +676,7 @@ def run(args):
     for (quantity, statistic), (change, where) in largest.items():
         print(f"largest change of the {statistic} {quantity} error from {args.against}: {percent(change, 4)} points, {where}")
     for key in changed:
-        print(f"verdict changed within the tolerance of the limit: {label(key[0], key[2], key[3], key[1])} (listed in {display_path(args.report)})")
+        print(f"verdict changed within the tolerance of the limit: {set_label(key)} (listed in {display_path(args.report)})")
     print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s, {data['made_with']['openblas_kernel']} kernel")
     if found:
         print(f"amesize fit: {len(found)} figures of {display_path(args.out)} depart from {args.against}:", file=sys.stderr)
