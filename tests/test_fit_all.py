@@ -96,7 +96,7 @@ def test_rebuilt_fit_against_committed(setup, data, tmp_path, capsys):
     moved["sets"][0]["errors"]["id"]["worst"] += 1.01 * fit.REFIT_TOLERANCE["id"]
     committed.write_text(json.dumps(moved))
     assert fit.run(Namespace(**arguments)) == 1
-    assert "depart from" in capsys.readouterr().err
+    assert "departs from" in capsys.readouterr().err
 
 
 def test_replay_command(setup, data, tmp_path, capsys):
@@ -111,7 +111,7 @@ def test_replay_command(setup, data, tmp_path, capsys):
     moved["sets"][-1]["params"]["vt0_v"] += 1e-3
     committed.write_text(json.dumps(moved))
     assert fit.run(Namespace(**arguments)) == 1
-    assert "do not hold on" in capsys.readouterr().err
+    assert "does not hold on" in capsys.readouterr().err
 
     moved["sets"].pop()
     committed.write_text(json.dumps(moved))

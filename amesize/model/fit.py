@@ -635,7 +635,7 @@ def run_replay(args):
         print(f"amesize fit: {err}", file=sys.stderr)
         return 1
     if found:
-        print(f"amesize fit: {len(found)} figures of {args.replay} do not hold on {args.tables}:", file=sys.stderr)
+        print(f"amesize fit: {args.replay} does not hold on {args.tables} ({len(found)} departures):", file=sys.stderr)
         for line in found[:20]:
             print(f"  {line}", file=sys.stderr)
         return 1
@@ -679,7 +679,7 @@ def run(args):
         print(f"verdict changed within the tolerance of the limit: {set_label(key)} (listed in {display_path(args.report)})")
     print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s, {data['made_with']['openblas_kernel']} kernel")
     if found:
-        print(f"amesize fit: {len(found)} figures of {display_path(args.out)} depart from {args.against}:", file=sys.stderr)
+        print(f"amesize fit: {display_path(args.out)} departs from {args.against} ({len(found)} departures):", file=sys.stderr)
         for line in found[:20]:
             print(f"  {line}", file=sys.stderr)
         return 1
