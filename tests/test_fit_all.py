@@ -91,6 +91,7 @@ def test_rebuilt_fit_against_committed(setup, data, tmp_path, capsys):
     )
     assert fit.run(Namespace(**arguments)) == 0
     assert "Misses" in (tmp_path / "report.md").read_text()
+    assert f"every figure equals {committed}" in capsys.readouterr().out
 
     moved = json.loads(committed.read_text())
     moved["sets"][0]["errors"]["id"]["worst"] += 1.01 * fit.REFIT_TOLERANCE["id"]

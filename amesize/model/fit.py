@@ -673,8 +673,11 @@ def run(args):
     for entry in misses:
         errors = ", ".join(f"{key} {percent(entry['errors'][key]['worst'], 2)}%" for key in JUDGED)
         print(f"rejected: {label(entry['model'], entry['l_um'], entry['w_um'], entry['corner'])}: worst {errors}, over {percent(ERROR_LIMIT)}%")
-    for (quantity, statistic), (change, where) in largest.items():
-        print(f"largest change of the {statistic} {quantity} error from {args.against}: {percent(change, 4)} points, {where}")
+    if largest and not any(change for change, _ in largest.values()):
+        print(f"every figure equals {args.against}")
+    else:
+        for (quantity, statistic), (change, where) in largest.items():
+            print(f"largest change of the {statistic} {quantity} error from {args.against}: {percent(change, 4)} points, {where}")
     for key in changed:
         print(f"verdict changed within the tolerance of the limit: {set_label(key)} (listed in {display_path(args.report)})")
     print(f"{display_path(args.out)}: {len(data['sets'])} sets, {len(misses)} rejected, in {time.monotonic() - started:.1f} s, {data['made_with']['openblas_kernel']} kernel")
