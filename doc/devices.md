@@ -52,7 +52,7 @@ The drain charge follows from the source charge through the EKV charge-voltage r
 The current fit must land on the same answer on any machine, so it is built to have one.
 
 - Every parameter has a gradient where it starts. `theta_square` is a plain coefficient of the squared vertical field, and only `is_a` and `weak_offset`, which scale the current, are fitted on a log scale. On a log scale `lambda_fall` crept toward its lower bound without moving any figure, so it is fitted linearly down to 0.
-- The fit runs in nine least-squares stages. Each stage adds a residual that pulls every parameter toward its start value, weighted on the parameter's range, and each starts where the last ended. The weight falls from 10 to 0.001, so the first stages have one minimum and the later ones follow it. A direction the data leave flat stays near its start instead of going wherever rounding sends it.
+- The fit runs in nine least-squares stages. Each stage adds a residual that pulls every parameter toward its start value, weighted on the parameter's range, and each starts where the last ended. The weight falls from 10 to 0.001, so the pull sets the path of the first stages, and each later stage starts next to the minimum it settles in. A direction the data leave flat stays near its start instead of going wherever rounding sends it.
 - A last stage grows each residual r to r(1 + (r/0.005)^2). Above 0.5% this is the cubed residual of the earlier fit, which pulls in the worst points. Below it the cost stays quadratic, so the stage ends on a well-defined point.
 - Every stage stops on its tolerance (1e-10 on cost, step and gradient). A stage that reaches its limit of 2000 evaluations stops the fit with an error that names the set.
 
@@ -72,7 +72,7 @@ The inversion coefficient is ID over a fixed specific current per square (0.53 u
 
 The sizing reads only the committed parameters, so the check that guards it runs no optimiser. `make fit-check` characterises the devices again and replays `models/lvt_fit.json` on the fresh tables. For every set the number of points in the used region and the verdict must be the same, and the worst and median errors of ID, gm, gds and cgg must equal the committed ones within 1e-4 (0.01 percentage point). These figures depend only on the tables and the parameters, so a replay differs from the committed file by rounding alone. A committed parameter moved by 1 mV in `vt0_v`, or by 0.1% in `is_a` or `cox_f_um2`, moves a figure by about 1e-3 and fails (`tests/test_fit_check.py` on stand-in tables, `tests/test_fit_kernels.py` on the committed file). The planted fault `tests/faults/theta_square_squared.patch` puts back the earlier mobility term, and `tests/test_faults.py` checks that the replay of the committed fit then fails.
 
-`make refit-check` runs the whole fit again twice, under the machine's OpenBLAS kernel and under a second one (`Sandybridge`, or `Nehalem` where the machine itself runs Sandybridge), and holds each refit's figures against the committed ones.
+`make refit-check` runs the whole fit again twice, under the machine's OpenBLAS kernel and under a second one (`Sandybridge`, or `Nehalem` where `OPENBLAS_CORETYPE` is already Sandybridge), and holds each refit's figures against the committed ones.
 
 | Figure | Refit tolerance | Largest change seen |
 |---|---|---|
@@ -81,7 +81,7 @@ The sizing reads only the committed parameters, so the check that guards it runs
 | Worst and median gds error | 1 percentage point | 0.086 |
 | Worst and median cgg error | 1 percentage point | 0.010 |
 
-The largest changes, in percentage points, come from refits of all 288 sets against a Haswell fit: under Nehalem, and under Sandybridge with numpy's AVX-512 code paths turned off (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"`) to stand in for a CPU without them, from the script of the attempts below, and under Sandybridge by `make refit-check` at commit 48192b8. A refit under the kernel the committed file was made with gives the same file byte for byte. The tolerances leave about a hundred times the largest change for ID, gm and cgg, and ten times for gds, which moves most because the fit does not aim at it. They are still twenty times finer than the 4.4 points that the earlier fit moved between two kernels. A set whose committed worst ID or gm error lies within the tolerance of the 10% limit may change its verdict in a refit. The refit's report then lists it, and any other change of verdict fails the check.
+The largest changes, in percentage points, come from refits of all 288 sets against a Haswell fit: under Nehalem, and under Sandybridge with numpy's AVX-512 code paths turned off (`NPY_DISABLE_CPU_FEATURES="X86_V4 AVX512_ICL"`) to stand in for a CPU without them, from the script of the attempts below. They also come from `make refit-check` in CI at commit f0fed17 (Sandybridge) and `OPENBLAS_CORETYPE=Sandybridge make` at the same commit (Nehalem). A refit under the kernel the committed file was made with gives the same file byte for byte. The tolerances leave about a hundred times the largest change for ID, gm and cgg, and ten times for gds, which moves most because the fit does not aim at it. They are still twenty times finer than the 4.4 points that the earlier fit moved between two kernels. A set whose committed worst ID or gm error lies within the tolerance of the 10% limit may change its verdict in a refit. The refit's report then lists it, and any other change of verdict fails the check.
 
 ## Attempts
 
