@@ -130,3 +130,14 @@ def test_replay_of_a_set_the_record_does_not_draw_fails(setup, data, tmp_path, c
     arguments = dict(record=str(CASES / "records" / "good.toml"), limits=str(limits), tables=str(tables), replay=str(committed))
     assert fit.run(Namespace(**arguments)) == 1
     assert re.search(r"W 77 um at \w+: committed but not drawn", capsys.readouterr().err)
+
+
+def test_replay_of_a_table_short_of_a_drawn_geometry_fails(setup, data, tmp_path, capsys):
+    _, limits, _, shapes = setup
+    for corner in ({"name": "tt", "process": "tt", "vdd": 1.6, "temp": 27.0}, {"name": "sf_hot", "process": "sf", "vdd": 1.5, "temp": 85.0}):
+        characterise.save(pfet_table(corner, shapes[:-1]), tmp_path / "tables")
+    committed = tmp_path / "committed.json"
+    committed.write_text(json.dumps(data))
+    arguments = dict(record=str(CASES / "records" / "good.toml"), limits=str(limits), tables=str(tmp_path / "tables"), replay=str(committed))
+    assert fit.run(Namespace(**arguments)) == 1
+    assert "does not hold the geometries the record draws" in capsys.readouterr().err

@@ -294,11 +294,22 @@ def fit_table(folder, model, corner_name):
 
 
 # the whole fit
-def fit_all(rec, limits, tables, jobs=None):
+def drawn(rec, limits):
+    """Corners of the limits, and the geometries of each model that the record draws, as floats."""
     corners = estimate.read_corners(limits)
     if not corners:
         raise RecordError(f"{display_path(limits)}: no corners")
     shapes = characterise.geometries(rec)
+    return corners, {model: sorted((float(l_um), float(w_um)) for l_um, w_um in found) for model, found in shapes.items()}
+
+
+def holds_drawn(shapes, model, corner_name, geometries):
+    if sorted(geometries) != shapes[model]:
+        raise FitError(f"the table of {model} at {corner_name} does not hold the geometries the record draws")
+
+
+def fit_all(rec, limits, tables, jobs=None):
+    corners, shapes = drawn(rec, limits)
     on_disk = sorted(Path(tables).glob("*.json"))
     known = {characterise.table_stem(model, name) for model in shapes for name in corners}
     strangers = [path.stem for path in on_disk if path.stem not in known]
@@ -311,10 +322,7 @@ def fit_all(rec, limits, tables, jobs=None):
 
     sets = []
     for (model, name), results in zip(work, found):
-        expected = sorted(shapes[model])
-        got = sorted((entry["l_um"], entry["w_um"]) for entry in results)
-        if got != [(float(l_um), float(w_um)) for l_um, w_um in expected]:
-            raise FitError(f"the table of {model} at {name} does not hold the geometries the record draws")
+        holds_drawn(shapes, model, name, [(entry["l_um"], entry["w_um"]) for entry in results])
         sets += results
     return document(rec, sets)
 
@@ -471,9 +479,9 @@ def largest_departures(committed, rebuilt):
     return largest
 
 
-def replay_table(committed, table, tolerance=None):
+def replay_table(committed, table):
     """Departures of the committed sets of one table when their parameters are evaluated on it again."""
-    tolerance = tolerance or dict.fromkeys(FIGURES, REPLAY_TOLERANCE)
+    tolerance = dict.fromkeys(FIGURES, REPLAY_TOLERANCE)
     lines = []
     for index in range(len(table["lengths_um"])):
         used = region(table, index)
@@ -490,17 +498,13 @@ def replay_table(committed, table, tolerance=None):
 
 def replay(committed, rec, limits, tables):
     """Departures of every committed set on fresh tables; no optimiser runs."""
-    corners = estimate.read_corners(limits)
-    if not corners:
-        raise RecordError(f"{display_path(limits)}: no corners")
-    shapes = characterise.geometries(rec)
-    expected = {(model, name, float(l_um), float(w_um)) for model in shapes for name in corners for l_um, w_um in shapes[model]}
+    corners, shapes = drawn(rec, limits)
+    expected = {(model, name, l_um, w_um) for model in shapes for name in corners for l_um, w_um in shapes[model]}
     lines = [f"{set_label(key)}: committed but not drawn by the record at a corner of the limits" for key in sorted(committed.sets.keys() - expected)]
     for model in shapes:
         for name in corners:
             table = characterise.load(tables, model, name)
-            if sorted(zip(table["lengths_um"].tolist(), table["widths_um"].tolist())) != sorted((float(l_um), float(w_um)) for l_um, w_um in shapes[model]):
-                raise FitError(f"the table of {model} at {name} does not hold the geometries the record draws")
+            holds_drawn(shapes, model, name, list(zip(table["lengths_um"].tolist(), table["widths_um"].tolist())))
             lines += replay_table(committed, table)
     return lines
 
