@@ -4,9 +4,9 @@ BIN := $(VENV)/bin
 AMESIZE := $(BIN)/amesize
 RECORD := designs/ldo_10ma.toml
 
-.PHONY: all setup characterise fit fit-check refit-check netlist layout signoff wiring test clean
+.PHONY: all setup characterise fit fit-check refit-check derive derive-check netlist layout signoff wiring test clean
 
-all: fit-check refit-check signoff wiring
+all: fit-check refit-check derive-check signoff wiring
 
 setup: $(AMESIZE)
 
@@ -34,6 +34,14 @@ refit-check: characterise
 	$(AMESIZE) fit $(RECORD) --out build/refit/own/lvt_fit.json --report build/refit/own/device_fit.md --against models/lvt_fit.json
 	OPENBLAS_CORETYPE=$(SECOND_KERNEL) $(AMESIZE) fit $(RECORD) --kernel $(SECOND_KERNEL) \
 		--out build/refit/second/lvt_fit.json --report build/refit/second/device_fit.md --against models/lvt_fit.json
+
+# writes the committed derivation report
+derive: $(AMESIZE)
+	$(AMESIZE) derive $(RECORD) --report reports/derivation.md
+
+# the report again, held to the committed one's figures
+derive-check: $(AMESIZE)
+	$(AMESIZE) derive $(RECORD) --report build/derive/derivation.md --against reports/derivation.md
 
 netlist: $(AMESIZE)
 	$(AMESIZE) netlist $(RECORD)

@@ -9,7 +9,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 STAGES = [
     ("characterise", "ngspice sweeps of the LVT devices at every corner", "amesize.devices.characterise"),
     ("fit", "EKV-style fit of the sweeps", "amesize.model.fit"),
-    ("derive", "small-signal and large-signal expressions", None),
+    ("derive", "small-signal and large-signal expressions, and the derivation report", "amesize.derive.report"),
     ("size", "write the sizing record", "amesize.sizing.estimate"),
     ("netlist", "write the schematic netlists from the sizing record", "amesize.netlist.write"),
     ("layout", "draw the layout from the sizing record", "amesize.layout.draw"),

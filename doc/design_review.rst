@@ -23,7 +23,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The dissertation's A(s) breaks the loop at the amplifier input with the Cm, Ca and Ccc loops closed, while the probe at the VOUT to VSENSE join opens them all. On one linear design at 0 mA and 50 pF the amplifier input read 99 degrees and the join 16 degrees.
      - High
      - The tool derives the return ratio at the join by double injection, sizes and predicts on it, and holds every closed-loop pole pair to a damping of at least 0.35. A(s) is kept for the report only.
-     - In part. On the bench side the loop bench probes the VOUT to VSENSE join by double injection, and its measurement is checked in ``tests/test_measure_loop.py`` (Tian's formula derived on a general two-port, a linear network loaded on both sides of the break, and a swapped injection that must read wrong). Building the regulator showed that a capacitor from the pass gate to VSENSE closes a loop outside the join (R18), so Cm now goes to VOUT. The derivation part brings the linear-netlist test, and the loop prediction part holds the prediction against this bench.
+     - In part. On the bench side the loop bench probes the VOUT to VSENSE join by double injection, and its measurement is checked in ``tests/test_measure_loop.py`` (Tian's formula derived on a general two-port, a linear network loaded on both sides of the break, and a swapped injection that must read wrong). Building the regulator showed that a capacitor from the pass gate to VSENSE closes a loop outside the join (R18), so Cm now goes to VOUT. The derivation (``amesize derive``, ``doc/derivation.md``) now takes T at the join by the same double injection and formula, and its linear-netlist test holds T, VOUT/VIN and A(s) against the same network in ngspice within 0.1 dB and 1 degree from 1 Hz to 1 GHz, with a swapped gmP and a halved Ca that must both fail (``tests/test_derive_network.py``). At the report's three worked points (``reports/derivation.md``) the join reads 92.1, 87.3 and 54.8 degrees and the dissertation's break 34.7, 35.6 and 35.4 degrees, so the two loops differ there too. The loop prediction part holds the prediction against this bench.
    * - R2
      - Leakage ignored finger width and the pfet body
      - The LVT models are binned in width. At ff, 100 C and L 1 um the pfet leaks 1.5 nA/um in 7 um fingers and 6.6 nA/um in 1 um fingers, so a pass device fitted at 7 um and drawn in 1.65 um fingers leaks 7.4 uA instead of 2.7 uA and VOUT rises at no load.
@@ -53,13 +53,13 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - T = 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)) crosses at 411 kHz with a phase of -189.6 degrees, a margin of -9.6 degrees, yet 180 plus the wrapped phase reads 350 degrees and passes.
      - Medium
      - The phase is unwrapped from DC with a stated sign convention, the margin is the smallest over all crossings, and a loop with no crossing fails.
-     - Answered on the bench side. The loop measurement's unit cases pass (``tests/test_measure_loop.py``): this three-pole loop reads -9.65 degrees at 411 kHz, a conditionally stable loop gives its least margin with the crossings in either order, and a loop with no crossing fails. A crossing where \|T\| falls through 1 with a leading phase now fails too (R18). The half-Ca fault comes after sizing.
+     - Answered on the bench side. The loop measurement's unit cases pass (``tests/test_measure_loop.py``): this three-pole loop reads -9.65 degrees at 411 kHz, a conditionally stable loop gives its least margin with the crossings in either order, and a loop with no crossing fails. A crossing where \|T\| falls through 1 with a leading phase now fails too (R18). The derivation reads its margins with the same function, and ``tests/test_derive_report.py`` runs the three-pole loop from a sympy expression with the frequencies in either order (-9.6 degrees at 411 kHz) and a loop with no crossing, which raises an error. The half-Ca fault comes after sizing.
    * - R7
      - PSRR had no model
      - A(s) treats VIN as AC ground. Moving the return of the second stage's output resistance from VIN to VSS leaves A(s) unchanged but moves VOUT/VIN at 10 kHz from -48.9 to -37.1 dB.
      - Medium
      - VIN is a source in the node equations, and the tool derives and sizes to VOUT/VIN.
-     - In part, on the schematic (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``): PSRR at 10 kHz is -27.5 dB at ss_hot, VIN 1.4 V, 10 mA and 50 pF, and -30.0 dB at ff_hot, VIN 1.8 V and 0 mA. Both miss -40 dB and stay pending. The derivation part brings VOUT/VIN with VIN as a source.
+     - In part, on the schematic (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``): PSRR at 10 kHz is -27.5 dB at ss_hot, VIN 1.4 V, 10 mA and 50 pF, and -30.0 dB at ff_hot, VIN 1.8 V and 0 mA. Both miss -40 dB and stay pending. The derivation now has VIN as a source in its node equations, with each stage's output resistance returned partly to VIN, and its VOUT/VIN matches the same network in ngspice within 0.1 dB and 1 degree. Moving R2's return from VIN to ground leaves A(s) unchanged and moves VOUT/VIN at 10 kHz by 1.8 to 2.7 dB at the report's worked points (``reports/derivation.md``), and by 4.8 dB on the test case of ``tests/test_derive_network.py``, which must move it by more than 3 dB.
    * - R8
      - The CI time budget did not close
      - About 330 ngspice runs, each loading the kit's library for 4.7 to 6.6 s, take 15 minutes on two cores before any analysis, and sign-off came to 34 to 54 minutes against 40.

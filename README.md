@@ -7,7 +7,7 @@ amesize sizes output-capacitorless LDO regulators on the SKY130 low-threshold de
 On a fresh machine of the project's kind, two commands do all of the set-up:
 
 ```
-make         # the main job on the default specification: fit checks, netlists, layout, sign-off, wiring reading
+make         # the main job on the default specification: fit checks, derivation check, netlists, layout, sign-off, wiring reading
 make test    # the unit tests
 ```
 
@@ -33,19 +33,20 @@ Each stage of `amesize` reads files and writes files (`amesize --help` lists the
 |---|---|---|
 | `amesize characterise` | the sizing record (finger widths), the corners of `signoff/ldo.limits.toml` | ngspice tables of both LVT devices in `build/devices/` |
 | `amesize fit` | those tables | `models/lvt_fit.json` and `reports/device_fit.md` |
+| `amesize derive` | the small-signal network in `amesize/derive/`, with `--report` the worked points of `designs/derive_points.toml` and the record's pass array | the expressions in `build/derive/`, with `--report` `reports/derivation.md` |
 | `amesize size --estimate` | the sizing record, the corners of `signoff/ldo.limits.toml`, the regulator netlists (for the push side's reach) | `[pass]` and `[pass.estimate]` of `designs/ldo_10ma.toml` |
 | `amesize netlist` | the sizing record | `cells/ldo_pass.spice`, `cells/ldo.spice` |
 | `amesize layout` | the sizing record | `build/gds/ldo_pass.gds` |
 | `amesize wiring` | an extracted netlist with wiring resistors | the VIN and VOUT wiring resistance, against 2 ohm |
 
-The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices again and replays `models/lvt_fit.json` on the fresh tables (`make fit-check`), and then fits them again under the machine's OpenBLAS kernel and under a second one (`make refit-check`). Both hold the figures of the committed fit within the tolerances given in `doc/devices.md`. `make fit` writes the committed fit and `reports/device_fit.md` after a change to the model, the grid or the record's finger widths. The derivation, full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
+The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices again and replays `models/lvt_fit.json` on the fresh tables (`make fit-check`), and then fits them again under the machine's OpenBLAS kernel and under a second one (`make refit-check`). Both hold the figures of the committed fit within the tolerances given in `doc/devices.md`. `make fit` writes the committed fit and `reports/device_fit.md` after a change to the model, the grid or the record's finger widths. `make derive` writes `reports/derivation.md`, and `make derive-check` writes it again and holds its figures to the committed report (`doc/derivation.md`). The full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
 
 ## Status
 
 | Part | State |
 |---|---|
 | Device fit | Built. 277 of 288 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 11 misses are pfet sets at ff_cold and fs_cold, worst 12.6% in gm. See `reports/device_fit.md` and `doc/devices.md`. |
-| Derivation | Not built |
+| Derivation | A checked expression set: the loop gain at the join, the closed-loop poles, VOUT/VIN and the dissertation's A(s) in sympy, held against the same network in ngspice within 0.1 dB and 1 degree from 1 Hz to 1 GHz, and the large-signal relations with a dimension check. See `doc/derivation.md` and `reports/derivation.md`. |
 | Sizing | Pass device only (`amesize size --estimate`); the other devices are set by hand |
 | Layout | `ldo_pass` only |
 | Sign-off | Schematic benches run at every corner; open items in `signoff/pending` |
@@ -65,10 +66,10 @@ The benches in `benches/` are plain ngspice decks (dc, loop, psrr, tran and drop
 
 | Path | Contents |
 |---|---|
-| `amesize/` | The package: `devices/` (ngspice runner and characterisation), `model/` (EKV-style model and its fit), `sizing/`, `netlist/`, `layout/` with the laygo2 technology in `layout/tech/`, `measure/` (bench figures), `verify/` |
+| `amesize/` | The package: `devices/` (ngspice runner and characterisation), `model/` (EKV-style model and its fit), `derive/` (small-signal network and large-signal relations), `sizing/`, `netlist/`, `layout/` with the laygo2 technology in `layout/tech/`, `measure/` (bench figures), `verify/` |
 | `benches/` | ngspice testbench decks that sign-off runs |
 | `scripts/` | `ldo_op.py`, the operating-point tables of `doc/ldo.md` |
-| `designs/` | Sizing records |
+| `designs/` | Sizing records, and the worked points of the derivation report |
 | `models/` | `lvt_fit.json`, the fitted device parameters, generated by `amesize fit` |
 | `cells/` | Schematic netlists of the signed-off cells, generated from the records |
 | `signoff/` | `ldo.toml`, the locked `ldo.limits.toml` and `pending` |
