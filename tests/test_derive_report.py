@@ -7,6 +7,7 @@ import sympy
 
 from amesize.derive import network, report
 from amesize.measure import MeasureError, loop
+from amesize.sizing import estimate, record
 
 
 @pytest.fixture(scope="module")
@@ -145,6 +146,29 @@ def fake_result(poles):
         "coefficients": {"b1": 1.0},
         "terms_by_power": {1: []},
     }
+
+
+@pytest.mark.parametrize("damping, under", [(0.349, True), (0.351, False), (-0.1, True)])
+def test_damping_against_the_target(damping, under):
+    assert ("under target" in report.damping_text(damping)) is under
+    assert report.damping_text(None) == "no pair"
+
+
+# the pass array's gm, against the slope of its current from two more operating points
+@pytest.mark.slow
+def test_pass_gm_against_the_current_slope(repo, tmp_path):
+    rec = record.load(repo / "designs" / "ldo_10ma.toml")
+    corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml", "tt")
+    figures = report.pass_figures(rec, corner, 1.2, 1.0, tmp_path)
+    step = 1e-3
+    currents = [
+        estimate.finger_current_ua(rec.kit, rec.passdev, corner, tmp_path, corner["vdd"] - 1.2, figures["gate_v"] + sign * step)
+        for sign in (-1, 1)
+    ]
+    # the gate falling raises the current of a pfet
+    slope = (currents[0] - currents[1]) * 1e-6 / (2 * step) * rec.passdev.fingers
+    assert figures["gmp"] == pytest.approx(slope, rel=0.01)
+    assert figures["gdsp"] > 0 and figures["cgsp"] > figures["cgdp"] > 0
 
 
 # points file

@@ -272,6 +272,12 @@ def engineering(value, unit):
     return f"{value:.4g}"
 
 
+def damping_text(damping):
+    if damping is None:
+        return "no pair"
+    return f"{damping:.3f}" + (" (under target)" if damping < DAMPING_TARGET else "")
+
+
 ROLE = ("dominant", "first non-dominant", "second non-dominant", "third non-dominant", "fourth non-dominant", "fifth non-dominant")
 
 
@@ -333,8 +339,7 @@ def render(points, results, run):
     ]
     for name, result in zip(names, results):
         poles = ", ".join(hz(root) for root in network.by_size(result["closed"]))
-        damping = min((value for _, value in result["damping"]), default=None)
-        shown = "no pair" if damping is None else f"{damping:.3f}" + (" (under target)" if damping < DAMPING_TARGET else "")
+        shown = damping_text(min((value for _, value in result["damping"]), default=None))
         lines.append(
             f"| {name} | {poles} | {shown} | {result['supply_db'][1e4]:.1f} dB | {result['supply_db'][1e6]:.1f} dB | "
             f"{result['supply_returns_db'][1.0]:.1f} dB | {result['supply_returns_db'][0.0]:.1f} dB |"
