@@ -59,7 +59,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - A(s) treats VIN as AC ground. Moving the return of the second stage's output resistance from VIN to VSS leaves A(s) unchanged but moves VOUT/VIN at 10 kHz from -48.9 to -37.1 dB.
      - Medium
      - VIN is a source in the node equations, and the tool derives and sizes to VOUT/VIN.
-     - In part, on the schematic (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``): PSRR at 10 kHz is -27.5 dB at ss_hot, VIN 1.4 V, 10 mA and 50 pF, and -30.0 dB at ff_hot, VIN 1.8 V and 0 mA. Both miss -40 dB and stay pending. The derivation now has VIN as a source in its node equations, with each stage's output resistance returned partly to VIN, and its VOUT/VIN matches the same network in ngspice within 0.1 dB and 1 degree. Moving R2's return from VIN to ground leaves A(s) unchanged and moves VOUT/VIN at 10 kHz by 1.8 to 2.7 dB at the report's worked points (``reports/derivation.md``), and by 4.8 dB on the test case of ``tests/test_derive_network.py``, which must move it by more than 3 dB.
+     - In part, on the schematic (``signoff run signoff/ldo.toml`` on the schematic over commit 0148d95, ``reports/ldo_schematic.md``): PSRR at 10 kHz is -27.5 dB at ss_hot, VIN 1.4 V, 10 mA and 50 pF, and -30.0 dB at ff_hot, VIN 1.8 V and 0 mA. Both miss -40 dB and stay pending. The derivation now has VIN as a source in its node equations, with each stage's output resistance returned partly to VIN, and its VOUT/VIN matches the same network in ngspice within 0.1 dB and 1 degree. Moving R2's return from VIN to ground leaves A(s) unchanged and moves VOUT/VIN at 10 kHz by 1.8 to 2.8 dB at the report's worked points (``reports/derivation.md``), and by 4.8 dB on the test case of ``tests/test_derive_network.py``, which must move it by more than 3 dB.
    * - R8
      - The CI time budget did not close
      - About 330 ngspice runs, each loading the kit's library for 4.7 to 6.6 s, take 15 minutes on two cores before any analysis, and sign-off came to 34 to 54 minutes against 40.
