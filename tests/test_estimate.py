@@ -23,14 +23,14 @@ print v_mid
 .end
 """
 
-# the drawn array of 12 rows of 56 fingers, held where it carries 10 mA
+# the drawn array, all its fingers in one device, held where it carries 10 mA
 ARRAY_DECK = """\
-* 3360 um array at {name}, gate held where it carries 10 mA
+* {fingers} fingers at {name}, gate held where it carries 10 mA
 .lib {lib} {process}
 .temp {temp}
 VIN vin 0 {vin}
 VD drain 0 {vd}
-XM1 drain gate vin vin sky130_fd_pr__pfet_01v8_lvt w=5 l=1 m=672
+XM1 drain gate vin vin sky130_fd_pr__pfet_01v8_lvt w={w} l={l} m={fingers}
 HSENSE sense 0 VD 1
 VTARGET target 0 0.01
 VSTART start 0 0.4
@@ -68,7 +68,7 @@ def linear_finger(gates, fingers=672):
 
 
 # headroom
-@pytest.mark.parametrize("gate, per_row", [(0.401, 56), (0.399, 58)])
+@pytest.mark.parametrize("gate, per_row", [(0.351, 56), (0.349, 58)])
 def test_headroom_limit(monkeypatch, drawn, limits, gate, per_row):
     corners = estimate.headroom_corners(limits)
     gates = {corner["name"]: 0.55 for corner in corners} | {"ss_cold": gate}
@@ -98,16 +98,18 @@ def test_worst_corner_either_end(first):
 @pytest.mark.slow
 def test_gate_against_array(repo, drawn, limits, tmp_path):
     corner = estimate.corner_conditions(limits, "ss_cold")
-    found = estimate.gate_v("sky130A", drawn, corner, 672, tmp_path)
+    fingers = drawn.rows * drawn.fingers_per_row
+    found = estimate.gate_v("sky130A", drawn, corner, fingers, tmp_path)
     deck = ARRAY_DECK.format(lib=estimate.kit_lib("sky130A"), process=corner["process"], temp=corner["temp"],
-                             vin=corner["vdd"], vd=corner["vdd"] - estimate.HEADROOM_VSD_V, name=corner["name"])
+                             vin=corner["vdd"], vd=corner["vdd"] - estimate.HEADROOM_VSD_V, name=corner["name"],
+                             w=drawn.finger_w_um, l=drawn.l_um, fingers=fingers)
     array = ngspice.run(deck, ["array_gate_v", "array_current_a"], tmp_path)
     assert array["array_current_a"] == pytest.approx(0.01, rel=1e-3)
     assert found == pytest.approx(array["array_gate_v"], abs=0.005)
 
 
 # no-load leakage
-@pytest.mark.parametrize("leakage, passes", [(15.99, True), (16.0, False), (16.01, False), (float("nan"), False)])
+@pytest.mark.parametrize("leakage, passes", [(26.99, True), (27.0, False), (27.01, False), (float("nan"), False)])
 def test_leakage_limit(leakage, passes):
     if passes:
         estimate.check_leakage(leakage, 0.093)
@@ -275,12 +277,12 @@ def test_record_keeps_other_tables(repo, standins, limits, tmp_path, monkeypatch
 
 
 def test_record_leakage_refused(repo, standins, limits, tmp_path, monkeypatch):
-    # at VSG 0.2 V each of the 8 stand-in fingers carries 2.5 uA
-    stub_runs(monkeypatch, 0.2)
+    # at VSG 0.3 V each of the 8 stand-in fingers carries 3.5 uA
+    stub_runs(monkeypatch, 0.3)
     draft = tmp_path / "ldo_10ma.toml"
     shutil.copy(standins / "regulator_record.toml", draft)
     before = draft.read_text()
-    with pytest.raises(RecordError, match="20 uA at ff_hot_rhigh, VSG 200 mV"):
+    with pytest.raises(RecordError, match="28 uA at ff_hot_rhigh, VSG 300 mV"):
         estimate.estimate(draft, limits, tmp_path / "runs", standins / "ldo_held_gate.spice")
     assert draft.read_text() == before
 

@@ -120,3 +120,31 @@ def test_theta_square_squared_is_caught(repo, tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=faulty, check=True, capture_output=True)
     found = replay_departures(faulty, tmp_path / "runs-faulty")
     assert found and all(line.startswith("pfet_01v8_lvt L 0.5 um, W 4 um at ff_hot_rhigh: ") for line in found)
+
+
+def test_half_active_feedback_cap_changes_only_ca_by_half(repo, tmp_path):
+    # the patch of the faults check, applied to a copy; the rebuilt netlist is read line by line
+    copy = tmp_path / "copy"
+    tracked_copy(repo, copy)
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / "half_active_feedback_cap.patch")], cwd=copy, check=True,
+                   capture_output=True)
+    done = subprocess.run([sys.executable, "-m", "amesize.cli", "netlist", "designs/ldo_10ma.toml"], cwd=copy,
+                          capture_output=True, text=True, env=_env(copy))
+    assert done.returncode == 0, done.stderr
+    for cell in ("ldo_pass.spice", "ldo.spice"):
+        clean = (repo / "cells" / cell).read_text().splitlines()
+        planted = (copy / "cells" / cell).read_text().splitlines()
+        assert len(clean) == len(planted)
+        changed = [(a, b) for a, b in zip(clean, planted) if a != b]
+        if cell == "ldo_pass.spice":
+            assert changed == []
+            continue
+        assert len(changed) == 1
+        (before, after), = changed
+        assert before.startswith("XCA VSENSE X ") and after.startswith("XCA VSENSE X ")
+
+        def area(line):
+            sizes = dict(word.split("=") for word in line.split()[4:])
+            return float(sizes["w"]) * float(sizes["l"])
+
+        assert area(after) == pytest.approx(area(before) / 2)

@@ -20,9 +20,11 @@ WORKERS = 2
 # headroom at the low end of VIN
 HEADROOM_VIN_V = 1.4
 HEADROOM_VSD_V = 0.2
-# The lowest pass gate at which the amplifier's pull-down keeps its gain. Below it the
-# pull-down leaves saturation and PSRR at VIN 1.4 V and 10 mA stays near -25 dB.
-HEADROOM_V = 0.4
+# The lowest pass gate at which the second stage's pull device M8 keeps its gain: M8 carries
+# about 7 uA at 10 mA and ss_cold, near weak inversion, where it saturates above about 0.1 V,
+# so 0.35 V is over three times that. The loop bench gives 60 dB of DC loop gain at ss_cold,
+# VIN 1.4 V, 10 mA, where the gate is lowest.
+HEADROOM_V = 0.35
 
 # dropout, reported only
 DROPOUT_CORNER = "sf_hot"
@@ -30,10 +32,11 @@ DROPOUT_VSD_V = 0.16
 DROPOUT_VGATE_V = 0.15
 
 # no-load rule: at the fast, high-resistor corner the pass device, at the smallest VSG the
-# amplifier's push side reaches, must carry less than the no-load pass current
+# amplifier's push side reaches, must carry less than the no-load pass current (the
+# minimum-load sink and the divider: 27 uA at tt, VIN 1.6 V, from amesize.verify.operating_point)
 LEAK_CORNER = "ff_hot_rhigh"
 LEAK_VSD_V = 0.6
-NOLOAD_PASS_UA = 16
+NOLOAD_PASS_UA = 27
 IBIAS_UA = 1
 
 PASSIVE_CORNERS = ("high", "low")

@@ -7,7 +7,7 @@ from amesize.devices import ngspice
 from amesize.sizing import record
 
 CELLS = Path("cells")
-NODES = ("VOUT", "FB", "TAIL", "D1", "D2", "PD", "PG", "REP", "NS", "X", "PC", "F", "SN")
+NODES = ("VOUT", "FB", "TAIL", "D1", "V1", "PD", "PG", "REP", "NS", "X", "XV", "PC", "F", "SN")
 
 
 def devices(cells=CELLS):
@@ -20,8 +20,11 @@ def devices(cells=CELLS):
     return found
 
 
-def operating_point(load_a, cells=CELLS):
-    """Node voltages, quiescent current and MOS drain currents of the ldo cell at tt, VIN 1.6 V."""
+def operating_point(load_a, cells=CELLS, small_signal=False):
+    """Node voltages, quiescent current and MOS drain currents of the ldo cell at tt, VIN 1.6 V.
+
+    With small_signal, also each MOS device's gm and gds in uS, as gm_NAME and gds_NAME.
+    """
     lib = record.kit_root("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
     cells = Path(cells).resolve()
     mos = devices(cells)
@@ -41,7 +44,13 @@ def operating_point(load_a, cells=CELLS):
         names.append(name)
     for device, kind in mos + [("pass.xm1", "pfet")]:
         name = "i_" + re.sub(r"\W", "_", device.lower())
-        lines += [f"let {name} = abs(@m.xdut.x{device.lower()}.msky130_fd_pr__{kind}_01v8_lvt[id]) * 1e6", f"print {name}"]
+        model = f"@m.xdut.x{device.lower()}.msky130_fd_pr__{kind}_01v8_lvt"
+        lines += [f"let {name} = abs({model}[id]) * 1e6", f"print {name}"]
         names.append(name)
+        if small_signal:
+            for figure in ("gm", "gds"):
+                other = figure + name[1:]
+                lines += [f"let {other} = {model}[{figure}] * 1e6", f"print {other}"]
+                names.append(other)
     lines += [".endc", ".end"]
     return ngspice.run("\n".join(lines) + "\n", names)

@@ -45,7 +45,7 @@ The sizing record holds the pass device and every other device of the regulator,
 
 | Part | State |
 |---|---|
-| Device fit | Built. 277 of 288 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 11 misses are pfet sets at ff_cold and fs_cold, worst 12.6% in gm. See `reports/device_fit.md` and `doc/devices.md`. |
+| Device fit | Built. 347 of 360 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 13 misses are pfet sets at ff_cold and fs_cold, worst 12.6% in gm; the pass device's finger (L 0.75 um, W 5 um) at fs_cold is one of them. See `reports/device_fit.md` and `doc/devices.md`. |
 | Derivation | A checked expression set: the loop gain at the join, the closed-loop poles, VOUT/VIN and the dissertation's A(s) in sympy, held against the same network in ngspice within 0.1 dB and 1 degree from 1 Hz to 1 GHz, and the large-signal relations with a dimension check. See `doc/derivation.md` and `reports/derivation.md`. |
 | Sizing | Pass device only (`amesize size --estimate`); the other devices are set by hand |
 | Layout | `ldo_pass` only |
@@ -61,6 +61,12 @@ signoff sim signoff/ldo.toml loop --schematic --corner ss_cold    # one bench wh
 ```
 
 The benches in `benches/` are plain ngspice decks (dc, loop, psrr, tran and dropout). Their figures are worked out by `amesize.measure`, which sign-off runs after each deck as the bench's `post` command. `doc/benches.md` describes them, `doc/ldo.md` the regulator, and `reports/ldo_schematic.md` gives its figures on the schematic.
+
+The faults check of `signoff/ldo.toml` plants `tests/faults/half_active_feedback_cap.patch` in a copy and expects `phase_margin_0ma` to fail. How far the fault moves the no-load phase margin at every corner is written by
+
+```
+.venv/bin/python -m amesize.verify.fault_margin tests/faults/half_active_feedback_cap.patch --report reports/half_active_feedback_cap.md -j 2
+```
 
 ## Repository layout
 

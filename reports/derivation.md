@@ -1,6 +1,6 @@
 # Derivation at three worked points
 
-Made by `amesize derive designs/ldo_10ma.toml --points designs/derive_points.toml --report reports/derivation.md` at 19be64d, with ngspice-45 and sympy 1.14.0, pass device at tt, VIN 1.6 V.
+Made by `amesize derive designs/ldo_10ma.toml --points designs/derive_points.toml --report reports/derivation.md` at 0e2d1c3 with uncommitted changes, with ngspice-45 and sympy 1.14.0, pass device at tt, VIN 1.6 V.
 
 The regulator's small-signal network (`amesize/derive/network.py`, described in `doc/derivation.md`) is solved in sympy and evaluated at the three points below. The pass device's figures come from ngspice operating points of the record's pass array at tt, VOUT 1.2 V. The amplifier's figures are the points file's first values (`designs/derive_points.toml`), not a sized amplifier, so the margins below describe these values and not the regulator in `cells/ldo.spice`.
 
@@ -10,7 +10,7 @@ The regulator's small-signal network (`amesize/derive/network.py`, described in 
 |---|---|---|---|---|
 | Pass current | mA | 10 | 1 | 0.027 |
 | Load class (section 3.2) | | heavy | medium | light |
-| Pass gate | V | 0.7896 | 1.062 | 1.279 |
+| Pass gate | V | 0.7478 | 1.052 | 1.279 |
 | gm1 (first stage transconductance) | S | 10 u | 10 u | 10 u |
 | r1 (first stage output resistance) | ohm | 5000 k | 5000 k | 5000 k |
 | c1 (first stage output capacitance to ground, compensation included) | F | 10 p | 10 p | 10 p |
@@ -19,10 +19,10 @@ The regulator's small-signal network (`amesize/derive/network.py`, described in 
 | r2 (second stage output resistance at the pass gate) | ohm | 4000 k | 4000 k | 4000 k |
 | c2 (second stage's own capacitance at the pass gate, to ground) | F | 200 f | 200 f | 200 f |
 | vin_share2 (share of 1/r2 that returns to VIN (the push side)) |  | 0.5 | 0.5 | 0.5 |
-| gmp (pass device transconductance) | S | 55.82 m | 12.71 m | 538.4 u |
-| gdsp (pass device output conductance) | S | 4.473 m | 294.4 u | 14.74 u |
-| cgsp (pass device gate to source (VIN) capacitance) | F | 16.25 p | 6.52 p | 932.4 f |
-| cgdp (pass device gate to drain (VOUT) capacitance) | F | 53.17 f | 4.876 f | 0.554 f |
+| gmp (pass device transconductance) | S | 48.49 m | 11.8 m | 527.1 u |
+| gdsp (pass device output conductance) | S | 6.183 m | 409.6 u | 20.92 u |
+| cgsp (pass device gate to source (VIN) capacitance) | F | 7.348 p | 3.137 p | 428.7 f |
+| cgdp (pass device gate to drain (VOUT) capacitance) | F | 33.47 f | 2.46 f | 0.2544 f |
 | cm (Miller capacitor, pass gate to VOUT) | F | 4 p | 4 p | 4 p |
 | cout (capacitance on VOUT, load included) | F | 52 p | 52 p | 52 p |
 | gsink (output conductance of the minimum-load sink) | S | 50 n | 100 n | 200 n |
@@ -41,9 +41,9 @@ The return ratio T is taken at the VOUT to VSENSE join by double injection, as t
 
 | Point | T at the join | Dissertation's A(s) | T with Gma's gate on the pass gate (equation 3.3) |
 |---|---|---|---|
-| heavy | 92.1 deg at 8.36e+05 Hz | 34.7 deg at 6.5e+04 Hz | 92.2 deg at 8.38e+05 Hz |
-| medium | 87.3 deg at 1.14e+06 Hz | 35.6 deg at 6.58e+04 Hz | 87.3 deg at 1.15e+06 Hz |
-| light | 54.8 deg at 9.5e+05 Hz | 35.4 deg at 6.59e+04 Hz | 55.7 deg at 9.47e+05 Hz |
+| heavy | 92.4 deg at 8.65e+05 Hz | 34.9 deg at 6.52e+04 Hz | 92.5 deg at 8.67e+05 Hz |
+| medium | 88.5 deg at 1.15e+06 Hz | 35.7 deg at 6.58e+04 Hz | 88.5 deg at 1.15e+06 Hz |
+| light | 56.8 deg at 9.66e+05 Hz | 35.4 deg at 6.58e+04 Hz | 57.7 deg at 9.64e+05 Hz |
 
 ## Closed loop and supply
 
@@ -51,9 +51,9 @@ Closed-loop poles in Hz, smallest first, each pair once. The plan's target for t
 
 | Point | Closed-loop poles (Hz) | Least damping | VOUT/VIN at 10 kHz | VOUT/VIN at 1 MHz | At 10 kHz with r2 returned to VIN | To ground |
 |---|---|---|---|---|---|---|
-| heavy | -1.98e+04 ± 5.8e+04j, -5.2e+05, -8.83e+05, -4.38e+07 | 0.324 (under target) | -48.9 dB | -2.1 dB | -49.5 dB | -47.7 dB |
-| medium | -2.04e+04 ± 5.82e+04j, -1.44e+06 ± 2.97e+05j, -1.35e+07 | 0.331 (under target) | -51.1 dB | -3.2 dB | -52.0 dB | -49.3 dB |
-| light | -2.04e+04 ± 5.83e+04j, -6.43e+05 ± 1.1e+06j, -4.91e+06 | 0.330 (under target) | -51.3 dB | -0.5 dB | -52.2 dB | -49.4 dB |
+| heavy | -1.99e+04 ± 5.8e+04j, -5.18e+05, -9.08e+05, -6.63e+07 | 0.325 (under target) | -49.0 dB | -2.3 dB | -49.8 dB | -47.7 dB |
+| medium | -2.04e+04 ± 5.82e+04j, -1.42e+06 ± 2.74e+05j, -1.91e+07 | 0.331 (under target) | -51.1 dB | -3.2 dB | -52.0 dB | -49.3 dB |
+| light | -2.04e+04 ± 5.83e+04j, -7.04e+05 ± 1.13e+06j, -4.92e+06 | 0.330 (under target) | -51.2 dB | -0.7 dB | -52.1 dB | -49.3 dB |
 
 ## The dissertation's approximations against the exact roots
 
@@ -63,119 +63,119 @@ For each point: the exact poles and zeros of A(s) in Hz, the ratios behind the d
 
 | Root | Exact (Hz) |
 |---|---|
-| dominant pole | -25.3 |
-| first non-dominant pole | -7.69e+03 |
-| second non-dominant pole | -5.14e+05 |
-| third non-dominant pole | -9.21e+05 |
-| fourth non-dominant pole | -4.38e+07 |
+| dominant pole | -40.1 |
+| first non-dominant pole | -7.73e+03 |
+| second non-dominant pole | -5.13e+05 |
+| third non-dominant pole | -9.46e+05 |
+| fourth non-dominant pole | -6.63e+07 |
 | zero 1 | -1.06e+05 |
 | zero 2 | -4.77e+05 |
-| zero 3 | 2.19e+09 |
+| zero 3 | 1.91e+09 |
 
 | Assumption | Ratio at this point |
 |---|---|
 | Ca, Cm, Ccc much larger than C1, C2 | 0.05 |
-| Ra Ca against R2 C2' | 0.00124 |
+| Ra Ca against R2 C2' | 0.00213 |
 | Ra Ca against Rcc Ccc | 0.222 |
-| R2 C2' against Rout Cout | 2.31e+04 |
-| R2 C2' against Rcc Ccc | 179 |
-| Stage gains gm1 R1, gm2 R2, gmP Rout, each much larger than 1 | 50, 60, 12.5 |
+| R2 C2' against Rout Cout | 1.86e+04 |
+| R2 C2' against Rcc Ccc | 104 |
+| Stage gains gm1 R1, gm2 R2, gmP Rout, each much larger than 1 | 50, 60, 7.84 |
 
 | Quantity | Equation | Dissertation | Exact | Ratio |
 |---|---|---|---|---|
-| A0 | (3.6) | 3.74e+04 | 3.734e+04 | 1.002 |
+| A0 | (3.6) | 2.351e+04 | 2.349e+04 | 1.001 |
 | z1 | (3.7) | -4.77e+05 Hz | -4.77e+05 Hz | 1.000 |
 | z2 | (3.8) | -1.06e+05 Hz | -1.06e+05 Hz | 1.000 |
-| p_dom | (3.22) | -594 Hz | -7.69e+03 Hz | 0.077 |
-| p1 | (3.23) | 8.52e+07 Hz | -4.38e+07 Hz | 1.944, other half plane |
-| p2 | (3.24) | 1.71e+04 Hz | -7.69e+03 Hz | 2.219, other half plane |
-| gmP/(Cm + CgdP) | none | 2.19e+09 Hz | 2.19e+09 Hz | 1.000 |
+| p_dom | (3.22) | -1.02e+03 Hz | -7.73e+03 Hz | 0.131 |
+| p1 | (3.23) | 4.97e+07 Hz | -6.63e+07 Hz | 0.750, other half plane |
+| p2 | (3.24) | 4.04e+04 Hz | -7.73e+03 Hz | 5.227, other half plane |
+| gmP/(Cm + CgdP) | none | 1.91e+09 Hz | 1.91e+09 Hz | 1.000 |
 
 | Coefficient | Equation | Dissertation | Exact | Ratio | Largest exact terms |
 |---|---|---|---|---|---|
-| b1 | (3.10) | 0.004009 | 0.00632 | 0.634 | `Rout*ca*gm2*gmp*r1*r2` 59%, `Rout*ccc*gmf*gmp*r2*rcc` 36%, `Rout*cm*gmp*r2` 3% |
-| b2 | (3.11) | 8.374e-10 | 1.334e-07 | 0.006 | `Rout*c1*ccc*gmf*gmp*r1*r2*rcc` 84%, `Rout*c1*cm*gmp*r1*r2` 7%, `Rout*ca*ccc*gm2*gmp*r1*r2*rcc` 4% |
-| b3 | (3.12) | 1.35e-16 | 6.366e-14 | 0.002 | `Rout*c1*ca*ccc*gmf*gmp*r1*r2*rcc/gma` 59%, `Rout*c1*ccc*cm*gmp*r1*r2*rcc` 24%, `c1*ccc*cgsp*r1*r2*rcc` 8% |
-| b4 | (3.13) | 6.7e-21 | 7.196e-21 | 0.931 | `Rout*c1*ca*ccc*cm*gmp*r1*r2*rcc/gma` 69%, `c1*ca*ccc*cgsp*r1*r2*rcc/gma` 23%, `c1*ca*ccc*cm*r1*r2*rcc/gma` 6% |
-| b5 | (3.14) | 7.779e-29 | 2.53e-29 | 3.075 | `Rout*c1*ca*ccc*cgsp*cout*r1*r2*rcc/gma` 75%, `Rout*c1*ca*ccc*cm*cout*r1*r2*rcc/gma` 18%, `Rout*c1*ca*ccc*cgsp*cm*r1*r2*rcc/gma` 6% |
+| b1 | (3.10) | 0.002508 | 0.003986 | 0.629 | `Rout*ca*gm2*gmp*r1*r2` 59%, `Rout*ccc*gmf*gmp*r2*rcc` 35%, `Rout*cm*gmp*r2` 3% |
+| b2 | (3.11) | 5.224e-10 | 8.357e-08 | 0.006 | `Rout*c1*ccc*gmf*gmp*r1*r2*rcc` 84%, `Rout*c1*cm*gmp*r1*r2` 8%, `Rout*ca*ccc*gm2*gmp*r1*r2*rcc` 4% |
+| b3 | (3.12) | 7.875e-17 | 3.947e-14 | 0.002 | `Rout*c1*ca*ccc*gmf*gmp*r1*r2*rcc/gma` 60%, `Rout*c1*ccc*cm*gmp*r1*r2*rcc` 24%, `c1*ccc*cgsp*r1*r2*rcc` 6% |
+| b4 | (3.13) | 3.916e-21 | 4.355e-21 | 0.899 | `Rout*c1*ca*ccc*cm*gmp*r1*r2*rcc/gma` 72%, `c1*ca*ccc*cgsp*r1*r2*rcc/gma` 17%, `c1*ca*ccc*cm*r1*r2*rcc/gma` 9% |
+| b5 | (3.14) | 3.29e-29 | 1.022e-29 | 3.218 | `Rout*c1*ca*ccc*cgsp*cout*r1*r2*rcc/gma` 60%, `Rout*c1*ca*ccc*cm*cout*r1*r2*rcc/gma` 33%, `Rout*c1*ca*ccc*cgsp*cm*r1*r2*rcc/gma` 5% |
 
 ### medium (medium load)
 
 | Root | Exact (Hz) |
 |---|---|
-| dominant pole | -7.53 |
+| dominant pole | -11.2 |
 | first non-dominant pole | -7.74e+03 |
-| second non-dominant pole | -1.46e+06 ± 3.02e+05j |
-| third non-dominant pole | -1.35e+07 |
+| second non-dominant pole | -1.44e+06 ± 2.81e+05j |
+| third non-dominant pole | -1.91e+07 |
 | zero 1 | -1.06e+05 |
 | zero 2 | -1.59e+06 |
-| zero 3 | 5.05e+08 |
+| zero 3 | 4.69e+08 |
 
 | Assumption | Ratio at this point |
 |---|---|
 | Ca, Cm, Ccc much larger than C1, C2 | 0.05 |
-| Ra Ca against R2 C2' | 0.000141 |
+| Ra Ca against R2 C2' | 0.000213 |
 | Ra Ca against Rcc Ccc | 0.0667 |
-| R2 C2' against Rout Cout | 4.07e+03 |
-| R2 C2' against Rcc Ccc | 471 |
-| Stage gains gm1 R1, gm2 R2, gmP Rout, each much larger than 1 | 50, 60, 42.4 |
+| R2 C2' against Rout Cout | 3.74e+03 |
+| R2 C2' against Rcc Ccc | 313 |
+| Stage gains gm1 R1, gm2 R2, gmP Rout, each much larger than 1 | 50, 60, 28.5 |
 
 | Quantity | Equation | Dissertation | Exact | Ratio |
 |---|---|---|---|---|
-| A0 | (3.6) | 1.273e+05 | 1.251e+05 | 1.018 |
+| A0 | (3.6) | 8.536e+04 | 8.469e+04 | 1.008 |
 | z1 | (3.7) | -1.59e+06 Hz | -1.59e+06 Hz | 1.000 |
 | z2 | (3.8) | -1.06e+05 Hz | -1.06e+05 Hz | 1.000 |
-| p_dom | (3.31) | -11.8 Hz | -7.53 Hz | 1.572 |
-| p1 | (3.32) | -7.5e+08 Hz | -1.35e+07 Hz | 55.468 |
-| p2 | (3.33) | -130 Hz | -7.53 Hz | 17.222 |
-| gmP/(Cm + CgdP) | none | 5.05e+08 Hz | 5.05e+08 Hz | 1.000 |
+| p_dom | (3.31) | -17.7 Hz | -11.2 Hz | 1.574 |
+| p1 | (3.32) | -4.97e+08 Hz | -1.91e+07 Hz | 26.104 |
+| p2 | (3.33) | -271 Hz | -11.2 Hz | 24.114 |
+| gmP/(Cm + CgdP) | none | 4.69e+08 Hz | 4.69e+08 Hz | 1.000 |
 
 | Coefficient | Equation | Dissertation | Exact | Ratio | Largest exact terms |
 |---|---|---|---|---|---|
-| b1 | (3.10) | 0.01344 | 0.02115 | 0.636 | `Rout*ca*gm2*gmp*r1*r2` 60%, `Rout*ccc*gmf*gmp*r2*rcc` 36%, `Rout*cm*gmp*r2` 3% |
-| b2 | (3.11) | 8.348e-10 | 4.393e-07 | 0.002 | `Rout*c1*ccc*gmf*gmp*r1*r2*rcc` 87%, `Rout*c1*cm*gmp*r1*r2` 8%, `Rout*ca*ccc*gm2*gmp*r1*r2*rcc` 4% |
-| b3 | (3.12) | 1.183e-16 | 9.646e-14 | 0.001 | `Rout*c1*ccc*cm*gmp*r1*r2*rcc` 53%, `Rout*c1*ca*ccc*gmf*gmp*r1*r2*rcc/gma` 40%, `Rout*c1*ca*cm*gmp*r1*r2/gma` 4% |
-| b4 | (3.13) | 5.32e-21 | 6.048e-21 | 0.880 | `Rout*c1*ca*ccc*cm*gmp*r1*r2*rcc/gma` 84%, `Rout*c1*ccc*cgsp*cout*r1*r2*rcc` 6%, `Rout*c1*ccc*cm*cout*r1*r2*rcc` 3% |
-| b5 | (3.14) | 9.204e-28 | 5.855e-29 | 15.720 | `Rout*c1*ca*ccc*cgsp*cout*r1*r2*rcc/gma` 58%, `Rout*c1*ca*ccc*cm*cout*r1*r2*rcc/gma` 36%, `Rout*c1*ca*ccc*cgsp*cm*r1*r2*rcc/gma` 4% |
+| b1 | (3.10) | 0.009005 | 0.01419 | 0.634 | `Rout*ca*gm2*gmp*r1*r2` 60%, `Rout*ccc*gmf*gmp*r2*rcc` 36%, `Rout*cm*gmp*r2` 3% |
+| b2 | (3.11) | 5.591e-10 | 2.945e-07 | 0.002 | `Rout*c1*ccc*gmf*gmp*r1*r2*rcc` 87%, `Rout*c1*cm*gmp*r1*r2` 8%, `Rout*ca*ccc*gm2*gmp*r1*r2*rcc` 4% |
+| b3 | (3.12) | 7.622e-17 | 6.46e-14 | 0.001 | `Rout*c1*ccc*cm*gmp*r1*r2*rcc` 53%, `Rout*c1*ca*ccc*gmf*gmp*r1*r2*rcc/gma` 40%, `Rout*c1*ca*cm*gmp*r1*r2/gma` 4% |
+| b4 | (3.13) | 3.526e-21 | 3.94e-21 | 0.895 | `Rout*c1*ca*ccc*cm*gmp*r1*r2*rcc/gma` 87%, `Rout*c1*ccc*cm*cout*r1*r2*rcc` 4%, `c1*ca*ccc*cm*r1*r2*rcc/gma` 3% |
+| b5 | (3.14) | 4.41e-28 | 2.857e-29 | 15.432 | `Rout*c1*ca*ccc*cm*cout*r1*r2*rcc/gma` 53%, `Rout*c1*ca*ccc*cgsp*cout*r1*r2*rcc/gma` 41%, `Rout*c1*ca*ccc*cgsp*cm*r1*r2*rcc/gma` 3% |
 
 ### light (light load)
 
 | Root | Exact (Hz) |
 |---|---|
-| dominant pole | -11.8 |
-| first non-dominant pole | -7.73e+03 |
-| second non-dominant pole | -6.6e+05 ± 1.11e+06j |
-| third non-dominant pole | -4.91e+06 |
+| dominant pole | -15.8 |
+| first non-dominant pole | -7.74e+03 |
+| second non-dominant pole | -7.21e+05 ± 1.14e+06j |
+| third non-dominant pole | -4.92e+06 |
 | zero 1 | -1.06e+05 |
 | zero 2 | -4.77e+06 |
-| zero 3 | 2.14e+07 |
+| zero 3 | 2.1e+07 |
 
 | Assumption | Ratio at this point |
 |---|---|
 | Ca, Cm, Ccc much larger than C1, C2 | 0.05 |
-| Ra Ca against R2 C2' | 7.63e-05 |
+| Ra Ca against R2 C2' | 0.000102 |
 | Ra Ca against Rcc Ccc | 0.0222 |
-| R2 C2' against Rout Cout | 167 |
-| R2 C2' against Rcc Ccc | 291 |
-| Stage gains gm1 R1, gm2 R2, gmP Rout, each much larger than 1 | 50, 60, 27 |
+| R2 C2' against Rout Cout | 163 |
+| R2 C2' against Rcc Ccc | 217 |
+| Stage gains gm1 R1, gm2 R2, gmP Rout, each much larger than 1 | 50, 60, 20.2 |
 
 | Quantity | Equation | Dissertation | Exact | Ratio |
 |---|---|---|---|---|
-| A0 | (3.6) | 8.102e+04 | 8.044e+04 | 1.007 |
+| A0 | (3.6) | 6.054e+04 | 6.03e+04 | 1.004 |
 | z1 | (3.7) | -4.77e+06 Hz | -4.77e+06 Hz | 1.000 |
 | z2 | (3.8) | -1.06e+05 Hz | -1.06e+05 Hz | 1.000 |
-| p_dom | (3.40) | -18.6 Hz | -11.8 Hz | 1.575 |
-| p1 | (3.41) | -1.38e+09 Hz | -4.91e+06 Hz | 281.458 |
-| p2 | (3.42) | -4.69 Hz | -11.8 Hz | 0.396 |
-| gmP/(Cm + CgdP) | none | 2.14e+07 Hz | 2.14e+07 Hz | 1.000 |
+| p_dom | (3.40) | -24.9 Hz | -15.8 Hz | 1.577 |
+| p1 | (3.41) | -1.03e+09 Hz | -4.92e+06 Hz | 209.434 |
+| p2 | (3.42) | -8.24 Hz | -15.8 Hz | 0.521 |
+| gmP/(Cm + CgdP) | none | 2.1e+07 Hz | 2.1e+07 Hz | 1.000 |
 
 | Coefficient | Equation | Dissertation | Exact | Ratio | Largest exact terms |
 |---|---|---|---|---|---|
-| b1 | (3.10) | 0.008538 | 0.01347 | 0.634 | `Rout*ca*gm2*gmp*r1*r2` 60%, `Rout*ccc*gmf*gmp*r2*rcc` 36%, `Rout*cm*gmp*r2` 3% |
-| b2 | (3.11) | 1.766e-10 | 2.789e-07 | 0.001 | `Rout*c1*ccc*gmf*gmp*r1*r2*rcc` 87%, `Rout*c1*cm*gmp*r1*r2` 8%, `Rout*ca*ccc*gm2*gmp*r1*r2*rcc` 4% |
-| b3 | (3.12) | 5.98e-17 | 4.404e-14 | 0.001 | `Rout*c1*ccc*cm*gmp*r1*r2*rcc` 74%, `Rout*c1*ca*ccc*gmf*gmp*r1*r2*rcc/gma` 18%, `Rout*c1*cm*cout*r1*r2` 5% |
-| b4 | (3.13) | 1.149e-21 | 5.335e-21 | 0.215 | `Rout*c1*ccc*cm*cout*r1*r2*rcc` 59%, `Rout*c1*ca*ccc*cm*gmp*r1*r2*rcc/gma` 20%, `Rout*c1*ccc*cgsp*cout*r1*r2*rcc` 14% |
-| b5 | (3.14) | 2.847e-27 | 1.361e-28 | 20.914 | `Rout*c1*ca*ccc*cm*cout*r1*r2*rcc/gma` 77%, `Rout*c1*ca*ccc*cgsp*cout*r1*r2*rcc/gma` 18%, `Rout*c1*c2*ca*ccc*cout*r1*r2*rcc/gma` 4% |
+| b1 | (3.10) | 0.006379 | 0.01008 | 0.633 | `Rout*ca*gm2*gmp*r1*r2` 60%, `Rout*ccc*gmf*gmp*r2*rcc` 36%, `Rout*cm*gmp*r2` 3% |
+| b2 | (3.11) | 1.319e-10 | 2.086e-07 | 0.001 | `Rout*c1*ccc*gmf*gmp*r1*r2*rcc` 87%, `Rout*c1*cm*gmp*r1*r2` 8%, `Rout*ca*ccc*gm2*gmp*r1*r2*rcc` 4% |
+| b3 | (3.12) | 3.787e-17 | 3.294e-14 | 0.001 | `Rout*c1*ccc*cm*gmp*r1*r2*rcc` 74%, `Rout*c1*ca*ccc*gmf*gmp*r1*r2*rcc/gma` 18%, `Rout*c1*cm*cout*r1*r2` 5% |
+| b4 | (3.13) | 8.459e-22 | 3.724e-21 | 0.227 | `Rout*c1*ccc*cm*cout*r1*r2*rcc` 64%, `Rout*c1*ca*ccc*cm*gmp*r1*r2*rcc/gma` 22%, `Rout*c1*ccc*cgsp*cout*r1*r2*rcc` 7% |
+| b5 | (3.14) | 1.62e-27 | 9.312e-29 | 17.393 | `Rout*c1*ca*ccc*cm*cout*r1*r2*rcc/gma` 86%, `Rout*c1*ca*ccc*cgsp*cout*r1*r2*rcc/gma` 9%, `Rout*c1*c2*ca*ccc*cout*r1*r2*rcc/gma` 4% |
 
 ## Where the exact A(s) departs from equations 3.5 to 3.14
 

@@ -1,98 +1,106 @@
 # Regulator rows on the schematic
 
-Every figure in the table of rows was made by `signoff run signoff/ldo.toml` on the schematic of `ldo` (no layout yet), on the working tree of the change that added the tran and dropout benches, over commit 3e37a05, pinned to two cores with `taskset -c 0,1` (13 min 21 s in all, 799 s of it for the rows). The dc, loop and psrr figures are the same as those of the first run over commit 0148d95. The tries were made with `signoff sim CONFIG BENCH --schematic` at every corner, on copies of the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds.
+Every figure in the table of rows was made by `signoff run signoff/ldo.toml -j 6` on the schematic of `ldo` (no layout yet), on the working tree of the change that drew the two-stage amplifier, over commit 0e2d1c3 (345 s on six cores; the run on two cores is timed by CI). The record is `designs/ldo_10ma.toml` of that change. The tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner, on the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds.
 
 ## Rows
 
-| Row | Limit | Worst figure | Where | Margin | State |
-|---|---|---|---|---|---|
-| vout_min | at least 1.164 V | 1.1705 V | ff_hot_rhigh, VIN 1.4 V | 6.5 mV | met |
-| vout_max | at most 1.236 V | 1.2298 V | ff_hot_rhigh, VIN 1.8 V | 6.2 mV | met |
-| vout_min_mismatch | at least 1.164 V | 1.1501 V | tt, VIN 1.4 V, sample 12 | -13.9 mV | missed, 14 of 40 samples |
-| vout_max_mismatch | at most 1.236 V | 1.2177 V | tt, VIN 1.8 V, sample 13 | 18.3 mV | met |
-| vout_min_3sigma | at least 1.164 V | 1.1304 V | ff_hot, VIN 1.4 V | -33.6 mV | missed |
-| vout_max_3sigma | at most 1.236 V | 1.2536 V | ff_hot_rhigh, VIN 1.8 V | -17.6 mV | missed |
-| quiescent_current | at most 50 uA | 45.2 uA | ff_cold, VIN 1.8 V | 4.8 uA | met |
-| quiescent_current_mismatch | at most 50 uA | 46.5 uA | tt, VIN 1.8 V, sample 15 | 3.5 uA | met |
-| phase_margin_0ma | at least 45 deg | 52.0 deg | ff_cold, VIN 1.8 V, 50 pF | 7.0 deg | met |
-| phase_margin_10ma | at least 45 deg | 73.4 deg | ff_cold, VIN 1.8 V, 50 pF | 28.4 deg | met |
-| phase_margin_between | at least 45 deg | 74.0 deg | ff_cold, VIN 1.8 V, 100 uA, 50 pF | 29.0 deg | met |
-| psrr_10khz | at most -40 dB | -26.0 dB | ff_hot_rhigh, VIN 1.4 V, 0 mA, 0 pF | -14.0 dB | missed, 54 of 64 points |
-| psrr_1mhz (stretch) | at most -20 dB | +0.4 dB | ss_cold, VIN 1.8 V, 0 mA, 50 pF | -20.4 dB | missed, gates nothing |
-| load_step_undershoot | at most 200 mV | 472.4 mV | ff_hot, VIN 1.4 V, 50 pF | -272.4 mV | missed, 32 of 32 points |
-| load_step_overshoot | at most 200 mV | 731.6 mV | ss_cold, VIN 1.8 V, 0 pF | -531.6 mV | missed, 32 of 32 points |
-| dropout_10ma | at most 200 mV | 118.5 mV | sf_hot | 81.5 mV | met |
+The column "Before" gives the one-stage amplifier's figure (commit 0148d95 for dc, loop and psrr, 3e37a05 for tran and dropout), so that every row that moved can be read off.
 
-The phase-margin rows ran at 0, 5, 15 and 50 pF at every load they name, and the lowest margin of each lies at 50 pF, not between the ends.
+| Row | Limit | Worst figure | Where | Margin | State | Before |
+|---|---|---|---|---|---|---|
+| vout_min | at least 1.164 V | 1.1990 V | ff_hot, VIN 1.4 V | 35.0 mV | met | 1.1705 V, met |
+| vout_max | at most 1.236 V | 1.2008 V | ff_hot_rhigh, VIN 1.8 V | 35.2 mV | met | 1.2298 V, met |
+| vout_min_mismatch | at least 1.164 V | 1.1830 V | tt, VIN 1.4 V, sample 13 | 19.0 mV | met | 1.1501 V, missed |
+| vout_max_mismatch | at most 1.236 V | 1.2144 V | tt, VIN 1.8 V, sample 5 | 21.6 mV | met | 1.2177 V, met |
+| vout_min_3sigma | at least 1.164 V | 1.1730 V | ss_cold, VIN 1.4 V | 9.0 mV | met | 1.1304 V, missed |
+| vout_max_3sigma | at most 1.236 V | 1.2265 V | ss_cold, VIN 1.4 V | 9.5 mV | met | 1.2536 V, missed |
+| quiescent_current | at most 50 uA | 44.2 uA | ff_cold, VIN 1.8 V | 5.8 uA | met | 45.2 uA, met |
+| quiescent_current_mismatch | at most 50 uA | 46.2 uA | tt, VIN 1.8 V, sample 5 | 3.8 uA | met | 46.5 uA, met |
+| phase_margin_0ma | at least 45 deg | 53.2 deg | ff_cold, VIN 1.8 V, 50 pF | 8.2 deg | met | 52.0 deg, met |
+| phase_margin_10ma | at least 45 deg | 74.8 deg | ff_hot, VIN 1.4 V, 50 pF | 29.8 deg | met | 73.4 deg, met |
+| phase_margin_between | at least 45 deg | 74.6 deg | ff_cold, VIN 1.8 V, 100 uA, 50 pF | 29.6 deg | met | 74.0 deg, met |
+| psrr_10khz | at most -40 dB | -40.3 dB | ss_cold, VIN 1.4 V, 0 mA, 50 pF | 0.3 dB | met | -26.0 dB, missed |
+| psrr_1mhz (stretch) | at most -20 dB | +0.05 dB | sf_hot, VIN 1.4 V, 0 mA, 50 pF | -20.1 dB | missed, gates nothing | +0.4 dB |
+| load_step_undershoot | at most 200 mV | 484.7 mV | ff_hot, VIN 1.8 V, 50 pF | -284.7 mV | missed, 32 of 32 points | 472.4 mV |
+| load_step_overshoot | at most 200 mV | 642.8 mV | ss_cold, VIN 1.8 V, 0 pF | -442.8 mV | missed, 32 of 32 points | 731.6 mV |
+| dropout_10ma | at most 200 mV | 102.1 mV | sf_hot | 97.9 mV | met | 118.5 mV |
+
+Every row of the specification but the two load-step rows is met on the schematic. The undershoot is 12.3 mV worse than with one stage; it is reported and not tried here, since the next change rebuilds the slew-rate enhancement. No other row that was met before misses now. The faults check plants the half-Ca fault, which is not caught (below).
+
+The loop bench gives a DC loop gain of 55.5 dB at the least (ff_hot, VIN 1.4 V, 10 mA) and 89.6 dB at the most, against about 36 dB for one stage at VIN 1.4 V and 10 mA. The least gain margin is 10.9 dB (ff_cold, VIN 1.8 V, 15 pF, no load). The phase-margin rows ran at 0, 5, 15 and 50 pF at every load they name, and the lowest margin of each lies at 50 pF.
+
+At tt, VIN 1.6 V and 10 mA the loop bench reads 76.2 dB of DC loop gain. The product of the stages from the operating point's gm and gds is 32.4 dB for the first stage (gm of M2 over the conductance at V1, where MGV's share comes through the common-gate MGC), 31.8 dB for the second (gm of M8 over the conductance at the pass gate), 17.9 dB for the pass device into VOUT, and -6.0 dB for the divider, about 76.1 dB in all (`tests/test_ldo_schematic.py`, within 2 dB; every stage gives 17 dB or more, so a missing stage fails).
 
 ## Points asked for by the design review
 
 | Review | Point | Figure |
 |---|---|---|
-| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1793 to 1.2010 V over the dc sweep, 38.9 uA, phase margin 62.8 deg, PSRR at 10 kHz -26.8 dB |
-| R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -27.5 dB |
-| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -30.0 dB |
-| R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -27.5 dB at sf_hot, -29.8 dB at ss_cold, -27.5 dB at ss_hot |
-| R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2287 V at ff_hot and 1.2298 V at ff_hot_rhigh |
-| R4 | tran, VIN 1.4 V, 0 pF | undershoot 280.9 mV at ss_cold and 417.9 mV at ss_hot; with the slew-rate enhancement disabled, 286.9 and 427.7 mV |
-| R13 | tran, every point | the lowest output comes 185 to 353 ns into the rising ramp, while the load is still 1.9 to 3.5 mA |
-| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 118.5 mV at sf_hot |
+| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1993 to 1.2001 V over the dc sweep, 39.3 uA, phase margin 63.7 deg, PSRR at 10 kHz -40.3 dB |
+| R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -42.1 dB |
+| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -59.5 dB |
+| R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -44.5 dB at sf_hot, -44.7 dB at ss_cold, -42.1 dB at ss_hot |
+| R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2008 V at ff_hot and at ff_hot_rhigh |
+| R4 | tran, VIN 1.4 V, 0 pF | undershoot 270.5 mV at ss_cold and 414.7 mV at ss_hot |
+| R13 | tran, every point | the lowest output comes 169 to 417 ns into the rising ramp, while the load is still 1.7 to 4.2 mA |
+| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 102.1 mV at sf_hot |
 
-The pass device now sits at a gate of 0.405 V at ss_cold, VIN 1.4 V and 10 mA (`amesize size --estimate`), against 0.26 V for the first array. In the regulator at that point the gate is at 0.413 V, where the pull-down M8 carries 7.0 uA with a saturation voltage of 71 mV (ngspice operating point of `cells/ldo.spice`, ss at -40 C, same tree). PSRR at VIN 1.4 V and 10 mA moved from the -23 to -28 dB of the feasibility run to -27.5 to -29.8 dB. It is still the loop gain at 10 kHz that is short: the amplifier is a single stage, its DC loop gain at 10 mA and VIN 1.4 V is about 36 dB, and the pass device in triode adds little.
+## The two-stage amplifier
 
-## Tries
+`doc/ldo.md` describes the circuit. The first stage is the PMOS pair M1, M2 on the mirror M3, M4, with its output V1 compensated to VSS by C1. The second stage is class AB: M8 pulls the pass gate from V1, and M7 pushes it from VIN, set by D1 through M5 and the mirror M6. Ca feeds VSENSE into the source X of the common-gate MGA, whose drain is D1, so the active feedback reaches both the push side and, through the mirror, V1. MGS holds a fixed 1 uA in MGA, and MGV with its own common-gate MGC puts the same current into V1.
 
-The rows that missed on the first sizes were phase_margin_0ma, psrr_10khz and the mismatch rows, and vout_max at ff_hot_rhigh while the pass device had 672 fingers. Each try changed the record as named and ran the benches at every corner.
+### Pass device
 
-| Try | Change | phase_margin_0ma | psrr_10khz | vout_max | vout_min_3sigma, vout_max_3sigma | quiescent_current, with mismatch |
-|---|---|---|---|---|---|---|
-| First sizes | Cm 10 pF, pass 672 fingers | 42.2 deg | -25.7 dB | 1.2361 V | 1.1213, 1.2618 V | 45.2, 46.5 uA |
-| 0 | pass 624 fingers, from the estimate | 42.4 deg | -26.3 dB | 1.2322 V | 1.1207, 1.2573 V | 45.2, 46.5 uA |
-| 1 | try 0 with Cm 15 pF | 55.0 deg | -24.9 dB | 1.2322 V | 1.1207, 1.2573 V | 45.2, 46.5 uA |
-| 2 | try 0 with the minimum-load sink at 26 fingers (no-load current +4 uA) | 44.7 deg | -26.3 dB | 1.2252 V | 1.1207, 1.2494 V | 49.9, 51.3 uA |
-| 3 | tries 1 and 2 together | 57.8 deg | -25.5 dB | 1.2252 V | as try 2 | 49.9, 51.3 uA |
-| 4 | try 1 with the push mirror M6, M7 at L 2 um (more gain at PG) | 49.1 deg | -24.8 dB | | | |
-| 5 | try 1 with three times the load-adaptive tail (MA2 3 fingers) | 54.7 deg | -25.0 dB, 48 of 64 points out | 1.2327 V | 1.1254, 1.2577 V | 73.7, 78.9 uA |
-| 6 | try 5 with the input pair at 8 fingers | | | 1.2302 V | 1.1374, 1.2539 V | 78.8, 79.5 uA |
-| 7 | try 5 with every amplifier mirror at twice its fingers | | | 1.2197 V (vout_min 1.1593 V) | 1.1078, 1.2454 V | 73.6, 79.9 uA |
-| 8, kept | try 1 with the input pair at 8 fingers | 52.0 deg | -26.0 dB | 1.2298 V | 1.1304, 1.2536 V | 45.2, 46.5 uA |
+The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um, 1800 um in all, from `amesize size --estimate` (rules of R16 and R17 for this output stage, record's `[pass.estimate]`):
 
-Try 8 is the record. It meets every phase-margin row, the output rows without mismatch and both quiescent-current rows.
+- pull side's headroom: the gate must stay at 0.35 V or more at VIN 1.4 V and 10 mA, over three times the saturation voltage of M8 near weak inversion. The lowest gate is 0.353 V at ss_cold, and the loop bench gives 61.0 dB of DC loop gain there (VIN 1.4 V, 10 mA, 0 pF).
+- push side's reach: with VREF at 0 V the push side brings the gate within 2.5 mV of VIN at ff_hot_rhigh and VIN 1.8 V, where the array carries 7.49 uA at VSD 0.6 V, under the 27 uA that the minimum-load sink and the divider draw at no load (27.1 uA of pass current at tt, VIN 1.6 V and no load, 24.7 uA of it in the sink, from `scripts/ldo_op.py`).
+- dropout: at sf_hot, VSD 0.16 V and a gate of 0.15 V, 1260 um would carry 10 mA; the dropout bench reads 102.1 mV at sf_hot.
 
-PSRR at 10 kHz was tried three ways (tries 1, 4 and 5) and moved by no more than 1.5 dB at its worst point, while the limit is 14 dB away. The worst points sit at VIN 1.4 V, at no load where the push device runs within tens of millivolts of VIN, and at 10 mA where the pass device is in triode. The loop gain at 10 kHz has to rise by about 20 dB there, which a single-stage amplifier with its pole at the pass gate cannot give inside 50 uA. The sizing stage takes this row with the amplifier's structure as a variable.
-
-The mismatch rows were tried three ways (tries 6, 7 and 8). The spread of VOUT over 20 samples is about 10 mV sigma whatever the pair or mirror area, so it comes from several devices at once (pair, mirrors, Gma and Gmf bias currents) rather than one. With the output's systematic error (-23 to -30 mV at 10 mA from the load regulation, +30 mV at ff_hot_rhigh and no load) the 36 mV window leaves room for a sigma of about 5 mV. That needs all of the amplifier's matched devices several times larger, which the sizing stage must weigh against the poles at D1, D2 and PD.
-
-## Load step
-
-The tran bench ran at every corner, at VIN 1.4 and 1.8 V and at 0 and 50 pF. Both rows miss at all 32 points. The undershoot lies between 266 and 472 mV and is worst hot, where the pass device's subthreshold slope is largest. The overshoot lies between 225 and 732 mV and is worst at VIN 1.8 V. At VIN 1.4 V it is held near 225 mV only because VOUT cannot rise above VIN. The output settles to within 2 mV at most 10.4 us after the rising ramp (ss_hot, VIN 1.4 V, 50 pF) and 12.7 us after the falling one (ss_cold, VIN 1.4 V, 0 pF), so the bench's 24 us after each ramp leave room for the 2 us settling check.
-
-A transient run of the record with its inner nodes and device currents saved (ngspice with the kit's tt models on `cells/ldo.spice`, VIN 1.8 V, 0 pF, the bench's load schedule) shows what limits both edges. With no load capacitor the pass current follows the load at every instant, so VOUT moves until Cm has dragged the pass gate to where the pass device carries the load.
-
-- Rising ramp. At no load the pass device carries 27.7 uA in weak inversion with its gate at 1.483 V. 32 ns into the ramp, with 0.33 mA of load, VOUT is already 200 mV down. Its lowest point, 0.856 V, comes 240 ns into the ramp at 2.4 mA, by which time the gate has fallen 0.29 V for 0.35 V of VOUT. Over that time the pull device M8 rises from 4.8 to 10.8 uA, the slew-rate enhancement M25 reaches 0.75 uA, and the push device M7 falls to 0. On 25 pF of gate and Cm, 11 uA moves the gate 0.1 V in 230 ns, so nearly all of the gate's travel comes through Cm.
-- Falling ramp. M7 pushes 12.5 to 18 uA while M8 still pulls 3 to 11 uA, so the gate rises on 2 to 15 uA. At 30.95 us, with 0.5 mA of load left, the gate is at 1.316 V. In the last 50 ns of the ramp VOUT rises by 0.4 V and drags the gate through Cm to 1.763 V, which cuts the pass device off. VOUT then falls on the minimum-load sink and the divider alone, through 1.2 V to 1.096 V, before the amplifier pulls the gate back.
-
-The slew-rate enhancement as drawn adds little, because its sensor MX is 0.42 um by 8 um at 61 nA. Disabled in a copy, with the gate of M25 tied to VSS, the undershoot grows only from 280.9 to 286.9 mV at ss_cold and from 417.9 to 427.7 mV at ss_hot (VIN 1.4 V, 0 pF).
-
-By the same arithmetic, holding the drop to 200 mV at 0 pF takes a few tens of microamps on the pass gate within the first 100 ns of either ramp (an estimate from the gate travel and capacitance above, not a run), from circuits that draw well under a microamp at rest. A rest current on the pass gate has its own cost. In try L1 below, M25 draws 0.74 uA at rest, and the no-load output at tt and VIN 1.6 V moves from 1.2017 to 1.2171 V (ngspice operating points of both netlists), about 20 mV a microamp.
+`ldo_pass` passes DRC, LVS and extraction at this size in the same run, and its wiring reads 0.772 ohm (`reports/wiring_ldo_pass.md`).
 
 ### Tries
 
-Each try changed a copy of the record and ran the tran bench at every corner with `signoff sim`, and its `tran.dat` files were then read by `amesize.measure.tran`, the bench's post command. The settled no-load output is the mean VOUT over the 2 us before the rising ramp, so it shows the dc error that a try brings.
+The first two-stage schematic met the phase-margin rows, but at ss_cold and VIN 1.4 V the Gma bias device MGS had lost its headroom, and psrr_10khz, vout_max_3sigma and quiescent_current_mismatch missed. Each try below changed the record as named and ran the benches at every corner.
 
-| Try | Change | Undershoot | Overshoot | Settled no-load output |
-|---|---|---|---|---|
-| Record | as drawn | 472.4 mV | 731.6 mV | 1.1989 to 1.2298 V |
-| L1 | slew-rate sensor MX in weak inversion (4 um by 1 um), biased from a diode of its own size fed with about 40 nA from IBIAS, M25 at 10 fingers | 327.8 mV | 727.9 mV | 1.2094 to 1.2607 V |
-| L1a | try L1 with M25 at 20 fingers and the pull device M8 at 5 fingers, to balance the larger rest current | 329.1 mV | 730.3 mV | 1.2061 to 1.2802 V |
-| L1b | try L1 with Ca at 60 by 60 um (7.2 pF) | 327.8 mV | 643.7 mV | 1.2094 to 1.2607 V |
-| L2 | try L1 with the mirror M24, M25 at L 0.5 um, a quarter of the gate area on SN | 305.0 mV | 727.2 mV | 1.2101 to 1.2649 V |
-| L3 | try L2 with Ca at 60 by 60 um and the push mirror M6, M7 at L 0.5 um | 307.7 mV | 618.4 mV | 1.2035 to 1.2347 V |
+| Try | Change | psrr_10khz | vout_max, vout_max_3sigma | quiescent_current_mismatch | phase_margin_0ma |
+|---|---|---|---|---|---|
+| First two-stage record | Gma bias 2 uA, MGA and its gate-bias diode MPC as drawn for one stage | -3.2 dB at ss_cold, VIN 1.4 V | 1.2549 V at ss_cold, VIN 1.4 V | | |
+| 1, kept | MGA 4 by 0.5 um, 4 fingers, and the diode MPC at L 1 um, 4 fingers, lower PC, so X keeps 0.26 V under VIN at ss_cold, VIN 1.4 V | -24.5 dB at ss_cold, VIN 1.4 V | 1.2086 V, 1.2422 V | 51.5 uA, missed | 56.7 deg |
+| 2, kept | try 1 with the fixed Gma bias at 1 uA (MGS and MGV at one finger) | -32.4 dB | 1.2036 V, 1.2302 V | 46.3 uA | 53.2 deg |
+| 3 | try 2 with C1 at half its area, for more loop gain at 10 kHz | -33.3 dB | | | 42.0 deg, missed |
+| 4, kept | try 2 with MGC, a common-gate copy of MGA between MGV and V1 | -40.3 dB | 1.2008 V, 1.2265 V | 46.2 uA | 53.2 deg |
 
-Try L1 took 145 mV off the worst undershoot, but the rest current of M25 raised the settled no-load output above 1.236 V at the fast corners. Doubling M25 (L1a) changed nothing, which showed that the speed of node SN, charged by MX into the gates of M24 and M25, sets the enhancement's response rather than the width of M25. Try L2 shortened M24 and M25 and gained 23 mV. A four times larger Ca (L1b and L3) took 90 to 110 mV off the worst overshoot. Try L3 was run on every bench. Its vout_min fell to 1.1053 V (ff_hot, VIN 1.4 V), phase_margin_0ma to 42.6 deg (ff_cold, VIN 1.8 V, 50 pF) and psrr_10khz to -17.7 dB, so it breaks three rows that the record meets, while both load-step rows still miss by 100 mV or more.
+At ss_cold and VIN 1.4 V the PSRR was flat from DC (-34.0 dB at 1 Hz and -32.4 dB at 10 kHz after try 2) with 78 dB of DC loop gain, so it came from an offset that moved with VIN, not from missing gain. AC runs with the VIN pins of groups of devices moved to a quiet copy of VIN showed where: with the PB-biased devices (MB3, MGS, MGV, MPB, MBS, MFP, MX) on the quiet copy the PSRR at 1 Hz fell to -53.2 dB, with the tail (MT, MTD) alone -38.1 dB. MGS had its drain at X, 0.26 V under VIN, and MGV at V1, 0.85 V under it, so their currents followed VIN at different rates and the difference reached the input pair as an offset. MGC holds MGV's drain at the same voltage as MGS's, and the two now follow VIN alike. The same change took the output sigma down, so the 3-sigma rows are met too.
 
-No try is kept, and the record is as before, so the dc, loop and psrr rows are unchanged. The best figures stand in `signoff/pending`: 305.0 mV of undershoot (try L2) and 618.4 mV of overshoot (try L3), each on a design that misses other rows, and 472.4 and 731.6 mV on the record. The sizing stage takes the slew-rate enhancement and the dynamic biasing with their rest currents as variables, and needs a large-signal model of both edges (R4) rather than the small-signal loop alone.
+### Active-feedback capacitor
+
+With the 1 uA Gma bias, the worst no-load phase margin against Ca's area (loop bench, every corner, the rest of the record as kept):
+
+| Ca | 5 by 5 um | 24 by 24 um | 34 by 34 um (record) | 44.7 by 44.7 um | 55 by 55 um |
+|---|---|---|---|---|---|
+| phase_margin_0ma | 42.3 deg | 51.7 deg | 53.2 deg | 45.1 deg | 36.7 deg |
+
+Without Ca the no-load margin misses, so the active feedback carries part of it, and 34 by 34 um is the best of these areas. Halved, Ca gives 51.7 deg at the worst corner (`reports/half_active_feedback_cap.md`, every corner and load capacitance), so the half-Ca fault is not caught and stays on `signoff/pending`. With the 2 uA Gma bias of try 1 the margin rose from 39.0 deg at 5 by 5 um to 55.9 deg at 34 by 34 um, with 50.1 deg at 24 by 24 um: the fault was not caught there either.
+
+### Load-adaptive Gma bias
+
+The dissertation makes Gma's bias follow the load through a replica of the pass gate. Four tries with a pass-gate replica, none kept:
+
+| Try | Change | Result |
+|---|---|---|
+| A1 | replica into X, a second replica into V1 to balance the first stage | the loop's sign turned at every point of the loop bench |
+| A2 | replica into X, and a mirror of MA1 that takes the same current out of D1 | latched at tt and 10 mA: VOUT 1.547 V, pass gate at 0 V, 17 uA in the mirror against 11 uA in the replica |
+| A3 | after try 4: a replica of 1 by 2 um (2.1 uA at tt and 10 mA) into X and a second one into XV, so that D1 and V1 take the same extra current | phase_margin_10ma 97.3 deg (from 74.8), least DC loop gain 46.0 dB (from 55.5), psrr_10khz -25.1 dB at ff_hot_rhigh, VIN 1.4 V, 10 mA (14 of 64 points out), vout_min_3sigma 1.1499 V at sf_hot, VIN 1.4 V |
+| A4 | try A3 with replicas of 2 by 8 um (0.89 uA at tt and 10 mA) | phase_margin_10ma 88.5 deg, least DC loop gain 50.8 dB, psrr_10khz -28.8 dB at ff_hot_rhigh, VIN 1.4 V, 10 mA (12 of 64 points out), output rows met |
+
+Any adaptive current that enters through Gma ends in D1 or V1. Taken back out at D1 or V1 by a second path, it forms a local loop from the pass gate through the replica and back, whose sign depends on the match of two small devices (A1, A2). Put into both sides alike (A3, A4), it leaves the offset to the match of the two replicas, and the class-AB current at 10 mA grows with it (from 5.5 to 10.2 uA in M7 at tt in A3). The share that enters D1 also reaches the push device through M5 and M6, so the replica closes a local loop from the pass gate back to it, and the extra current in M4 loads V1: both take loop gain, and PSRR at VIN 1.4 V and 10 mA misses at ff_hot_rhigh with either replica size. The fixed 1 uA meets phase_margin_10ma with 29.8 deg to spare, so the record keeps it, and `miss:load_adaptive_gma` stands on `signoff/pending`.
+
+## Load step
+
+The tran bench ran at every corner, at VIN 1.4 and 1.8 V and at 0 and 50 pF. Both rows miss at all 32 points. The undershoot lies between 257 and 485 mV and is worst at ff_hot with 50 pF. The overshoot lies between 202 and 643 mV and is worst at ss_cold, VIN 1.8 V and 0 pF; at VIN 1.4 V it is held near 202 mV at ff_hot only because VOUT cannot rise above VIN. The output settles to within 2 mV at most 14.1 us after the rising ramp (ss_hot, VIN 1.4 V, 50 pF) and 10.8 us after the falling one (ff_hot, VIN 1.8 V, 50 pF). The lowest output comes 169 to 417 ns into the rising ramp, while the load is still 1.7 to 4.2 mA, and the highest 1.03 to 1.34 us after the falling ramp starts, 29 to 343 ns after the load reaches zero.
+
+The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at rest). The one-stage tries L1 to L3, with their best figures of 305.0 mV (undershoot) and 618.4 mV (overshoot), each on a design that missed other rows, are in this file as committed in 2de03b2. The load-step rows are not tried on the two-stage record here.
 
 ## Dropout
 
-The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is 118.5 mV at sf_hot, the slowest pfet as the plan expected, and the least 77.2 mV at ss_cold. The band edge at ff_hot lies at 1.1616 V, because the output at 10 mA and VIN 1.8 V is only 1.1733 V there. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
+The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is 102.1 mV at sf_hot, the slowest pfet as the plan expected, and the least 63.7 mV at fs_cold. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
