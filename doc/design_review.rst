@@ -152,7 +152,7 @@ R9 to R12 are the four cases above, R13 to R15 came from a reading of the bench 
      - A 40 um2 PMOS pair over a 20 um2 NMOS mirror has about 10 mV of offset sigma at VOUT, so at ff_hot_rhigh about 5% of parts exceed 1.236 V while every tt row passes.
      - Medium
      - The lock gains vout_min_3sigma and vout_max_3sigma, 20 samples at every corner.
-     - Answered on the schematic, and met with the two-stage amplifier: mean less three sigma is 1.1730 V and mean plus three sigma 1.2265 V, both at ss_cold, VIN 1.4 V. With one stage the sigma of VOUT was about 10 mV at every corner, as the review expected, and the rows missed (1.1304 V at ff_hot, VIN 1.4 V, and 1.2536 V at ff_hot_rhigh, VIN 1.8 V).
+     - Answered on the schematic, and met with the two-stage amplifier. After the change for the first stage's accuracy (working tree over commit de26f82, ``reports/ldo_schematic.md``) mean less three sigma is 1.1867 V at fs_cold and mean plus three sigma 1.2118 V at ss_cold, both at VIN 1.4 V, and the output sigma at tt is 4.19 mV, with 3.14 mV from the first-stage loads and 2.01 mV from the input pair (``reports/mismatch_groups.md``). Until that change the netlists gave the kit's ``mult=`` no finger count, so the kit drew the fingers of each device as one and the sigma read 9.58 mV; with the two-stage amplifier as first drawn the rows read 1.1730 and 1.2265 V. With one stage the sigma of VOUT was about 10 mV at every corner, as the review expected, and the rows missed (1.1304 V at ff_hot, VIN 1.4 V, and 1.2536 V at ff_hot_rhigh, VIN 1.8 V).
    * - R15
      - Phase margin at 100 uA and 1 mA only at 0 and 50 pF
      - The crossing moves from about 7 to 66 MHz at 100 uA and from 36 to 360 MHz at 1 mA as cload falls from 50 to 0 pF, so a dip between the ends passes.
@@ -204,7 +204,7 @@ R20 came from the one-stage schematic's results. What this change ran for it is 
      - One gain stage from FB to the pass gate gave about 36 dB of DC loop gain at VIN 1.4 V and 10 mA, and PSRR at 10 kHz read -26.0 dB at ff_hot_rhigh, VIN 1.4 V and 0 mA, with every VIN 1.4 V corner between -26 and -28 dB. The 15 pF Miller capacitor that one stage needed tied the pass gate to VOUT, and the gate current was bounded by the tail.
      - High
      - The amplifier is the dissertation's two stages, with a class-AB second stage, the first stage compensated to ground and Cm from the pass gate to VOUT, active feedback through the common-gate Gma, dynamic biasing and enhancement paths. The pass device's length and width and the rules of R16 and R17 are taken again for this amplifier.
-     - In part, on the schematic. The two stages are drawn (``doc/ldo.md``), and every row but the two load-step rows is met at every corner: PSRR at 10 kHz -40.3 dB at the worst (ss_cold, VIN 1.4 V, 0 mA), DC loop gain 55.5 to 89.6 dB, phase margin 53.2, 74.8 and 74.6 degrees at no load, 10 mA and between, quiescent current 44.2 uA and 46.2 uA with mismatch, and every output row with and without mismatch. The load-step rows miss with 484.7 and 642.8 mV (472.4 and 731.6 mV with one stage) and wait for the slew-rate enhancement of R21. Gma's bias is a fixed 1 uA: four tries to make it follow the load through a pass-gate replica turned the loop's sign, latched, or cost PSRR at ff_hot_rhigh, VIN 1.4 V and 10 mA, and it stands as ``miss:load_adaptive_gma``. Halving Ca moves the worst no-load margin only from 53.2 to 51.7 degrees, so the half-Ca fault is not caught and stands as ``ldo:faults:half_active_feedback_cap`` (``reports/half_active_feedback_cap.md``). A hand product of the stages' gains at tt, VIN 1.6 V and 10 mA, 76.1 dB, agrees with the loop bench's 76.2 dB (``tests/test_ldo_schematic.py``). The first stage's tail still has about 0.14 V across it at ss_cold and VIN 1.4 V.
+     - In part, on the schematic. The two stages are drawn (``doc/ldo.md``), and every row but the two load-step rows is met at every corner: PSRR at 10 kHz -40.3 dB at the worst (ss_cold, VIN 1.4 V, 0 mA), DC loop gain 55.5 to 89.6 dB, phase margin 53.2, 74.8 and 74.6 degrees at no load, 10 mA and between, quiescent current 44.2 uA and 46.2 uA with mismatch, and every output row with and without mismatch. The load-step rows miss with 484.7 and 642.8 mV (472.4 and 731.6 mV with one stage) and wait for the slew-rate enhancement of R21. Gma's bias is a fixed 1 uA: four tries to make it follow the load through a pass-gate replica turned the loop's sign, latched, or cost PSRR at ff_hot_rhigh, VIN 1.4 V and 10 mA, and it stands as ``miss:load_adaptive_gma``. Halving Ca moves the worst no-load margin only from 53.2 to 51.7 degrees, so the half-Ca fault is not caught and stands as ``ldo:faults:half_active_feedback_cap`` (``reports/half_active_feedback_cap.md``). A hand product of the stages' gains at tt, VIN 1.6 V and 10 mA, 76.1 dB, agrees with the loop bench's 76.2 dB (``tests/test_ldo_schematic.py``). The first stage's tail has about 0.14 V across it at ss_cold and VIN 1.4 V; the change for the first stage's accuracy holds its reference at the same voltage, so that it keeps its current there (1.995 uA against 2.100 uA at VIN 1.8 V).
 
 Finding R22
 -----------

@@ -53,13 +53,13 @@ def test_quiescent_current_is_the_sum_of_the_vin_branches(tmp_path):
 
 
 def divider_conductance_us():
-    """The feedback divider's conductance from VSENSE to VSS in uS, from the kit's sheet resistance of res_high_po_0p35."""
+    """The feedback divider's conductance from VSENSE to VSS in uS, from the kit's sheet resistance of res_high_po."""
     text = (REPO / "cells" / "ldo.spice").read_text()
-    lengths = [float(found) for found in re.findall(r"^XR[12] .*res_high_po_0p35 l=([\d.]+)", text, re.M)]
-    assert len(lengths) == 2
-    # the kit's res_high_po has about 320 ohm per square (its model's rsheet); at 0.35 um wide the divider's
+    strings = re.findall(r"^XR[12] .*res_high_po_0p(\d+) l=([\d.]+)", text, re.M)
+    assert len(strings) == 2
+    # the kit's res_high_po has about 320 ohm per square (its model's rsheet); the divider's
     # conductance is under 0.1% of the pass device's gds at 10 mA
-    return 1e6 / sum(320 * length / 0.35 for length in lengths)
+    return 1e6 / sum(320 * float(length) / float("0." + width) for width, length in strings)
 
 
 @pytest.mark.slow

@@ -103,8 +103,20 @@ def test_instance_from_record(repo):
     rec = load(repo / "designs" / "ldo_10ma.toml")
     passdev = rec.passdev
     line = (f"XM1 VOUT GATE VIN VIN {passdev.model} w={number(passdev.finger_w_um)} "
-            f"l={number(passdev.l_um)} m={passdev.fingers}")
+            f"l={number(passdev.l_um)} mult={passdev.fingers} m={passdev.fingers}")
     assert line in write.pass_cell(rec).splitlines()
+
+
+def test_mult_matches_m_on_every_kit_device(repo):
+    # the kit's mismatch divides by sqrt(mult); m= alone would draw a device's fingers as one
+    lines = 0
+    for cell in ("ldo.spice", "ldo_pass.spice"):
+        for line in (repo / "cells" / cell).read_text().splitlines():
+            params = dict(word.split("=", 1) for word in line.split() if "=" in word)
+            if "m" in params:
+                assert params.get("mult") == params["m"], line
+                lines += 1
+    assert lines > 30
 
 
 @pytest.mark.parametrize("value, text", [(5.0, "5"), (5, "5"), (0.42, "0.42"), (0.1 + 0.2, "0.3"), (336, "336"), (30.30702, "30.30702")])

@@ -19,10 +19,11 @@ FAMILIES = {
     "cap_mim_m3_1": "mim",
     "cap_mim_m3_2": "mim",
     "res_high_po_0p35": "res",
+    "res_high_po_0p69": "res",
     "res_xhigh_po_0p35": "res",
     PASS_CELL: "cell",
 }
-RES_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_xhigh_po_0p35": 0.35}
+RES_WIDTH_UM = {"res_high_po_0p35": 0.35, "res_high_po_0p69": 0.69, "res_xhigh_po_0p35": 0.35}
 PIN_NAMES = {
     "mos": ("d", "g", "s", "b"),
     "mim": ("c0", "c1"),

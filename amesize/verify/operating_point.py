@@ -7,7 +7,7 @@ from amesize.devices import ngspice
 from amesize.sizing import record
 
 CELLS = Path("cells")
-NODES = ("VOUT", "FB", "TAIL", "D1", "V1", "PD", "PG", "REP", "NS", "X", "XV", "PC", "F", "SN")
+NODES = ("VOUT", "FB", "TAIL", "TR", "D1", "V1", "PD", "PG", "REP", "NS", "X", "XV", "PC", "F", "SN")
 
 
 def devices(cells=CELLS):

@@ -1,0 +1,169 @@
+"""DC line regulation of the regulator schematic: VOUT against VIN from 1.4 to 1.8 V at every corner."""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from amesize.devices import ngspice
+from amesize.sizing import estimate
+
+LIMITS = Path("signoff/ldo.limits.toml")
+CELLS = Path("cells")
+VIN_LOW_V = 1.4
+VIN_HIGH_V = 1.8
+VIN_STEP_V = 0.01
+LOADS_A = (0.0, 0.01)
+
+# Our own design target, not a row of the specification: 4 mV over the VIN range leaves most of
+# the output's 36 mV window to three sigma of offset and the process, temperature and load error.
+BUDGET_MV_PER_V = 10.0
+
+# ngspice's default reltol leaves about 1 mV of noise on VOUT, as large as the figure itself. At
+# reltol 1e-6 the sweep fell onto false operating points at ss_cold (VOUT 0.74 V, and VIN
+# current under the load's), so 1e-5 it is, about 12 uV on VOUT.
+OPTIONS = ".options gminsteps=0 reltol=1e-5 vntol=1e-8"
+
+
+class LineError(ValueError):
+    pass
+
+
+# The sweep walks down from VIN 1.8 V, each point starting from the last. Started at 1.4 V, the
+# first operating point settled on false solutions at ss_cold and ff_cold (VOUT 0.54 to 1.31 V).
+def sweep_deck(models, corner, load_a, cells=CELLS):
+    cells = Path(cells).resolve()
+    points = round((VIN_HIGH_V - VIN_LOW_V) / VIN_STEP_V)
+    return "\n".join([
+        f"* ldo line regulation at {corner['name']}, {load_a * 1e3:g} mA",
+        *models,
+        f".temp {corner['temp']:g}",
+        OPTIONS,
+        f".include {cells / 'ldo_pass.spice'}",
+        f".include {cells / 'ldo.spice'}",
+        "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo",
+        f"Vin VIN 0 dc {VIN_HIGH_V:g}",
+        "Ibias VIN IBIAS dc 1u",
+        "Vref VREF 0 dc 0.6",
+        "Vsense VSENSE VOUT dc 0",
+        f"Iload VOUT 0 dc {load_a:g}",
+        ".control",
+        f"dc vin {VIN_HIGH_V:g} {VIN_LOW_V:g} {-VIN_STEP_V:g}",
+        f"let vout_low_v = v(vout)[{points}]",
+        f"let change_mv = (v(vout)[0] - v(vout)[{points}]) * 1e3",
+        "let spread_mv = (vecmax(v(vout)) - vecmin(v(vout))) * 1e3",
+        "let points = length(v(vout))",
+        f"let least_iq_ua = vecmin(-i(vin) - {load_a:g}) * 1e6",
+        "print vout_low_v change_mv spread_mv points least_iq_ua",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def figures(printed):
+    """mV per V and the rest from the sweep's printed figures; a short or non-finite sweep fails."""
+    expected = round((VIN_HIGH_V - VIN_LOW_V) / VIN_STEP_V) + 1
+    for name in ("vout_low_v", "change_mv", "spread_mv", "points", "least_iq_ua"):
+        if name not in printed:
+            raise LineError(f"the sweep printed no {name}")
+        if not math.isfinite(printed[name]):
+            raise LineError(f"{name} is not finite")
+    if round(printed["points"]) != expected:
+        raise LineError(f"the sweep has {printed['points']:g} points, not {expected}")
+    # a supply current under the load's breaks Kirchhoff's current law: a false operating point
+    if printed["least_iq_ua"] <= 0:
+        raise LineError(f"the VIN current falls {-printed['least_iq_ua']:g} uA under the load's: a false operating point")
+    if printed["spread_mv"] < abs(printed["change_mv"]) * (1 - 1e-6):
+        raise LineError(f"spread {printed['spread_mv']:g} mV is less than the change {printed['change_mv']:g} mV")
+    return {
+        "vout_low_v": printed["vout_low_v"],
+        "change_mv": printed["change_mv"],
+        "spread_mv": printed["spread_mv"],
+        "mv_per_v": printed["change_mv"] / (VIN_HIGH_V - VIN_LOW_V),
+    }
+
+
+def measure(corner, load_a, runs, cells=CELLS, kit="sky130A"):
+    deck = sweep_deck(estimate.model_lines(kit, corner), corner, load_a, cells)
+    return figures(ngspice.run(deck, ["vout_low_v", "change_mv", "spread_mv", "points", "least_iq_ua"], runs))
+
+
+def worst(results):
+    """(key, figures) with the largest |mV per V|; an empty set fails."""
+    if not results:
+        raise LineError("no line regulation figures")
+    key = max(results, key=lambda key: abs(results[key]["mv_per_v"]))
+    return key, results[key]
+
+
+def over_budget(results, budget=BUDGET_MV_PER_V):
+    return sorted(key for key, found in results.items() if abs(found["mv_per_v"]) > budget)
+
+
+def table(results):
+    rows = ["| Corner | Load (mA) | VOUT at VIN 1.4 V (V) | Change to VIN 1.8 V (mV) | Spread over the sweep (mV) | mV/V |",
+            "| --- | --- | --- | --- | --- | --- |"]
+    for corner, load_a in results:
+        found = results[(corner, load_a)]
+        rows.append(f"| {corner} | {load_a * 1e3:g} | {found['vout_low_v']:.5f} | {found['change_mv']:+.3f} | "
+                    f"{found['spread_mv']:.3f} | {found['mv_per_v']:+.3f} |")
+    return rows
+
+
+def report(results, run, made_at):
+    (corner, load_a), found = worst(results)
+    over = over_budget(results)
+    lines = [
+        "# DC line regulation",
+        "",
+        f"Generated by `{run}` (amesize.verify.line_regulation) at {made_at}; edit the generator, not this file.",
+        f"ngspice dc sweeps of VIN from {VIN_LOW_V:g} to {VIN_HIGH_V:g} V in {VIN_STEP_V * 1e3:g} mV steps on "
+        f"`cells/ldo.spice`, at every corner of `signoff/ldo.limits.toml`, with `{OPTIONS}`.",
+        f"Our design target is {BUDGET_MV_PER_V:g} mV/V.",
+        "",
+        f"Largest: {found['mv_per_v']:+.3f} mV/V at {corner}, {load_a * 1e3:g} mA. "
+        + (f"Over the target: {', '.join(f'{c} at {l * 1e3:g} mA' for c, l in over)}." if over else "Every point is within the target."),
+        "",
+        *table(results),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_all(limits, cells, runs, workers):
+    corners = estimate.read_corners(limits)
+    if not corners:
+        raise LineError(f"{limits}: no corners")
+    keys = [(name, load_a) for name in corners for load_a in LOADS_A]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        found = list(pool.map(lambda key: measure(corners[key[0]], key[1], runs, cells), keys))
+    return dict(zip(keys, found))
+
+
+def main(argv=None):
+    import argparse
+
+    from amesize.derive.report import commit
+
+    parser = argparse.ArgumentParser(prog="python -m amesize.verify.line_regulation", description=__doc__)
+    parser.add_argument("--report", required=True)
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("-j", type=int, default=2, help="ngspice runs at once (default %(default)s)")
+    args = parser.parse_args(argv)
+    results = run_all(args.limits, CELLS, ngspice.RUNS, args.j)
+    run = f"python -m amesize.verify.line_regulation --report {args.report}"
+    Path(args.report).write_text(report(results, run, commit()))
+    (corner, load_a), found = worst(results)
+    print(f"{args.report}: largest {found['mv_per_v']:+.3f} mV/V at {corner}, {load_a * 1e3:g} mA")
+    over = over_budget(results)
+    if over:
+        print(f"line_regulation: over {BUDGET_MV_PER_V:g} mV/V at {over}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LineError, ngspice.NgspiceError, estimate.RecordError) as err:
+        print(f"line_regulation: {err}", file=sys.stderr)
+        sys.exit(1)

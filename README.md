@@ -68,6 +68,13 @@ The faults check of `signoff/ldo.toml` plants `tests/faults/half_active_feedback
 .venv/bin/python -m amesize.verify.fault_margin tests/faults/half_active_feedback_cap.patch --report reports/half_active_feedback_cap.md -j 2
 ```
 
+Two reports of our own cover what the specification's rows do not show on their own, the DC line regulation at every corner and the output offset of each matched group at tt:
+
+```
+.venv/bin/python -m amesize.verify.line_regulation --report reports/line_regulation.md -j 2
+.venv/bin/python -m amesize.verify.mismatch_groups --report reports/mismatch_groups.md -j 2
+```
+
 ## Repository layout
 
 | Path | Contents |

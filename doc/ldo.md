@@ -6,21 +6,21 @@ The regulator holds VOUT at 1.2 V from VIN 1.4 to 1.8 V for loads of 0 to 10 mA 
 
 The error amplifier has two gain stages, after *A Capacitor-Free Low Dropout Regulator for Low Power System-on-Chip Applications*, section 3.2.
 
-- **First stage.** A PMOS input pair (M1, M2) compares VREF (0.6 V) with FB, the midpoint of a 1:1 divider on VSENSE. Its tail MT is mirrored from IBIAS. Its loads are the NMOS mirror M3, M4: M3 is the diode at D1, and M4's drain V1 is the stage's output, compensated to VSS by C1 (about 29 pF).
+- **First stage.** A PMOS input pair (M1, M2) compares VREF (0.6 V) with FB, the midpoint of a 1:1 divider on VSENSE. Its tail MT is mirrored from IBIAS through MTD, whose drain TR is held at the tail's own voltage by MTR, a copy of an input device with its gate on VREF. MTD then works at the VSD of MT, so the tail keeps its current when the tail has only about 0.14 V across it (ss_cold, VIN 1.4 V). Its loads are the NMOS mirror M3, M4: M3 is the diode at D1, and M4's drain V1 is the stage's output, compensated to VSS by C1 (about 29 pF).
 - **Second stage, class AB.** M8 pulls the pass gate PG from V1. M7 pushes it from VIN, with its current set by D1 through M5 and the diode M6, which is referred to VIN. When VOUT rises, M2 carries less and M1 more: V1 falls and M8 pulls less, D1 rises and M7 pushes more, so PG moves toward VIN and the pass device conducts less. The quiescent current of M7 and M8 is about 4.4 uA at no load and 5.5 uA at 10 mA (tt).
 - **Miller capacitor.** Cm (about 8 pF) goes from PG to VOUT (R18 in `doc/design_review.rst`).
-- **Active feedback.** Ca couples VSENSE into X, the source of the common-gate PMOS Gma (MGA), whose drain is D1. A change of VOUT within the high-pass corner of Ca and Ra = 1/gma moves D1, and with it both the push side (M5, M6, M7) and, through the mirror M4, V1 and the pull side. MGS gives Gma a fixed 1 uA (the dissertation's Gmb, which follows the load there; here it does not yet, see `reports/ldo_schematic.md`). MGV puts the same 1 uA into V1 through MGC, a common-gate copy of MGA, so that both sides of the mirror take the same current and MGS and MGV see the same drain voltage as VIN moves. MPB and the diode MPC set the gate PC of MGA and MGC.
+- **Active feedback.** Ca couples VSENSE into X, the source of the common-gate PMOS Gma (MGA), whose drain is D1. A change of VOUT within the high-pass corner of Ca and Ra = 1/gma moves D1, and with it both the push side (M5, M6, M7) and, through the mirror M4, V1 and the pull side. MGS (10 by 10 um, for matching) gives Gma a fixed 0.88 uA at tt (the dissertation's Gmb, which follows the load there; here it does not yet, see `reports/ldo_schematic.md`). MGV puts the same current into V1 through MGC, a common-gate copy of MGA, so that both sides of the mirror take the same current and MGS and MGV see the same drain voltage as VIN moves. MPB and the diode MPC set the gate PC of MGA and MGC.
 - **Dynamic biasing.** Ccc and Rcc form a high-pass from VSENSE to the gate of MF (Gmf), which draws extra current from the push mirror's diode PD when VOUT rises. MFP returns MF's steady current to PD, so the push current is unchanged in steady state.
 - **Slew-rate enhancement.** Cx and Rx couple VSENSE into the gate of MX (Gmx). When VOUT drops, MX turns on and M24 and M25 pull PG down. In steady state MX carries 61 nA and M25 about 0.15 uA. At these sizes the load-step rows miss (see `reports/ldo_schematic.md`).
 - **Minimum load.** MS sinks about 25 uA from VOUT at no load, mirrored from IBIAS through MBS and MSD, so that the pass device never runs below it. MR, a small replica of the pass device with its gate on PG, takes the sink's reference away through MA1 and MA3 as the load rises, and at 10 mA the sink is off.
-- **Divider.** Two `res_high_po` strings of 250 um by 0.35 um, about 230 kohm each.
+- **Divider.** Two `res_high_po_0p69` strings of 493 um by 0.69 um, about 230 kohm each. The wider strings halve the divider's share of the output offset.
 - **Bias.** MB1 takes the 1 uA IBIAS, and MB2 to MB4, MTD, MPB and MBS copy it.
 
 Two choices differ from the plan. Cm goes from PG to VOUT, not to VSENSE, because a capacitor from the pass gate back to VSENSE closes a loop through the amplifier that does not pass through the VOUT to VSENSE join. With that loop, the loop-gain probe read 78 degrees on a circuit that oscillated in a transient run (R18). The divider is `res_high_po` rather than `res_xhigh_po`, because the kit models the body of `res_xhigh_po` as a voltage-dependent expression on which ngspice settled on operating points that break Kirchhoff's current law by milliamps in 14 of 16 dc sweeps (R19).
 
 ## Devices
 
-Sizes come from `amesize netlist designs/ldo_10ma.toml --table`, currents from `python scripts/ldo_op.py` (tt, 27 C, VIN 1.6 V), both on the working tree of the change that drew the two-stage amplifier, over commit 0e2d1c3. Fingers are `m=` on the kit device. The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um (1800 um), from `amesize size --estimate`.
+Sizes come from `amesize netlist designs/ldo_10ma.toml --table`, currents from `python scripts/ldo_op.py` (tt, 27 C, VIN 1.6 V), both on the working tree of the change for the first stage's accuracy, over commit de26f82. Fingers are `m=` on the kit device, with the kit's `mult=` set to the same count so that its mismatch treats them as that many devices. The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um (1800 um), from `amesize size --estimate`.
 
 | Device | Role | Model | W (um) | L (um) | Fingers | Set by | 0 mA (uA) | 10 mA (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -28,42 +28,43 @@ Sizes come from `amesize netlist designs/ldo_10ma.toml --table`, currents from `
 | MB2 | bias mirror into the PMOS bias diode | nfet_01v8_lvt | 4 | 4 | 1 | hand | 1.04 | 1.044 |
 | MB3 | PMOS bias diode (PB) | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.04 | 1.044 |
 | MB4 | tail reference current | nfet_01v8_lvt | 4 | 4 | 1 | hand | 1.04 | 1.044 |
-| MTD | tail reference diode (PT) | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.04 | 1.044 |
-| MT | first-stage tail current source | pfet_01v8_lvt | 4 | 4 | 2 | hand | 2.07 | 2.073 |
-| MR | load replica of the pass device (gate on PG) | pfet_01v8_lvt | 1 | 2 | 1 | hand | 0.00774 | 2.117 |
-| MA1 | replica current diode (REP) | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00774 | 2.117 |
-| M1 | input pair, VREF side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.035 |
-| M2 | input pair, feedback side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.038 |
-| M3 | first-stage load diode (D1) | nfet_01v8_lvt | 5 | 4 | 3 | hand | 2.08 | 2.081 |
-| M4 | first-stage load, mirror of M3; its drain V1 is the first stage's output | nfet_01v8_lvt | 5 | 4 | 3 | hand | 2.08 | 2.084 |
-| M5 | second stage: push mirror, NMOS leg, gate on D1 | nfet_01v8_lvt | 5 | 4 | 1 | hand | 0.757 | 0.7564 |
-| M6 | push mirror diode, referred to VIN (PD) | pfet_01v8_lvt | 5 | 1 | 4 | hand | 0.769 | 0.7682 |
-| M7 | push device onto the pass gate | pfet_01v8_lvt | 5 | 1 | 24 | hand | 4.44 | 5.479 |
-| M8 | second stage: pull device onto the pass gate, gate on the first stage's output | nfet_01v8_lvt | 5 | 4 | 6 | hand | 4.29 | 5.345 |
+| MTD | tail reference (PT), its drain held at the tail's voltage by MTR | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.04 | 1.044 |
+| MTR | replica of an input device, gate on VREF: closes MTD's diode loop with its drain at the tail's voltage | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.044 |
+| MT | first-stage tail current source | pfet_01v8_lvt | 4 | 4 | 2 | hand | 2.09 | 2.089 |
+| MR | load replica of the pass device (gate on PG) | pfet_01v8_lvt | 1 | 2 | 1 | hand | 0.00779 | 2.117 |
+| MA1 | replica current diode (REP) | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00779 | 2.117 |
+| M1 | input pair, VREF side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.043 |
+| M2 | input pair, feedback side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.046 |
+| M3 | first-stage load diode (D1) | nfet_01v8_lvt | 5 | 4 | 3 | hand | 1.93 | 1.925 |
+| M4 | first-stage load, mirror of M3; its drain V1 is the first stage's output | nfet_01v8_lvt | 5 | 4 | 3 | hand | 1.93 | 1.928 |
+| M5 | second stage: push mirror, NMOS leg, gate on D1 | nfet_01v8_lvt | 5 | 4 | 1 | hand | 0.702 | 0.7017 |
+| M6 | push mirror diode, referred to VIN (PD) | pfet_01v8_lvt | 5 | 1 | 4 | hand | 0.714 | 0.7136 |
+| M7 | push device onto the pass gate | pfet_01v8_lvt | 5 | 1 | 24 | hand | 4.13 | 5.11 |
+| M8 | second stage: pull device onto the pass gate, gate on the first stage's output | nfet_01v8_lvt | 5 | 4 | 6 | hand | 3.98 | 4.976 |
 | C1 | first-stage compensation capacitor C1, V1 to VSS | cap_mim_m3_1 | 120 | 120 |  | hand |  |  |
-| pass | pass device | ldo_pass | 5 | 0.75 | 360 | hand | 27.1 | 1e+04 |
-| R1 | divider, upper string | res_high_po_0p35 | 0.35 | 250 |  | hand |  |  |
-| R2 | divider, lower string | res_high_po_0p35 | 0.35 | 250 |  | hand |  |  |
+| pass | pass device | ldo_pass | 5 | 0.75 | 360 | hand | 27.2 | 1e+04 |
+| R1 | divider, upper string | res_high_po_0p69 | 0.69 | 493 |  | hand |  |  |
+| R2 | divider, lower string | res_high_po_0p69 | 0.69 | 493 |  | hand |  |  |
 | MBS | minimum-load reference source | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.06 | 1.067 |
 | MSD | minimum-load reference diode (NS) | nfet_01v8_lvt | 4 | 4 | 1 | hand | 1.05 | 1.81e-06 |
-| MA3 | steals the minimum-load reference as the load rises | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00821 | 1.067 |
+| MA3 | steals the minimum-load reference as the load rises | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00826 | 1.067 |
 | MS | minimum-load sink on VOUT | nfet_01v8_lvt | 4 | 4 | 22 | hand | 24.7 | 5.827e-05 |
 | CM | Miller capacitor Cm, pass gate to VOUT | cap_mim_m3_1 | 63.2 | 63.2 |  | hand |  |  |
 | CA | active-feedback capacitor Ca | cap_mim_m3_1 | 34 | 34 |  | hand |  |  |
-| MGS | bias of the common-gate Gma (Gmb) | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.05 | 1.046 |
-| MGA | common-gate transconductor Gma | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 1.05 | 1.046 |
-| MGV | matches the fixed part of the Gma bias on the V1 side of the first-stage mirror | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.05 | 1.046 |
-| MGC | common-gate copy of Gma on the V1 side: holds MGV's drain where MGS's is, so both follow VIN alike | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 1.05 | 1.046 |
+| MGS | bias of the common-gate Gma (Gmb) | pfet_01v8_lvt | 10 | 10 | 1 | hand | 0.881 | 0.8815 |
+| MGA | common-gate transconductor Gma | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.881 | 0.8816 |
+| MGV | matches the fixed part of the Gma bias on the V1 side of the first-stage mirror | pfet_01v8_lvt | 10 | 10 | 1 | hand | 0.881 | 0.8815 |
+| MGC | common-gate copy of Gma on the V1 side: holds MGV's drain where MGS's is, so both follow VIN alike | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.882 | 0.8816 |
 | MPB | gate bias of Gma, source | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.06 | 1.058 |
 | MPC | gate bias of Gma, diode (PC) | nfet_01v8_lvt | 4 | 1 | 4 | hand | 1.06 | 1.058 |
 | CC | dynamic-biasing capacitor Ccc | cap_mim_m3_1 | 20 | 20 |  | hand |  |  |
 | RCC | dynamic-biasing resistor Rcc | res_xhigh_po_0p35 | 0.35 | 400 |  | hand |  |  |
-| MF | dynamic-biasing transconductor Gmf into the push mirror | nfet_01v8_lvt | 2 | 8 | 1 | hand | 0.267 | 0.2667 |
+| MF | dynamic-biasing transconductor Gmf into the push mirror | nfet_01v8_lvt | 2 | 8 | 1 | hand | 0.267 | 0.2668 |
 | MFP | returns the Gmf bias current into PD | pfet_01v8_lvt | 2 | 8 | 1 | hand | 0.255 | 0.2549 |
 | CX | slew-rate enhancement coupling capacitor | cap_mim_m3_1 | 15 | 15 |  | hand |  |  |
 | RX | slew-rate enhancement bias resistor | res_xhigh_po_0p35 | 0.35 | 400 |  | hand |  |  |
 | MX | slew-rate enhancement sensor Gmx | pfet_01v8_lvt | 0.42 | 8 | 1 | hand | 0.0611 | 0.06105 |
-| M24 | slew-rate enhancement mirror diode (SN) | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.0611 | 0.06106 |
+| M24 | slew-rate enhancement mirror diode (SN) | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.0611 | 0.06105 |
 | M25 | slew-rate enhancement pull-down on the pass gate | nfet_01v8_lvt | 2 | 2 | 2 | hand | 0.151 | 0.1338 |
 
 The MIM capacitors come to C1 29 pF, Cm 8.0 pF, Ca 2.3 pF, Ccc 0.8 pF and Cx 0.45 pF, at about 2 fF/um2. Rcc and Rx are `res_xhigh_po` strings of 400 um, about 2.3 Mohm each. They carry no DC current, so the voltage dependence of the model does not disturb the operating point.
@@ -76,19 +77,20 @@ At tt, VIN 1.6 V (same run as above):
 |---|---|---|
 | VOUT | 1.200 | 1.199 |
 | FB | 0.600 | 0.600 |
-| TAIL | 1.119 | 1.119 |
-| D1 | 0.473 | 0.473 |
-| V1 | 0.470 | 0.485 |
-| PD | 1.200 | 1.200 |
+| TAIL | 1.120 | 1.120 |
+| TR | 1.124 | 1.124 |
+| D1 | 0.469 | 0.469 |
+| V1 | 0.466 | 0.481 |
+| PD | 1.204 | 1.204 |
 | PG | 1.279 | 0.748 |
 | REP | 0.321 | 0.577 |
 | NS | 0.511 | 0.045 |
-| X | 0.888 | 0.888 |
-| XV | 0.888 | 0.888 |
+| X | 0.880 | 0.880 |
+| XV | 0.880 | 0.881 |
 | PC | 0.418 | 0.418 |
 | F | 0.508 | 0.508 |
 | SN | 0.397 | 0.397 |
-| quiescent current (uA) | 42.0 | 20.5 |
+| quiescent current (uA) | 41.5 | 19.9 |
 
 The quiescent current includes the 1 uA of IBIAS, which the benches draw from VIN.
 
@@ -99,18 +101,18 @@ The topology follows *A Capacitor-Free Low Dropout Regulator for Low Power Syste
 | Dissertation | Ours | Note |
 |---|---|---|
 | MP | pass | 3000 um at L 0.4 um there, 1800 um at L 0.75 um here |
-| M0 | MT | tail |
+| M0 | MT | tail; MTD and MTR, its reference, are ours |
 | M1, M2 | M1, M2 | input pair |
 | M3, M4 | M3, M4 | first-stage loads; V1 is the first stage's output |
 | C1 | C1 | first-stage compensation to ground |
 | M8 (push, driven by Vb8 from the dynamic biasing) | M7, with M5 and M6 | push onto the pass gate, referred to VIN |
 | M7 (pull, driven by Vb7 from the active feedback) | M8 | pull onto the pass gate, from V1 |
 | Cm | CM | pass gate to VOUT here (R18) |
-| Ca, Gma (common gate), Gmb and their bias among M5, M6 and M9 to M14 | CA, MGA, MGS, MPB, MPC, with MGV and MGC | Ca drives D1 through the common-gate Gma; Gmb is a fixed 1 uA here |
+| Ca, Gma (common gate), Gmb and their bias among M5, M6 and M9 to M14 | CA, MGA, MGS, MPB, MPC, with MGV and MGC | Ca drives D1 through the common-gate Gma; Gmb is a fixed 0.88 uA here (tt) |
 | Ccc, Rcc, Gmf among M15 to M17 | CC, RCC, MF, MFP | here Gmf draws on the push mirror's diode |
 | Gmx and M18 to M25 | CX, RX, MX, M24, M25 | here the slew-rate sensor has a coupling capacitor of its own rather than sharing Ccc |
 | M26 to M29, RT1, RT2 (adaptive bias from VG) | MR, MA1, MA3 | here the pass-gate replica adapts only the minimum load |
-| M15 (IREF) and its copies | MB1 to MB4, MTD, MPB, MBS | bias |
+| M15 (IREF) and its copies | MB1 to MB4, MTD, MTR, MPB, MBS | bias |
 | Rf1, Rf2 | R1, R2 | divider, 1:1 here |
 | none | MBS, MSD, MS | minimum-load sink |
 | M30 to M32 | none | their role is not described in the text |

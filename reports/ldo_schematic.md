@@ -1,52 +1,91 @@
 # Regulator rows on the schematic
 
-Every figure in the table of rows was made by `signoff run signoff/ldo.toml -j 6` on the schematic of `ldo` (no layout yet), on the working tree of the change that drew the two-stage amplifier, over commit 0e2d1c3 (345 s on six cores; the run on two cores is timed by CI). The record is `designs/ldo_10ma.toml` of that change. The tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner, on the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds.
+Every figure in the table of rows was made by `signoff run signoff/ldo.toml -j 6` on the schematic of `ldo` (no layout yet), on the working tree of the change for the first stage's accuracy, over commit de26f82 (379 s on six cores; the run on two cores is timed by CI). The record is `designs/ldo_10ma.toml` of that change. The tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner, on the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds.
 
 ## Rows
 
-The column "Before" gives the one-stage amplifier's figure (commit 0148d95 for dc, loop and psrr, 3e37a05 for tran and dropout), so that every row that moved can be read off.
+The column "Before" gives the figure of the two-stage amplifier as first drawn (commit de26f82), so that every row that moved can be read off. The one-stage amplifier's figures are in `doc/design_review.rst` (R20).
 
 | Row | Limit | Worst figure | Where | Margin | State | Before |
 |---|---|---|---|---|---|---|
-| vout_min | at least 1.164 V | 1.1990 V | ff_hot, VIN 1.4 V | 35.0 mV | met | 1.1705 V, met |
-| vout_max | at most 1.236 V | 1.2008 V | ff_hot_rhigh, VIN 1.8 V | 35.2 mV | met | 1.2298 V, met |
-| vout_min_mismatch | at least 1.164 V | 1.1830 V | tt, VIN 1.4 V, sample 13 | 19.0 mV | met | 1.1501 V, missed |
-| vout_max_mismatch | at most 1.236 V | 1.2144 V | tt, VIN 1.8 V, sample 5 | 21.6 mV | met | 1.2177 V, met |
-| vout_min_3sigma | at least 1.164 V | 1.1730 V | ss_cold, VIN 1.4 V | 9.0 mV | met | 1.1304 V, missed |
-| vout_max_3sigma | at most 1.236 V | 1.2265 V | ss_cold, VIN 1.4 V | 9.5 mV | met | 1.2536 V, missed |
-| quiescent_current | at most 50 uA | 44.2 uA | ff_cold, VIN 1.8 V | 5.8 uA | met | 45.2 uA, met |
-| quiescent_current_mismatch | at most 50 uA | 46.2 uA | tt, VIN 1.8 V, sample 5 | 3.8 uA | met | 46.5 uA, met |
-| phase_margin_0ma | at least 45 deg | 53.2 deg | ff_cold, VIN 1.8 V, 50 pF | 8.2 deg | met | 52.0 deg, met |
-| phase_margin_10ma | at least 45 deg | 74.8 deg | ff_hot, VIN 1.4 V, 50 pF | 29.8 deg | met | 73.4 deg, met |
-| phase_margin_between | at least 45 deg | 74.6 deg | ff_cold, VIN 1.8 V, 100 uA, 50 pF | 29.6 deg | met | 74.0 deg, met |
-| psrr_10khz | at most -40 dB | -40.3 dB | ss_cold, VIN 1.4 V, 0 mA, 50 pF | 0.3 dB | met | -26.0 dB, missed |
-| psrr_1mhz (stretch) | at most -20 dB | +0.05 dB | sf_hot, VIN 1.4 V, 0 mA, 50 pF | -20.1 dB | missed, gates nothing | +0.4 dB |
-| load_step_undershoot | at most 200 mV | 484.7 mV | ff_hot, VIN 1.8 V, 50 pF | -284.7 mV | missed, 32 of 32 points | 472.4 mV |
-| load_step_overshoot | at most 200 mV | 642.8 mV | ss_cold, VIN 1.8 V, 0 pF | -442.8 mV | missed, 32 of 32 points | 731.6 mV |
-| dropout_10ma | at most 200 mV | 102.1 mV | sf_hot | 97.9 mV | met | 118.5 mV |
+| vout_min | at least 1.164 V | 1.1990 V | ff_hot, VIN 1.4 V | 35.0 mV | met | 1.1990 V |
+| vout_max | at most 1.236 V | 1.2007 V | ff_hot_rhigh, VIN 1.8 V | 35.3 mV | met | 1.2008 V |
+| vout_min_mismatch | at least 1.164 V | 1.1916 V | tt, VIN 1.4 V, sample 14 | 27.6 mV | met | 1.1830 V |
+| vout_max_mismatch | at most 1.236 V | 1.2072 V | tt, VIN 1.4 V, sample 10 | 28.8 mV | met | 1.2144 V |
+| vout_min_3sigma | at least 1.164 V | 1.1867 V | fs_cold, VIN 1.4 V | 22.7 mV | met | 1.1730 V |
+| vout_max_3sigma | at most 1.236 V | 1.2118 V | ss_cold, VIN 1.4 V | 24.2 mV | met | 1.2265 V |
+| quiescent_current | at most 50 uA | 43.6 uA | ff_cold, VIN 1.8 V | 6.4 uA | met | 44.2 uA |
+| quiescent_current_mismatch | at most 50 uA | 45.7 uA | tt, VIN 1.8 V, sample 5 | 4.3 uA | met | 46.2 uA |
+| phase_margin_0ma | at least 45 deg | 51.4 deg | ff_cold, VIN 1.8 V, 50 pF | 6.4 deg | met | 53.2 deg |
+| phase_margin_10ma | at least 45 deg | 75.5 deg | ff_hot, VIN 1.4 V, 50 pF | 30.5 deg | met | 74.8 deg |
+| phase_margin_between | at least 45 deg | 71.8 deg | ff_cold, VIN 1.8 V, 100 uA, 50 pF | 26.8 deg | met | 74.6 deg |
+| psrr_10khz | at most -40 dB | -41.1 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | 1.1 dB | met | -40.3 dB at ss_cold |
+| psrr_1mhz (stretch) | at most -20 dB | +0.38 dB | sf_hot, VIN 1.4 V, 0 mA, 50 pF | -20.4 dB | missed, gates nothing | +0.05 dB |
+| load_step_undershoot | at most 200 mV | 494.8 mV | ff_hot, VIN 1.8 V, 50 pF | -294.8 mV | missed, 32 of 32 points | 484.7 mV |
+| load_step_overshoot | at most 200 mV | 643.6 mV | ss_cold, VIN 1.8 V, 0 pF | -443.6 mV | missed, 32 of 32 points | 642.8 mV |
+| dropout_10ma | at most 200 mV | 101.9 mV | sf_hot | 98.1 mV | met | 102.1 mV |
 
-Every row of the specification but the two load-step rows is met on the schematic. The undershoot is 12.3 mV worse than with one stage; it is reported and not tried here, since the next change rebuilds the slew-rate enhancement. No other row that was met before misses now. The faults check plants the half-Ca fault, which is not caught (below).
+Every row but the two load-step rows is met on the schematic, as before. The mismatch rows moved most, because the netlist now gives the kit the number of fingers of each device for its mismatch (below). What else moved: phase_margin_0ma fell by 1.8 deg and phase_margin_between by 2.8 deg, from the larger Gma bias devices, and the undershoot grew by 10.1 mV; neither load-step row was tried here. PSRR at 10 kHz at ss_cold and VIN 1.4 V went from -40.3 to -51.5 dB, and its worst point is now ss_hot, VIN 1.4 V, 10 mA. The half-Ca fault is still not caught (below).
 
-The loop bench gives a DC loop gain of 55.5 dB at the least (ff_hot, VIN 1.4 V, 10 mA) and 89.6 dB at the most, against about 36 dB for one stage at VIN 1.4 V and 10 mA. The least gain margin is 10.9 dB (ff_cold, VIN 1.8 V, 15 pF, no load). The phase-margin rows ran at 0, 5, 15 and 50 pF at every load they name, and the lowest margin of each lies at 50 pF.
+The loop bench gives a DC loop gain of 55.9 dB at the least (ff_hot, VIN 1.4 V, 10 mA) and 89.8 dB at the most. The least gain margin is 10.9 dB (ff_cold, VIN 1.8 V, 15 pF, no load). The lowest margin of each phase-margin row lies at 50 pF.
 
-At tt, VIN 1.6 V and 10 mA the loop bench reads 76.2 dB of DC loop gain. The product of the stages from the operating point's gm and gds is 32.4 dB for the first stage (gm of M2 over the conductance at V1, where MGV's share comes through the common-gate MGC), 31.8 dB for the second (gm of M8 over the conductance at the pass gate), 17.9 dB for the pass device into VOUT, and -6.0 dB for the divider, about 76.1 dB in all (`tests/test_ldo_schematic.py`, within 2 dB; every stage gives 17 dB or more, so a missing stage fails).
+At tt, VIN 1.6 V and 10 mA the DC loop gain from the loop bench and the product of the stages' gains from the operating point's gm and gds agree within 2 dB (`tests/test_ldo_schematic.py`; every stage gives 17 dB or more, so a missing stage fails).
+
+## The first stage's accuracy
+
+### Tail headroom
+
+The pair's source sits at VREF plus its VSG, 1.263 V at ss_cold and VIN 1.4 V, so the tail MT has 0.14 V across it while its reference MTD had its gate-drain voltage, about 0.6 V. The mirror then lost 17% of its current at VIN 1.4 V (1.72 uA against 2.07 uA at VIN 1.8 V, ngspice operating points at ss, -40 C, 0 mA). MTR, a copy of an input device with its gate on VREF, now holds MTD's drain at TR, 1.263 V at that point, within 0.1 mV of the tail, and closes MTD's diode loop through its own drain. The tail carries 1.995 uA at VIN 1.4 V and 2.100 uA at 1.8 V, and MTR takes no current of its own beyond MTD's 1 uA.
+
+### Line regulation
+
+`reports/line_regulation.md` gives VOUT against VIN from 1.4 to 1.8 V at 0 and 10 mA at every corner (`python -m amesize.verify.line_regulation`, ngspice dc sweeps with reltol 1e-5). The largest change is +0.60 mV/V, at ff_hot_rhigh with no load, and every point is within our 10 mV/V target; at ss_cold it is +0.09 and +0.26 mV/V at 0 and 10 mA. On the record of commit de26f82 the same sweeps gave +0.10 and +0.39 mV/V at ss_cold: the common-gate MGC of that change had already removed most of the offset that moved with VIN, and the tail reference takes off the rest. The sweep's figure at tt and 10 mA is held against two separate operating points at VIN 1.4 and 1.8 V within 20% (`tests/test_line_regulation.py`).
+
+### Offset by group
+
+`reports/mismatch_groups.md` gives the sigma of VOUT with the mismatch of one matched group on at a time, at tt, VIN 1.6 V and no load, over 20 copies with one fixed seed (`python -m amesize.verify.mismatch_groups`):
+
+| Group | Sigma at de26f82, netlist without mult= (mV) | Sigma now (mV) |
+|---|---|---|
+| first-stage loads (M3, M4) | 5.81 | 3.14 |
+| input pair (M1, M2) | 5.68 | 2.01 |
+| Gma and its bias (MGS, MGV and the rest) | 3.30 | 1.23 |
+| divider (R1, R2) | 2.43 | 1.23 |
+| second stage (M5 to M8) | 0.37 | 0.15 |
+| every other group | under 0.04 each | under 0.04 each |
+| every group on | 9.58 | 4.19 |
+
+The groups' variances sum to 96.8% of the variance with every group on, and copy by copy the groups' deviations add up to the deviation with every group on within 0.15 mV. The input pair's 2.01 mV is held against the kit's threshold spread, 2 times the square root of 2 times 10.89 mV um over the square root of the pair device's area, 2.44 mV, within 25% over 40 copies (`tests/test_mismatch_groups.py`).
+
+### Tries
+
+| Try | Change | Output sigma at tt | Other rows |
+|---|---|---|---|
+| T1, kept | MTR holds the tail reference's drain at the tail's voltage | 9.58 mV (unchanged) | psrr_10khz -41.7 dB at its worst, now ss_hot, VIN 1.4 V, 10 mA; ss_cold, VIN 1.4 V is no longer the worst point |
+| T2, kept | the netlist writes the kit's mult= beside m= | 5.77 mV | the kit's mismatch divides by the square root of mult, and without it the fingers of a device drew as one |
+| T3, kept | MGS and MGV from 4 by 4 um to 8 by 8 um, then 10 by 10 um (a width the fit already holds) | 4.75 mV, then 4.19 mV with T5 | phase_margin_0ma 2 deg lower |
+| T4 | the loads M3, M4 at 6 fingers, with M5 at 2 and M8 at 12 to keep the class-AB currents | 4.44 mV (with T3 at 8 by 8 um) | phase_margin_0ma 3 deg lower, so not kept |
+| T5, kept | the divider in res_high_po_0p69 strings of 493 um | divider 2.43 to 1.23 mV | no change to the phase margins |
+| T6 | Ca re-centred: 24, 28 and 31 um square give 51.6, 52.7 and 52.5 deg at no load against 51.4 deg at 34 um | | at 28 um the overshoot rose from 643.6 to 678.6 mV, so Ca stays at 34 um |
+
+The output sigma is now 4.19 mV at tt, under the plan's 5 mV, and three sigma of the worst corner's 20 samples leaves 22.7 mV and 24.2 mV of the window. The loads M3, M4 are the largest group left. Widening them costs no-load phase margin through the capacitance at D1 and V1.
 
 ## Points asked for by the design review
 
 | Review | Point | Figure |
 |---|---|---|
-| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1993 to 1.2001 V over the dc sweep, 39.3 uA, phase margin 63.7 deg, PSRR at 10 kHz -40.3 dB |
-| R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -42.1 dB |
-| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -59.5 dB |
-| R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -44.5 dB at sf_hot, -44.7 dB at ss_cold, -42.1 dB at ss_hot |
-| R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2008 V at ff_hot and at ff_hot_rhigh |
-| R4 | tran, VIN 1.4 V, 0 pF | undershoot 270.5 mV at ss_cold and 414.7 mV at ss_hot |
-| R13 | tran, every point | the lowest output comes 169 to 417 ns into the rising ramp, while the load is still 1.7 to 4.2 mA |
-| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 102.1 mV at sf_hot |
+| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1994 to 1.2000 V over the dc sweep, 39.3 uA, phase margin 60.1 deg, PSRR at 10 kHz -51.5 dB |
+| R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -41.1 dB |
+| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -59.1 dB |
+| R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -42.9 dB at sf_hot, -53.4 dB at ss_cold, -41.1 dB at ss_hot |
+| R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2007 V at ff_hot and at ff_hot_rhigh |
+| R4 | tran, VIN 1.4 V, 0 pF | undershoot 272.4 mV at ss_cold and 424.7 mV at ss_hot |
+| R13 | tran, every point | the lowest output comes 187 to 449 ns into the rising ramp, while the load is still 1.9 to 4.5 mA |
+| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 101.9 mV at sf_hot |
 
 ## The two-stage amplifier
 
-`doc/ldo.md` describes the circuit. The first stage is the PMOS pair M1, M2 on the mirror M3, M4, with its output V1 compensated to VSS by C1. The second stage is class AB: M8 pulls the pass gate from V1, and M7 pushes it from VIN, set by D1 through M5 and the mirror M6. Ca feeds VSENSE into the source X of the common-gate MGA, whose drain is D1, so the active feedback reaches both the push side and, through the mirror, V1. MGS holds a fixed 1 uA in MGA, and MGV with its own common-gate MGC puts the same current into V1.
+This part was run on the record of commit de26f82, before the changes above. `doc/ldo.md` describes the circuit. The first stage is the PMOS pair M1, M2 on the mirror M3, M4, with its output V1 compensated to VSS by C1. The second stage is class AB: M8 pulls the pass gate from V1, and M7 pushes it from VIN, set by D1 through M5 and the mirror M6. Ca feeds VSENSE into the source X of the common-gate MGA, whose drain is D1, so the active feedback reaches both the push side and, through the mirror, V1. MGS holds a fixed 1 uA in MGA, and MGV with its own common-gate MGC puts the same current into V1.
 
 ### Pass device
 
@@ -80,7 +119,7 @@ With the 1 uA Gma bias, the worst no-load phase margin against Ca's area (loop b
 |---|---|---|---|---|---|
 | phase_margin_0ma | 42.3 deg | 51.7 deg | 53.2 deg | 45.1 deg | 36.7 deg |
 
-Without Ca the no-load margin misses, so the active feedback carries part of it, and 34 by 34 um is the best of these areas. Halved, Ca gives 51.7 deg at the worst corner (`reports/half_active_feedback_cap.md`, every corner and load capacitance), so the half-Ca fault is not caught and stays on `signoff/pending`. With the 2 uA Gma bias of try 1 the margin rose from 39.0 deg at 5 by 5 um to 55.9 deg at 34 by 34 um, with 50.1 deg at 24 by 24 um: the fault was not caught there either.
+Without Ca the no-load margin misses, so the active feedback carries part of it, and 34 by 34 um is the best of these areas. Halved, Ca gives 51.7 deg at the worst corner (`reports/half_active_feedback_cap.md`, every corner and load capacitance), so the half-Ca fault is not caught and stays on `signoff/pending`. On the record of this change (Gma bias devices at 10 by 10 um, Ca at 34 by 34 um) halving Ca lowers the no-load margin by up to 6.4 deg at ff_hot and ff_hot_rhigh but raises it by 0.1 to 1.8 deg at ff_cold and fs_cold, and the worst corner moves from 51.4 to 51.6 deg (`reports/half_active_feedback_cap.md`). Cut to 5 by 5 um, Ca leaves 42.8 deg there. With the 2 uA Gma bias of try 1 the margin rose from 39.0 deg at 5 by 5 um to 55.9 deg at 34 by 34 um, with 50.1 deg at 24 by 24 um: the fault was not caught there either.
 
 ### Load-adaptive Gma bias
 
@@ -97,10 +136,10 @@ Any adaptive current that enters through Gma ends in D1 or V1. Taken back out at
 
 ## Load step
 
-The tran bench ran at every corner, at VIN 1.4 and 1.8 V and at 0 and 50 pF. Both rows miss at all 32 points. The undershoot lies between 257 and 485 mV and is worst at ff_hot with 50 pF. The overshoot lies between 202 and 643 mV and is worst at ss_cold, VIN 1.8 V and 0 pF; at VIN 1.4 V it is held near 202 mV at ff_hot only because VOUT cannot rise above VIN. The output settles to within 2 mV at most 14.1 us after the rising ramp (ss_hot, VIN 1.4 V, 50 pF) and 10.8 us after the falling one (ff_hot, VIN 1.8 V, 50 pF). The lowest output comes 169 to 417 ns into the rising ramp, while the load is still 1.7 to 4.2 mA, and the highest 1.03 to 1.34 us after the falling ramp starts, 29 to 343 ns after the load reaches zero.
+The tran bench ran at every corner, at VIN 1.4 and 1.8 V and at 0 and 50 pF. Both rows miss at all 32 points. The undershoot lies between 265 and 495 mV and is worst at ff_hot, VIN 1.8 V, with 50 pF. The overshoot lies between 202 and 644 mV and is worst at ss_cold, VIN 1.8 V and 0 pF; at VIN 1.4 V it is held near 202 mV at ff_hot only because VOUT cannot rise above VIN. The output settles to within 2 mV at most 14.6 us after the rising ramp (ss_hot, VIN 1.4 V, 50 pF) and 11.2 us after the falling one (ff_hot, VIN 1.8 V, 50 pF). The lowest output comes 187 to 449 ns into the rising ramp, while the load is still 1.9 to 4.5 mA, and the highest 1.03 to 1.34 us after the falling ramp starts, 27 to 341 ns after the load reaches zero.
 
-The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at rest). The one-stage tries L1 to L3, with their best figures of 305.0 mV (undershoot) and 618.4 mV (overshoot), each on a design that missed other rows, are in this file as committed in 2de03b2. The load-step rows are not tried on the two-stage record here.
+The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at rest). The one-stage tries L1 to L3, with their best figures of 305.0 mV (undershoot) and 618.4 mV (overshoot), each on a design that missed other rows, are in this file as committed in 2de03b2. The load-step rows are not tried on the two-stage record yet.
 
 ## Dropout
 
-The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is 102.1 mV at sf_hot, the slowest pfet as the plan expected, and the least 63.7 mV at fs_cold. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
+The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is 101.9 mV at sf_hot, the slowest pfet as the plan expected, and the least 63.6 mV at fs_cold. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
