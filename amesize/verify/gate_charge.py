@@ -1,0 +1,215 @@
+"""Large-signal figures of the load step on the regulator schematic: the currents into the pass gate.
+
+The tran bench's load schedule runs with the pass gate's voltage and the currents of the push
+device M7, the pull device M8, the slew-rate enhancement M25 and the Miller capacitor Cm saved.
+From them come the peak gate current in each direction, the charge moved onto the gate, and the
+time from the start of each ramp to the output's peak.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from amesize.devices import ngspice
+from amesize.measure import read_table
+from amesize.measure import tran
+from amesize.sizing import estimate
+
+LIMITS = Path("signoff/ldo.limits.toml")
+CELLS = Path("cells")
+FILE_NAME = "gate.dat"
+
+# the worst points of the load-step rows
+POINTS = (("ff_hot", 1.4, 0.0), ("ss_cold", 1.8, 0.0))
+
+# Our targets for the enhancement (the plan's "The error amplifier and the load step"): at
+# least 50 uA into or out of the gate during a step, and a few tens of nanoamps at rest.
+PEAK_TARGET_UA = 50.0
+REST_TARGET_UA = 0.05
+
+# each edge is read from its ramp's start to 1 ns before the next event
+SETTLED_BEFORE_S = 1e-9
+
+DEVICES = {
+    "push": "@m.xdut.xm7.msky130_fd_pr__pfet_01v8_lvt[id]",
+    "pull": "@m.xdut.xm8.msky130_fd_pr__nfet_01v8_lvt[id]",
+    "sre": "@m.xdut.xm25.msky130_fd_pr__nfet_01v8_lvt[id]",
+}
+CM_CURRENT = "@c.xdut.xcm.c1[i]"
+COLUMNS = ("vout", "vpg", "i_push", "i_pull", "i_sre", "i_cm")
+
+
+class GateError(ValueError):
+    pass
+
+
+def tran_deck(models, corner, vdd, cload, cells=CELLS):
+    cells = Path(cells).resolve()
+    return "\n".join([
+        f"* ldo load step at {corner['name']}, VIN {vdd:g} V, {cload * 1e12:g} pF, with the pass gate's currents",
+        *models, f".temp {corner['temp']:g}", ".options gminsteps=0",
+        f".include {cells / 'ldo_pass.spice'}", f".include {cells / 'ldo.spice'}",
+        "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo", f"Vin VIN 0 dc {vdd:g}", "Ibias VIN IBIAS dc 1u",
+        "Vref VREF 0 dc 0.6", "Vsense VSENSE VOUT dc 0",
+        f"Iload VOUT LOAD dc 0 pwl(0 0 {tran.RISE_START_S:g} 0 {tran.RISE_END_S:g} {tran.LOAD_A:g} "
+        f"{tran.FALL_START_S:g} {tran.LOAD_A:g} {tran.FALL_END_S:g} 0)",
+        "Vload LOAD 0 dc 0", f"Cload VOUT 0 {cload:g}",
+        ".control", "set wr_singlescale", "set wr_vecnames",
+        "save v(vout) v(xdut.pg) " + " ".join(DEVICES.values()) + f" {CM_CURRENT}",
+        f"tran 1n {tran.RUN_END_S:g} 0 {tran.MAX_STEP_S:g}",
+        "let vout = v(vout)", "let vpg = v(xdut.pg)",
+        *(f"let i_{name} = abs({vector})" for name, vector in DEVICES.items()),
+        f"let i_cm = {CM_CURRENT}",
+        f"wrdata {FILE_NAME} " + " ".join(COLUMNS),
+        ".endc", ".end",
+    ]) + "\n"
+
+
+def window(time, start, end):
+    inside = (time >= start) & (time < end)
+    if inside.sum() < 2:
+        raise GateError(f"fewer than two points from {start * 1e6:g} to {end * 1e6:g} us")
+    return inside
+
+
+def peak(time, values, start, end):
+    """(largest value, its time) from start to end; ties go to the first."""
+    inside = window(time, start, end)
+    index = int(np.argmax(np.where(inside, values, -np.inf)))
+    return float(values[index]), float(time[index])
+
+
+def charge(time, current, start, end):
+    """Trapezoidal integral of current from start to end, in C."""
+    inside = window(time, start, end)
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def figures(columns):
+    time = np.asarray(columns["time"], dtype=float)
+    for name in COLUMNS:
+        values = np.asarray(columns[name], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise GateError(f"column {name} is missing points or not finite")
+    if np.any(np.diff(time) <= 0):
+        raise GateError("the time column does not rise")
+    push, pull, sre = (np.asarray(columns[f"i_{name}"]) for name in ("push", "pull", "sre"))
+    vout = np.asarray(columns["vout"])
+    into_gate = push - pull - sre
+    rise, fall = tran.RISE_START_S, tran.FALL_START_S
+    rise_end, fall_end = fall - SETTLED_BEFORE_S, tran.RUN_END_S - SETTLED_BEFORE_S
+    pulled, pulled_at = peak(time, -into_gate, rise, rise_end)
+    pushed, pushed_at = peak(time, into_gate, fall, fall_end)
+    _, lowest_at = peak(time, -vout, rise, rise_end)
+    _, highest_at = peak(time, vout, fall, fall_end)
+    before_rise, before_fall = (int(np.searchsorted(time, moment)) - 1 for moment in (rise, fall))
+    return {
+        "peak_pull_ua": pulled * 1e6,
+        "peak_pull_at_ns": (pulled_at - rise) * 1e9,
+        "peak_push_ua": pushed * 1e6,
+        "peak_push_at_ns": (pushed_at - fall) * 1e9,
+        "charge_rise_pc": charge(time, into_gate, rise, rise_end) * 1e12,
+        "charge_fall_pc": charge(time, into_gate, fall, fall_end) * 1e12,
+        "lowest_at_ns": (lowest_at - rise) * 1e9,
+        "highest_at_ns": (highest_at - fall) * 1e9,
+        "start": {"vpg": float(columns["vpg"][before_rise]), "vout": float(vout[before_rise])},
+        "loaded": {"vpg": float(columns["vpg"][before_fall]), "vout": float(vout[before_fall])},
+    }
+
+
+def measure(corner, vdd, cload, runs, cells=CELLS, kit="sky130A"):
+    deck = tran_deck(estimate.model_lines(kit, corner), corner, vdd, cload, cells)
+    folder, _ = ngspice.execute(deck, runs)
+    columns = read_table(folder / FILE_NAME, real=("time", *COLUMNS))
+    return figures(columns)
+
+
+def pass_charge_pc(corner, vdd, vpg, vout, runs, cells=CELLS, kit="sky130A"):
+    """Charge on the pass array's gate terminal at one bias, in pC, from an ngspice operating point.
+
+    ngspice gives the pfet's qg with the sign of an nfet's, so the terminal's charge is -qg.
+    """
+    deck = "\n".join([
+        "* pass array gate charge", *estimate.model_lines(kit, corner), f".temp {corner['temp']:g}",
+        f".include {(Path(cells) / 'ldo_pass.spice').resolve()}", "Xp VIN VOUT G ldo_pass",
+        f"Vin VIN 0 {vdd:g}", f"Vg G 0 {vpg:.9g}", f"Vo VOUT 0 {vout:.9g}",
+        ".control", "op", "let q_pc = -@m.xp.xm1.msky130_fd_pr__pfet_01v8_lvt[qg] * 1e12", "print q_pc", ".endc", ".end",
+    ]) + "\n"
+    return ngspice.run(deck, ["q_pc"], runs)["q_pc"]
+
+
+def rest_current_ua(point):
+    """The enhancement's share of the quiescent current, from an operating point of
+    amesize.verify.operating_point: the sensor branch MX, M24 from VIN.
+
+    M25's own rest current on the pass gate does not count. The loop takes it off the pull
+    device M8, so the supply current does not change with it.
+    """
+    if "i_mx" not in point or not math.isfinite(point["i_mx"]):
+        raise GateError("the operating point has no i_mx")
+    return point["i_mx"]
+
+
+def rest_over_target(rest_ua, target=REST_TARGET_UA):
+    return rest_ua > target
+
+
+def below_target(found):
+    """The figures that miss our targets for the enhancement."""
+    misses = []
+    for name in ("peak_pull_ua", "peak_push_ua"):
+        if found[name] < PEAK_TARGET_UA:
+            misses.append(name)
+    return misses
+
+
+def report(rows, rest_ua, run, made_at):
+    lines = [
+        "# Currents into the pass gate during the load step",
+        "",
+        f"Generated by `{run}` (amesize.verify.gate_charge) at {made_at}; edit the generator, not this file.",
+        "ngspice runs of the tran bench's load schedule on `cells/ldo.spice` at the worst points of the load-step rows. "
+        "Times are from the start of each ramp; charge is the integral of the push current less the pull and "
+        f"enhancement currents, from the ramp's start to the next event. Our targets: at least {PEAK_TARGET_UA:g} uA "
+        f"in each direction, and at most {REST_TARGET_UA * 1e3:g} nA of enhancement current at rest.",
+        "",
+        "| Point | Peak pull (uA) | at (ns) | Peak push (uA) | at (ns) | Charge, rise (pC) | Charge, fall (pC) | Lowest VOUT at (ns) | Highest VOUT at (ns) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    for (name, vdd, cload), found in rows:
+        lines.append(f"| {name}, VIN {vdd:g} V, {cload * 1e12:g} pF | {found['peak_pull_ua']:.1f} | {found['peak_pull_at_ns']:.0f} | "
+                     f"{found['peak_push_ua']:.1f} | {found['peak_push_at_ns']:.0f} | {found['charge_rise_pc']:.2f} | "
+                     f"{found['charge_fall_pc']:.2f} | {found['lowest_at_ns']:.0f} | {found['highest_at_ns']:.0f} |")
+    lines += ["", f"The enhancement's sensor branch (MX, M24) draws {rest_ua * 1e3:.0f} nA at rest at tt, VIN 1.6 V, no load "
+              f"({'over' if rest_over_target(rest_ua) else 'within'} the target)."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse
+
+    from amesize.derive.report import commit
+    from amesize.verify.operating_point import operating_point
+
+    parser = argparse.ArgumentParser(prog="python -m amesize.verify.gate_charge", description=__doc__)
+    parser.add_argument("--report", required=True)
+    parser.add_argument("--limits", default=str(LIMITS))
+    args = parser.parse_args(argv)
+    corners = estimate.read_corners(args.limits)
+    rows = [((name, vdd, cload), measure(corners[name], vdd, cload, ngspice.RUNS)) for name, vdd, cload in POINTS]
+    rest_ua = rest_current_ua(operating_point(0.0))
+    run = f"python -m amesize.verify.gate_charge --report {args.report}"
+    Path(args.report).write_text(report(rows, rest_ua, run, commit()))
+    misses = [f"{name} {', '.join(below_target(found))}" for (name, _, _), found in rows if below_target(found)]
+    print(f"{args.report}: " + ("; ".join(misses) + " under the peak target" if misses else "every peak meets the target"))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (GateError, ngspice.NgspiceError, estimate.RecordError) as err:
+        print(f"gate_charge: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -75,6 +75,8 @@ Two reports of our own cover what the specification's rows do not show on their 
 .venv/bin/python -m amesize.verify.mismatch_groups --report reports/mismatch_groups.md -j 2
 ```
 
+`python -m amesize.verify.gate_charge --report reports/gate_charge.md` gives the currents into the pass gate during the load step at the worst points of the load-step rows. `python -m amesize.verify.step_estimate --report reports/step_estimate.md -j 2` is the load-step estimate with an idealised driver on the record's pass array.
+
 ## Repository layout
 
 | Path | Contents |

@@ -138,7 +138,9 @@ Any adaptive current that enters through Gma ends in D1 or V1. Taken back out at
 
 The tran bench ran at every corner, at VIN 1.4 and 1.8 V and at 0 and 50 pF. Both rows miss at all 32 points. The undershoot lies between 265 and 495 mV and is worst at ff_hot, VIN 1.8 V, with 50 pF. The overshoot lies between 202 and 644 mV and is worst at ss_cold, VIN 1.8 V and 0 pF; at VIN 1.4 V it is held near 202 mV at ff_hot only because VOUT cannot rise above VIN. The output settles to within 2 mV at most 14.6 us after the rising ramp (ss_hot, VIN 1.4 V, 50 pF) and 11.2 us after the falling one (ff_hot, VIN 1.8 V, 50 pF). The lowest output comes 187 to 449 ns into the rising ramp, while the load is still 1.9 to 4.5 mA, and the highest 1.03 to 1.34 us after the falling ramp starts, 27 to 341 ns after the load reaches zero.
 
-The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at rest). The one-stage tries L1 to L3, with their best figures of 305.0 mV (undershoot) and 618.4 mV (overshoot), each on a design that missed other rows, are in this file as committed in 2de03b2. The load-step rows are not tried on the two-stage record yet.
+The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at rest). The one-stage tries L1 to L3, with their best figures of 305.0 mV (undershoot) and 618.4 mV (overshoot), each on a design that missed other rows, are in this file as committed in 2de03b2. The load-step rows are not tried on the two-stage record yet. `reports/gate_charge.md` gives the currents into the pass gate at the worst points (commit 02ce67d): the pull side reaches only 10.4 uA at ff_hot, VIN 1.4 V and 9.3 uA at ss_cold, VIN 1.8 V, 0.6 to 0.8 us into the rising ramp, while the output is lowest 0.22 to 0.36 us into it, and the push side 11.5 and 90.1 uA. The charge moved onto the gate over the rising step, -6.11 pC at ss_cold and -10.02 pC at ff_hot, is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT at tt (`tests/test_gate_charge.py`, -7.15 against -7.06 pC).
+
+`reports/step_estimate.md` is the estimate before the enhancement is drawn: the tran schedule at 0 pF on the record's pass array and a kit MIM Cm, with the amplifier replaced by an idealised driver (a linear part crossing near 1 MHz and limited to 5 uA, an enhancement of I_e beyond a turn-on error V_on through a 20 ns lag) and an ideal minimum load (`python -m amesize.verify.step_estimate`, commit 02ce67d). With no enhancement, 25 uA of minimum load and Cm of 8 pF it gives 430.8 mV of undershoot at ff_hot, VIN 1.4 V and 347.6 mV of overshoot at ss_cold, VIN 1.8 V, against the record's 494.8 and 643.6 mV. With 20 uA beyond 80 mV it gives 198.4 and 190.3 mV at ff_hot and 152.1 and 211.8 mV at ss_cold (Cm 8 pF), or 233.0 and 181.2 mV and 171.6 and 185.8 mV (Cm 4 pF). With a 20 to 40 mV turn-on, or 50 uA or more of enhancement, most runs cycle and do not settle. A 50 uA minimum load meets both points with some of these enhancements but takes the no-load current to 66.6 uA, over the 50 uA budget. So no point of this grid meets both worst points within 50 uA. The estimate's no-driver case is held against charge conservation on the gate node by hand at tt (`tests/test_step_estimate.py`, within 15%).
 
 ## Dropout
 
