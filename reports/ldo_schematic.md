@@ -142,6 +142,16 @@ The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at r
 
 `reports/step_estimate.md` is the estimate before the enhancement is drawn: the tran schedule at 0 pF on the record's pass array and a kit MIM Cm, with the amplifier replaced by an idealised driver (a linear part crossing near 1 MHz and limited to 5 uA, an enhancement of I_e beyond a turn-on error V_on through a 20 ns lag) and an ideal minimum load (`python -m amesize.verify.step_estimate`, commit 02ce67d). With no enhancement, 25 uA of minimum load and Cm of 8 pF it gives 430.8 mV of undershoot at ff_hot, VIN 1.4 V and 347.6 mV of overshoot at ss_cold, VIN 1.8 V, against the record's 494.8 and 643.6 mV. With 20 uA beyond 80 mV it gives 198.4 and 190.3 mV at ff_hot and 152.1 and 211.8 mV at ss_cold (Cm 8 pF), or 233.0 and 181.2 mV and 171.6 and 185.8 mV (Cm 4 pF). With a 20 to 40 mV turn-on, or 50 uA or more of enhancement, most runs cycle and do not settle. A 50 uA minimum load meets both points with some of these enhancements but takes the no-load current to 66.6 uA, over the 50 uA budget. So no point of this grid meets both worst points within 50 uA. The estimate's no-driver case is held against charge conservation on the gate node by hand at tt (`tests/test_step_estimate.py`, within 15%).
 
+Three first tries of an enhancement on both sides were run with `signoff sim signoff/ldo.toml tran --schematic` at every corner, on copies of the record over commit 1c68e55, and none is kept. Each side had a sensor with its gate coupled to VSENSE (the pull side's MX through Cx and Rx as before, the push side's through a copy of them from IBIAS) that works against a 1 uA current source, so that its drain node stays at a rail until the sensor's current outgrows the source, and then turns on a device of 4 by 0.5 um, 4 fingers, onto the pass gate. At rest the two drive devices carry 23 pA and 1.4 nA at tt.
+
+| Try | Change | Worst undershoot of the runs that settle | Worst overshoot | Runs that do not settle |
+|---|---|---|---|---|
+| S1 | sensors at a quarter of their source's current at rest (a dead zone of about 50 mV) | 361.2 mV | 592.3 mV | 16 of 32, most at VIN 1.8 V |
+| S2 | S1 with an eighth (about 75 mV) and drive devices of 2 fingers | 476.1 mV | 874.9 mV | 1 of 32 |
+| S3 | S1 with the push side off | 362.1 mV | 760.1 mV | 5 of 32 |
+
+In S1 the worst undershoot of the runs that settle is 361.2 mV, against 494.8 mV on the record, but the runs that do not settle cycle after the falling ramp. The sensors are coupled through Cx, so they see the change of VSENSE over about 1 us and not its level: when the output falls back from an overshoot to 1.2 V, the pull side reads that as an undershoot and fires. An enhancement that senses the level of the error, against VREF, is the next try.
+
 ## Dropout
 
 The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is 101.9 mV at sf_hot, the slowest pfet as the plan expected, and the least 63.6 mV at fs_cold. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
