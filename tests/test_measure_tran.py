@@ -406,3 +406,18 @@ def test_wrong_deck_fails(repo, simulate, old, new, message):
     done = post(folder, "tran")
     assert done.returncode == 1
     assert message in done.stderr
+
+
+def test_load_source_is_the_bench_s(repo):
+    # decks of our own take the load from amesize.measure.tran; it must be the bench's own line
+    bench = (repo / "benches" / "tran.sp").read_text().splitlines()
+    line = tran.load_source()
+    (found,) = [text for text in bench if text.startswith("Iload ")]
+
+    def parse(text):
+        scale = {"u": 1e-6, "m": 1e-3}
+        words = text.split("pwl(")[1].rstrip(")").split()
+        return [float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word) for word in words]
+
+    assert parse(line) == pytest.approx(parse(found))
+    assert line.split("pwl(")[0] == found.split("pwl(")[0]

@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -14,6 +13,7 @@ import sympy
 from amesize.derive import large_signal, network
 from amesize.devices import ngspice
 from amesize.measure import MeasureError, loop
+from amesize.revision import commit
 from amesize.sizing import estimate, record
 
 POINTS = Path("designs") / "derive_points.toml"
@@ -492,16 +492,6 @@ def compare_reports(committed, rebuilt):
             if abs(value_a - value_b) > allowed * (1 + 1e-9):
                 problems.append(f"line {number}: {figure_b} against {figure_a} committed")
     return problems
-
-
-# command
-def commit():
-    try:
-        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        return "no git commit"
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def report(record_path, points_path, out, limits=LIMITS, runs=ngspice.RUNS, command=None):

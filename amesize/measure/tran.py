@@ -45,6 +45,12 @@ class LoadStep:
     highest_at_s: float
 
 
+def load_source():
+    """The load of benches/tran.sp as an ngspice current source, for decks of our own."""
+    return (f"Iload VOUT LOAD dc 0 pwl(0 0 {RISE_START_S:g} 0 {RISE_END_S:g} {LOAD_A:g} "
+            f"{FALL_START_S:g} {LOAD_A:g} {FALL_END_S:g} 0)")
+
+
 def schedule(time):
     """Load current of the bench at each time, in A."""
     corners = (0.0, RISE_START_S, RISE_END_S, FALL_START_S, FALL_END_S, RUN_END_S)

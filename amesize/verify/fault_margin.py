@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from amesize.derive.report import commit
+from amesize.revision import commit
 
 CONFIG = "signoff/ldo.toml"
 LIMIT_DEG = 45.0

@@ -53,8 +53,7 @@ def tran_deck(models, corner, vdd, cload, cells=CELLS):
         f".include {cells / 'ldo_pass.spice'}", f".include {cells / 'ldo.spice'}",
         "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo", f"Vin VIN 0 dc {vdd:g}", "Ibias VIN IBIAS dc 1u",
         "Vref VREF 0 dc 0.6", "Vsense VSENSE VOUT dc 0",
-        f"Iload VOUT LOAD dc 0 pwl(0 0 {tran.RISE_START_S:g} 0 {tran.RISE_END_S:g} {tran.LOAD_A:g} "
-        f"{tran.FALL_START_S:g} {tran.LOAD_A:g} {tran.FALL_END_S:g} 0)",
+        tran.load_source(),
         "Vload LOAD 0 dc 0", f"Cload VOUT 0 {cload:g}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         "save v(vout) v(xdut.pg) " + " ".join(DEVICES.values()) + f" {CM_CURRENT}",
@@ -190,7 +189,7 @@ def report(rows, rest_ua, run, made_at):
 def main(argv=None):
     import argparse
 
-    from amesize.derive.report import commit
+    from amesize.revision import commit
     from amesize.verify.operating_point import operating_point
 
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.gate_charge", description=__doc__)

@@ -142,7 +142,7 @@ def run_all(limits, cells, runs, workers):
 def main(argv=None):
     import argparse
 
-    from amesize.derive.report import commit
+    from amesize.revision import commit
 
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.line_regulation", description=__doc__)
     parser.add_argument("--report", required=True)

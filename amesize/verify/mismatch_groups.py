@@ -203,7 +203,7 @@ def main(argv=None):
     import argparse
     import tempfile
 
-    from amesize.derive.report import commit
+    from amesize.revision import commit
 
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.mismatch_groups", description=__doc__)
     parser.add_argument("--report", required=True)

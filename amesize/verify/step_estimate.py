@@ -81,8 +81,7 @@ def deck(models, corner, vdd, values, cells=CELLS, cload=0.0, crossing_hz=CROSSI
         f"Blin PG 0 I = {limit:g} * tanh({gain:g} * V(ERR) / {limit:g})",
         f"Bsre PG 0 I = {enhancement:g} * 0.5 * (tanh((V(LAG) - {on:g}) / {width:g}) - tanh((-V(LAG) - {on:g}) / {width:g}))",
         f"Imin VOUT 0 dc {values['no_load_ua'] * 1e-6:g}",
-        f"Iload VOUT LOAD dc 0 pwl(0 0 {tran.RISE_START_S:g} 0 {tran.RISE_END_S:g} {tran.LOAD_A:g} "
-        f"{tran.FALL_START_S:g} {tran.LOAD_A:g} {tran.FALL_END_S:g} 0)",
+        tran.load_source(),
         "Vload LOAD 0 dc 0", f"Cload VOUT 0 {cload:g}",
         ".control", "set wr_singlescale", "set wr_vecnames",
         f"tran 1n {tran.RUN_END_S:g} 0 {tran.MAX_STEP_S:g}",
@@ -168,7 +167,7 @@ def report(results, run, made_at):
 def main(argv=None):
     import argparse
 
-    from amesize.derive.report import commit
+    from amesize.revision import commit
 
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.step_estimate", description=__doc__)
     parser.add_argument("--report", required=True)
