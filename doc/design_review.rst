@@ -41,7 +41,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - The dissertation's peak deviation divides by Cout, so at 0 pF it is infinite, or fifty times the 50 pF value on the block's own few picofarads. With no load capacitor the 200 mV budget is spent 6 to 10 ns into the 1 us ramp.
      - High
      - A charge-balance model of the ramp with push, pull and enhancement currents and their response times, at 0 and 50 pF, with a short tran run on each finalist. NaN or infinity is an error.
-     - In part, on the bench side. The tran bench (``benches/tran.sp``) ran at ss_cold and ss_hot, VIN 1.4 V and 0 pF on the schematic (``signoff run signoff/ldo.toml``, working tree over commit 3e37a05, ``reports/ldo_schematic.md``). The undershoot is 280.9 and 417.9 mV, and the row misses. With the slew-rate enhancement disabled in a copy (gate of M25 tied to VSS) the same runs read 286.9 and 427.7 mV, so the enhancement as drawn holds only 6 to 10 mV. With the two-stage amplifier the same two runs read 270.5 and 414.7 mV (``signoff run signoff/ldo.toml`` on the schematic of the two-stage amplifier, working tree over commit 0e2d1c3, ``reports/ldo_schematic.md``). At 0 pF the lowest output comes 185 to 353 ns into the ramp, not 6 to 10 ns, because the pass gate follows VOUT through Cm. The sizing part brings the charge-balance estimate and its unit test at 0 pF, and the estimate is then held against these runs.
+     - In part, on the bench side. The tran bench (``benches/tran.sp``) ran at ss_cold and ss_hot, VIN 1.4 V and 0 pF on the schematic (``signoff run signoff/ldo.toml``, working tree over commit 3e37a05, ``reports/ldo_schematic.md``). The undershoot is 280.9 and 417.9 mV, and the row misses. With the slew-rate enhancement disabled in a copy (gate of M25 tied to VSS) the same runs read 286.9 and 427.7 mV, so the enhancement as drawn holds only 6 to 10 mV. With the two-stage amplifier the same two runs read 270.5 and 414.7 mV (``signoff run signoff/ldo.toml`` on the schematic of the two-stage amplifier, working tree over commit 0e2d1c3, ``reports/ldo_schematic.md``). At 0 pF the lowest output comes 185 to 353 ns into the ramp, not 6 to 10 ns, because the pass gate follows VOUT through Cm. With the slew-rate enhancement of R21 they read 194.1 and 262.2 mV, and the lowest output comes 57 to 105 ns into the ramp at every corner (same run as R21). The sizing part brings the charge-balance estimate and its unit test at 0 pF, and the estimate is then held against these runs.
    * - R5
      - Sign-off never extracted the wiring resistance
      - The default extraction is capacitance only, so even the contacts of the pass device (about 0.34 ohm a side, 7 mV at 10 mA) reach no row. A block with 185 mV of device dropout and 3 ohm of wiring reads 185 mV but drops 215 mV.
@@ -146,7 +146,7 @@ R9 to R12 are the four cases above, R13 to R15 came from a reading of the bench 
      - A loop with damping 0.35 at 5.5 MHz and 50 pF drops 223 mV 98 ns into a 1 us ramp, while a window opened at the ramp's end reads 180 mV.
      - High
      - Each window opens at the start of its ramp, and a unit case with that response must read 223 mV.
-     - Answered on the bench side. Both windows of the tran bench open at the start of their ramp (``amesize/measure/tran.py``). The unit case in ``tests/test_measure_tran.py`` runs the bench on a stand-in with 1 ohm and 17 uH in parallel with 833 ohm and 50 pF, and reads 222.90 mV at 98.77 ns into the ramp against 222.88 mV at 97.96 ns from the closed-form response, while the output at the ramp's end is 179.58 mV. On the regulator's schematic the lowest output comes 169 to 417 ns into the rising ramp at every corner with the two-stage amplifier, and came 185 to 353 ns into it with one stage (``reports/ldo_schematic.md``).
+     - Answered on the bench side. Both windows of the tran bench open at the start of their ramp (``amesize/measure/tran.py``). The unit case in ``tests/test_measure_tran.py`` runs the bench on a stand-in with 1 ohm and 17 uH in parallel with 833 ohm and 50 pF, and reads 222.90 mV at 98.77 ns into the ramp against 222.88 mV at 97.96 ns from the closed-form response, while the output at the ramp's end is 179.58 mV. On the regulator's schematic the lowest output comes 169 to 417 ns into the rising ramp at every corner with the two-stage amplifier, and came 185 to 353 ns into it with one stage (``reports/ldo_schematic.md``). With the slew-rate enhancement of R21 it comes 57 to 105 ns into it, where the 2 ns step of the bench still takes 28 or more points before the lowest output.
    * - R14
      - Mismatch was drawn only at tt
      - A 40 um2 PMOS pair over a 20 um2 NMOS mirror has about 10 mV of offset sigma at VOUT, so at ff_hot_rhigh about 5% of parts exceed 1.236 V while every tt row passes.
@@ -205,6 +205,28 @@ R20 came from the one-stage schematic's results. What this change ran for it is 
      - High
      - The amplifier is the dissertation's two stages, with a class-AB second stage, the first stage compensated to ground and Cm from the pass gate to VOUT, active feedback through the common-gate Gma, dynamic biasing and enhancement paths. The pass device's length and width and the rules of R16 and R17 are taken again for this amplifier.
      - In part, on the schematic. The two stages are drawn (``doc/ldo.md``), and every row but the two load-step rows is met at every corner: PSRR at 10 kHz -40.3 dB at the worst (ss_cold, VIN 1.4 V, 0 mA), DC loop gain 55.5 to 89.6 dB, phase margin 53.2, 74.8 and 74.6 degrees at no load, 10 mA and between, quiescent current 44.2 uA and 46.2 uA with mismatch, and every output row with and without mismatch. The load-step rows miss with 484.7 and 642.8 mV (472.4 and 731.6 mV with one stage) and wait for the slew-rate enhancement of R21. Gma's bias is a fixed 1 uA: four tries to make it follow the load through a pass-gate replica turned the loop's sign, latched, or cost PSRR at ff_hot_rhigh, VIN 1.4 V and 10 mA, and it stands as ``miss:load_adaptive_gma``. Halving Ca moves the worst no-load margin only from 53.2 to 51.7 degrees, so the half-Ca fault is not caught and stands as ``ldo:faults:half_active_feedback_cap`` (``reports/half_active_feedback_cap.md``). A hand product of the stages' gains at tt, VIN 1.6 V and 10 mA, 76.1 dB, agrees with the loop bench's 76.2 dB (``tests/test_ldo_schematic.py``). The first stage's tail has about 0.14 V across it at ss_cold and VIN 1.4 V; the change for the first stage's accuracy holds its reference at the same voltage, so that it keeps its current there (1.995 uA against 2.100 uA at VIN 1.8 V).
+
+Finding R21
+-----------
+
+R21 came from a bound on the load step with an idealised driver. What this change ran for it is ``signoff run signoff/ldo.toml`` on the schematic with the slew-rate enhancement on both sides, working tree over commit 651cc31, with the tries of ``reports/ldo_schematic.md`` made by ``signoff sim signoff/ldo.toml tran --schematic`` at every corner, ``python -m amesize.verify.gate_charge`` for the currents into the pass gate and the enhancement's rest current at every corner, and ``python -m amesize.verify.step_estimate`` (commit 02ce67d) for the estimate before drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 30 7 24 20
+
+   * - ID
+     - Title
+     - Failing case
+     - Severity
+     - Fix
+     - Answered by
+   * - R21
+     - The load step needs gate current that turns on with the error
+     - A linear driver that is stable needs about 0.2 V of error at the divider before it puts 20 uA into the pass gate. On the two-stage schematic with the one-stage enhancement (61 nA at rest) the pull side reached 10.4 uA, the output dipped 495 mV (ff_hot, VIN 1.8 V, 50 pF) and rose 644 mV (ss_cold, VIN 1.8 V, 0 pF). The idealised driver's estimate at 0 pF found no grid point that met both worst points within 50 uA, and 50 uA or more of enhancement cycled.
+     - High
+     - Both sides have a sensor coupled to VSENSE and biased by a diode four times its size, so that it turns on through a dead zone of a few tens of millivolts: the pull side mirrors its current beyond a sink onto the pass gate, the push side switches a limited current onto it. MOC, a sink on VOUT with its gate on the push sensor's coupled node, takes the excess current off VOUT while the pass device turns off, and CSN couples VSENSE onto the minimum-load sink's gate.
+     - In part, on the schematic. load_step_overshoot is met at all 32 points, worst 190.3 mV (ss_hot, VIN 1.8 V, 0 pF). load_step_undershoot misses at 27 of 32 points, worst 296.9 mV (ff_hot, VIN 1.4 V, 50 pF); five tries on it reached 287.0 mV and three together 280.1 mV, with the other rows not run, and it stands on ``signoff/pending``: at 50 pF the ramp takes 250 mV off the output in its first 50 ns, before the pass device at 27 uA can answer. Every other row is met; the no-load phase margin rose from 51.4 to 78.8 deg, and the quiescent current from 43.6 to 46.3 uA (48.0 uA with mismatch). The enhancement draws 1.6 to 3.2 uA at rest, most of it in MOC, against our target of 50 nA (``miss:sre_rest_current``). The pull side peaks at 13 to 18 uA and the push side at 26 to 63 uA, under the 50 uA of the fix in the rising step. The charge moved onto the gate is held against the pass array's gate charge and Cm at tt within 20%, and the rest current against the change of the supply current with the enhancement cut out (``tests/test_gate_charge.py``). Not run: the rows after extraction, for want of a layout.
 
 Finding R22
 -----------

@@ -8,6 +8,7 @@ from amesize.devices import ngspice
 from amesize.measure import tran
 from amesize.sizing import estimate
 from amesize.verify import gate_charge as gc
+from amesize.verify import operating_point as op_module
 from amesize.verify.operating_point import operating_point
 
 
@@ -20,8 +21,9 @@ def synthetic(first=60e-6, second=20e-6):
     pull = 5e-6 + pulse(time, 5.3e-6, 50e-9, first) + pulse(time, 5.8e-6, 50e-9, second)
     push = 5e-6 + pulse(time, 30.5e-6, 80e-9, 40e-6)
     vout = 1.2 - pulse(time, 5.25e-6, 100e-9, 0.3) + pulse(time, 30.6e-6, 100e-9, 0.4)
+    zero = np.zeros_like(time)
     return {"time": time, "vout": vout, "vpg": np.full_like(time, 1.0), "i_push": push, "i_pull": pull,
-            "i_sre": np.zeros_like(time), "i_cm": np.zeros_like(time)}
+            "i_sre": zero.copy(), "i_sre_push": zero.copy(), "i_sink": zero.copy(), "i_cm": zero.copy()}
 
 
 def test_peaks_times_and_charge():
@@ -35,6 +37,26 @@ def test_peaks_times_and_charge():
     # each Gaussian carries height * width * sqrt(2 pi)
     rise = -(60e-6 + 20e-6) * 50e-9 * math.sqrt(2 * math.pi)
     fall = 40e-6 * 80e-9 * math.sqrt(2 * math.pi)
+    assert found["charge_rise_pc"] == pytest.approx(rise * 1e12, rel=1e-3)
+    assert found["charge_fall_pc"] == pytest.approx(fall * 1e12, rel=1e-3)
+
+
+def test_the_enhancement_counts_on_its_side_of_the_gate():
+    # 30 uA more of pull from M25 in the rising step and 25 uA more of push from M26 in the falling one
+    columns = synthetic()
+    time = columns["time"]
+    columns["i_sre"] = pulse(time, 5.3e-6, 50e-9, 30e-6)
+    columns["i_sre_push"] = pulse(time, 30.5e-6, 80e-9, 25e-6)
+    columns["i_sink"] = pulse(time, 30.6e-6, 40e-9, 300e-6)
+    found = gc.figures(columns)
+    assert found["peak_pull_ua"] == pytest.approx(90, rel=1e-3)
+    assert found["peak_push_ua"] == pytest.approx(65, rel=1e-3)
+    assert found["peak_sre_pull_ua"] == pytest.approx(30, rel=1e-3)
+    assert found["peak_sre_push_ua"] == pytest.approx(25, rel=1e-3)
+    assert found["peak_sink_ua"] == pytest.approx(300, rel=1e-3)
+    # the sink acts on VOUT, not on the gate, so the charge is that of the four gate devices
+    rise = -(60e-6 + 20e-6 + 30e-6) * 50e-9 * math.sqrt(2 * math.pi)
+    fall = (40e-6 + 25e-6) * 80e-9 * math.sqrt(2 * math.pi)
     assert found["charge_rise_pc"] == pytest.approx(rise * 1e12, rel=1e-3)
     assert found["charge_fall_pc"] == pytest.approx(fall * 1e12, rel=1e-3)
 
@@ -74,9 +96,51 @@ def test_rest_target_just_past(value, over):
     assert gc.rest_over_target(value) is over
 
 
-def test_rest_current_needs_its_branch():
-    with pytest.raises(gc.GateError, match="i_mx"):
-        gc.rest_current_ua({"i_m25": 0.15})
+def rest_point(**change):
+    point = {f"i_{name}": 0.01 * (index + 1) for index, name in enumerate(gc.REST_BRANCHES)}
+    point.update(change)
+    return point
+
+
+def test_rest_current_sums_its_branches():
+    expected = sum(0.01 * (index + 1) for index in range(len(gc.REST_BRANCHES)))
+    assert gc.rest_current_ua(rest_point(i_m25=5.0)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("change", [{"i_mx": None}, {"i_mxnd": math.nan}, {"i_moc": -0.2}])
+def test_rest_current_needs_each_branch(change):
+    point = rest_point()
+    for key, value in change.items():
+        if value is None:
+            del point[key]
+        else:
+            point[key] = value
+    with pytest.raises(gc.GateError, match=next(iter(change))):
+        gc.rest_current_ua(point)
+
+
+@pytest.mark.parametrize("rows, worst", [
+    ([("a", 0.04), ("b", 0.31)], "b"),
+    ([("b", 0.31), ("a", 0.04)], "b"),
+    ([("a", 0.2), ("b", 0.2)], "a"),
+])
+def test_greatest_rest_in_either_order(rows, worst):
+    assert gc.greatest_rest(rows)[0] == worst
+
+
+@pytest.mark.parametrize("rows", [[], [("a", 0.1), ("b", math.nan)], [("a", math.nan), ("b", 0.1)]])
+def test_greatest_rest_refuses_no_or_garbled_rows(rows):
+    with pytest.raises(gc.GateError):
+        gc.greatest_rest(rows)
+
+
+def test_rest_deck_needs_the_enhancement(tmp_path):
+    (tmp_path / "ldo.spice").write_text(".subckt ldo VIN VSS VOUT VSENSE VREF IBIAS\nXM8 PG V1 VSS VSS "
+                                        "sky130_fd_pr__nfet_01v8_lvt w=5 l=4\n.ends\n")
+    (tmp_path / "ldo_pass.spice").write_text("")
+    corner = {"name": "tt", "temp": 27}
+    with pytest.raises(gc.GateError, match="XMXD"):
+        gc.rest_deck([], corner, 1.6, cells=tmp_path)
 
 
 def mim_capacitance_f(repo, runs):
@@ -105,18 +169,51 @@ def test_gate_charge_against_the_pass_array_and_cm(repo, tmp_path):
     assert found["charge_rise_pc"] == pytest.approx(hand, rel=0.2)
 
 
+# the enhancement's own nodes; a line of cells/ldo.spice that touches one of them is the enhancement's
+ENHANCEMENT_NODES = {"SX", "SN", "BX", "PL", "SXN", "SP", "BXN", "PH"}
+
+
 @pytest.mark.slow
-def test_rest_current_against_the_supply_without_the_enhancement(repo, tmp_path):
-    # tt, VIN 1.6 V, no load: the sensor branch against the change of the quiescent current when the
-    # enhancement is cut out of a copy (M25 removed, MX's gate on its source). A first version also
-    # counted M25's 0.15 uA, which the loop takes off M8 instead, and this test failed it.
+def test_rest_current_against_the_supply_without_the_enhancement(repo, tmp_path, monkeypatch):
+    # tt, VIN 1.6 V, no load: the sum of the enhancement's branches against the change of the
+    # quiescent current when every device on one of the enhancement's nodes is cut out of a copy.
+    # A first version, on the one-stage record, also counted M25's 0.15 uA, which the loop takes off
+    # M8 instead, and this test failed it.
     point = operating_point(0.0, cells=repo / "cells")
     cut = tmp_path / "cells"
     cut.mkdir()
     (cut / "ldo_pass.spice").write_text((repo / "cells" / "ldo_pass.spice").read_text())
-    text = (repo / "cells" / "ldo.spice").read_text()
-    text = re.sub(r"^XM25 .*$", "", text, flags=re.M)
-    text = re.sub(r"^XMX (\S+) (\S+) (\S+) (\S+)", r"XMX \1 \3 \3 \4", text, flags=re.M)
-    (cut / "ldo.spice").write_text(text)
+    kept = [line for line in (repo / "cells" / "ldo.spice").read_text().splitlines()
+            if not (line.startswith("X") and ENHANCEMENT_NODES & set(line.split()[1:5]))]
+    (cut / "ldo.spice").write_text("\n".join(kept) + "\n")
+    assert not any(line.startswith(("XMX ", "XM25 ", "XM26 ", "XMOC ")) for line in kept)
+    monkeypatch.setattr(op_module, "NODES", tuple(node for node in op_module.NODES if node not in ENHANCEMENT_NODES))
     without = operating_point(0.0, cells=cut)
     assert gc.rest_current_ua(point) == pytest.approx(point["iq_ua"] - without["iq_ua"], rel=0.2)
+
+
+def ratio(line):
+    sizes = dict(word.split("=") for word in line.split()[6:])
+    return float(sizes["w"]) * float(sizes["mult"]) / float(sizes["l"])
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="listed miss: the first-order mirror ratios give 1.37 uA against 2.17 uA "
+                   "simulated at tt (written at the record of issue 18); MOC's drain at VOUT against its diode's 0.29 V "
+                   "carries about twice its W/L share")
+def test_rest_current_against_mirror_ratios_by_hand(repo):
+    # tt, VIN 1.6 V, no load, by hand from the netlist's W/L: IBIAS (1 uA in MB1) mirrored into the
+    # pull side's bias MXB and, through MB2 and the PMOS diode MB3, into the push side's bias MXNB;
+    # each sensor and MOC at its bias diode's gate voltage carries its W/L share of the diode's
+    # current, and the switch M26 is off. Narrow devices and DIBL take the simulated sum away from this
+    # first-order figure, so it is held within 40%, which still catches a factor of 2.
+    lines = {line.split()[0][1:]: line for line in (repo / "cells" / "ldo.spice").read_text().splitlines()
+             if line.startswith("XM")}
+    r = {name: ratio(line) for name, line in lines.items()}
+    ibias = 1.0
+    pull_bias = ibias * r["MXB"] / r["MB1"]
+    push_bias = ibias * r["MB2"] / r["MB1"] * r["MXNB"] / r["MB3"]
+    hand = (pull_bias * (1 + r["MX"] / r["MXD"])
+            + push_bias * (1 + (r["MXN"] + r["MOC"]) / r["MXND"]))
+    point = operating_point(0.0, cells=repo / "cells")
+    assert gc.rest_current_ua(point) == pytest.approx(hand, rel=0.4)

@@ -32,11 +32,12 @@ GROUPS = {
     "Gma and its bias": ("MGS", "MGA", "MGV", "MGC", "MPB", "MPC"),
     "minimum-load sink": ("MBS", "MSD", "MS", "MA3", "MR", "MA1"),
     "dynamic biasing": ("MF", "MFP", "RCC"),
-    "slew-rate enhancement": ("MX", "M24", "M25", "RX"),
+    "slew-rate enhancement, pull side": ("MXB", "MXD", "MX", "M24", "MD25", "M25", "M25L", "RX"),
+    "slew-rate enhancement, push side": ("MXNB", "MXND", "MXN", "MSP", "M26", "M26L", "RXN", "MOC"),
     "divider": ("R1", "R2"),
     "pass device": ("pass.M1",),
 }
-NO_DC = ("C1", "CM", "CA", "CC", "CX")
+NO_DC = ("C1", "CM", "CA", "CC", "CX", "CXN", "CSN")
 
 # the groups' deviations, added copy by copy, against the deviation with all of them on, as a
 # share of the rms deviation

@@ -68,7 +68,7 @@ A regulator that rejects the supply reads negative. Both figures are interpolate
 
 ## tran bench
 
-The load sink follows a piecewise-linear current: 0 until 5 us, a ramp to 10 mA from 5 to 6 us, 10 mA until 30 us, a ramp back to 0 from 30 to 31 us, and 0 until the run ends at 55 us. The load capacitor is `{cload}`. The run starts from the no-load operating point, and its time step is limited to 2 ns, because the output reaches its lowest point 185 to 353 ns into the rising ramp on the schematic (`reports/ldo_schematic.md`), and 55 to 105 ns in tries L1 and L2 of that report, which have a faster slew-rate enhancement. The deck writes `time`, `vout` and `iload` (the current in `Vload`, a 0 V source under the sink) to `tran.dat`.
+The load sink follows a piecewise-linear current: 0 until 5 us, a ramp to 10 mA from 5 to 6 us, 10 mA until 30 us, a ramp back to 0 from 30 to 31 us, and 0 until the run ends at 55 us. The load capacitor is `{cload}`. The run starts from the no-load operating point, and its time step is limited to 2 ns, because the output reaches its lowest point 57 to 105 ns into the rising ramp on the schematic with the slew-rate enhancement of issue 18 (`reports/ldo_schematic.md`), and its highest 5 to 109 ns after the falling ramp ends. The deck writes `time`, `vout` and `iload` (the current in `Vload`, a 0 V source under the sink) to `tran.dat`.
 
 | Figure | Meaning |
 |---|---|

@@ -1,37 +1,39 @@
 # Regulator rows on the schematic
 
-Every figure in the table of rows was made by `signoff run signoff/ldo.toml -j 6` on the schematic of `ldo` (no layout yet), on the working tree of the change for the first stage's accuracy, over commit de26f82 (379 s on six cores; the run on two cores is timed by CI). The record is `designs/ldo_10ma.toml` of that change. The tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner, on the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds.
+Every figure in the table of rows was made by `signoff run signoff/ldo.toml -j 6` on the schematic of `ldo` (no layout yet), on the working tree of the change for the slew-rate enhancement (issue 18), over commit 651cc31 (the spec group took 548 s on six cores; the run on two cores is timed by CI). The record is `designs/ldo_10ma.toml` of that change. The tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner, on the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds. The sections after "Load step" were run on the records they name.
 
 ## Rows
 
-The column "Before" gives the figure of the two-stage amplifier as first drawn (commit de26f82), so that every row that moved can be read off. The one-stage amplifier's figures are in `doc/design_review.rst` (R20).
+The column "Before" gives the figure of the record before the enhancement was rebuilt (commit 02ce67d), so that every row that moved can be read off. The one-stage amplifier's figures are in `doc/design_review.rst` (R20).
 
 | Row | Limit | Worst figure | Where | Margin | State | Before |
 |---|---|---|---|---|---|---|
-| vout_min | at least 1.164 V | 1.1990 V | ff_hot, VIN 1.4 V | 35.0 mV | met | 1.1990 V |
-| vout_max | at most 1.236 V | 1.2007 V | ff_hot_rhigh, VIN 1.8 V | 35.3 mV | met | 1.2008 V |
-| vout_min_mismatch | at least 1.164 V | 1.1916 V | tt, VIN 1.4 V, sample 14 | 27.6 mV | met | 1.1830 V |
-| vout_max_mismatch | at most 1.236 V | 1.2072 V | tt, VIN 1.4 V, sample 10 | 28.8 mV | met | 1.2144 V |
-| vout_min_3sigma | at least 1.164 V | 1.1867 V | fs_cold, VIN 1.4 V | 22.7 mV | met | 1.1730 V |
-| vout_max_3sigma | at most 1.236 V | 1.2118 V | ss_cold, VIN 1.4 V | 24.2 mV | met | 1.2265 V |
-| quiescent_current | at most 50 uA | 43.6 uA | ff_cold, VIN 1.8 V | 6.4 uA | met | 44.2 uA |
-| quiescent_current_mismatch | at most 50 uA | 45.7 uA | tt, VIN 1.8 V, sample 5 | 4.3 uA | met | 46.2 uA |
-| phase_margin_0ma | at least 45 deg | 51.4 deg | ff_cold, VIN 1.8 V, 50 pF | 6.4 deg | met | 53.2 deg |
-| phase_margin_10ma | at least 45 deg | 75.5 deg | ff_hot, VIN 1.4 V, 50 pF | 30.5 deg | met | 74.8 deg |
-| phase_margin_between | at least 45 deg | 71.8 deg | ff_cold, VIN 1.8 V, 100 uA, 50 pF | 26.8 deg | met | 74.6 deg |
-| psrr_10khz | at most -40 dB | -41.1 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | 1.1 dB | met | -40.3 dB at ss_cold |
-| psrr_1mhz (stretch) | at most -20 dB | +0.38 dB | sf_hot, VIN 1.4 V, 0 mA, 50 pF | -20.4 dB | missed, gates nothing | +0.05 dB |
-| load_step_undershoot | at most 200 mV | 494.8 mV | ff_hot, VIN 1.8 V, 50 pF | -294.8 mV | missed, 32 of 32 points | 484.7 mV |
-| load_step_overshoot | at most 200 mV | 643.6 mV | ss_cold, VIN 1.8 V, 0 pF | -443.6 mV | missed, 32 of 32 points | 642.8 mV |
-| dropout_10ma | at most 200 mV | 101.9 mV | sf_hot | 98.1 mV | met | 102.1 mV |
+| vout_min | at least 1.164 V | 1.1986 V | ff_hot, VIN 1.4 V | 34.6 mV | met | 1.1990 V |
+| vout_max | at most 1.236 V | 1.2002 V | ff_hot_rhigh, VIN 1.8 V | 35.8 mV | met | 1.2007 V |
+| vout_min_mismatch | at least 1.164 V | 1.1916 V | tt, VIN 1.4 V, sample 14 | 27.6 mV | met | 1.1916 V |
+| vout_max_mismatch | at most 1.236 V | 1.2071 V | tt, VIN 1.4 V, sample 10 | 28.9 mV | met | 1.2072 V |
+| vout_min_3sigma | at least 1.164 V | 1.1865 V | ff_hot_rhigh, VIN 1.4 V | 22.5 mV | met | 1.1867 V at fs_cold |
+| vout_max_3sigma | at most 1.236 V | 1.2118 V | ss_cold, VIN 1.4 V | 24.2 mV | met | 1.2118 V |
+| quiescent_current | at most 50 uA | 46.3 uA | ff_cold, VIN 1.8 V | 3.7 uA | met | 43.6 uA |
+| quiescent_current_mismatch | at most 50 uA | 48.0 uA | tt, VIN 1.8 V, sample 5 | 2.0 uA | met | 45.7 uA |
+| phase_margin_0ma | at least 45 deg | 78.8 deg | ff_cold, VIN 1.8 V, 50 pF | 33.8 deg | met | 51.4 deg |
+| phase_margin_10ma | at least 45 deg | 76.9 deg | ff_hot, VIN 1.8 V, 50 pF | 31.9 deg | met | 75.5 deg at VIN 1.4 V |
+| phase_margin_between | at least 45 deg | 74.3 deg | ff_hot, VIN 1.8 V, 100 uA, 50 pF | 29.3 deg | met | 71.8 deg at ff_cold |
+| psrr_10khz | at most -40 dB | -41.6 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | 1.6 dB | met | -41.1 dB |
+| psrr_1mhz (stretch) | at most -20 dB | -0.23 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | -19.8 dB | missed, gates nothing | +0.38 dB at sf_hot |
+| load_step_undershoot | at most 200 mV | 296.9 mV | ff_hot, VIN 1.4 V, 50 pF | -96.9 mV | missed, 27 of 32 points | 494.8 mV at VIN 1.8 V |
+| load_step_overshoot | at most 200 mV | 190.3 mV | ss_hot, VIN 1.8 V, 0 pF | 9.7 mV | met | 643.6 mV at ss_cold |
+| dropout_10ma | at most 200 mV | 102.0 mV | sf_hot | 98.0 mV | met | 101.9 mV |
 
-Every row but the two load-step rows is met on the schematic, as before. The mismatch rows moved most, because the netlist now gives the kit the number of fingers of each device for its mismatch (below). What else moved: phase_margin_0ma fell by 1.8 deg and phase_margin_between by 2.8 deg, from the larger Gma bias devices, and the undershoot grew by 10.1 mV; neither load-step row was tried here. PSRR at 10 kHz at ss_cold and VIN 1.4 V went from -40.3 to -51.5 dB, and its worst point is now ss_hot, VIN 1.4 V, 10 mA. The half-Ca fault is still not caught (below).
+Every row but load_step_undershoot is met on the schematic. The overshoot row is met at all 32 points, and the undershoot row at 5 of them (ss_cold, VIN 1.4 and 1.8 V, 0 pF; ff_cold, VIN 1.4 and 1.8 V, 0 pF; fs_cold, VIN 1.8 V, 0 pF). What else moved: the quiescent current rose by 2.7 uA and 2.3 uA with mismatch, most of it the rest current of the overshoot sink MOC (below), and the no-load phase margin rose by 27.4 deg, from the sink's gate coupled to VSENSE (CSN: 73.2 deg at no load with CSN alone, loop bench at every corner on the record of 02ce67d). PSRR at 10 kHz moved by 0.5 dB at its worst point.
 
-The loop bench gives a DC loop gain of 55.9 dB at the least (ff_hot, VIN 1.4 V, 10 mA) and 89.8 dB at the most. The least gain margin is 10.9 dB (ff_cold, VIN 1.8 V, 15 pF, no load). The lowest margin of each phase-margin row lies at 50 pF.
+The loop bench gives a DC loop gain of 56.6 dB at the least (ff_hot, VIN 1.4 V, 10 mA, 0 pF) and 90.1 dB at the most. At 128 of its 256 points the phase reaches -180 deg, and there the least gain margin is 20.0 dB (ff_cold, VIN 1.8 V, 10 mA, 50 pF). At the other 128 the phase stays above -180 deg up to 1 GHz, and the bench's gain_margin_db then reads the least distance of |T| below 1 above the last crossing, which lies just past the crossing and is near 0 dB: it is no margin, and it is not given here. The lowest margin of each phase-margin row lies at 50 pF.
 
 At tt, VIN 1.6 V and 10 mA the DC loop gain from the loop bench and the product of the stages' gains from the operating point's gm and gds agree within 2 dB (`tests/test_ldo_schematic.py`; every stage gives 17 dB or more, so a missing stage fails).
 
 ## The first stage's accuracy
+
+This part was run on the record of the change for the first stage's accuracy (working tree over commit de26f82). `reports/line_regulation.md` and `reports/mismatch_groups.md` were made again on the record of issue 18, and their figures are given under "Load step".
 
 ### Tail headroom
 
@@ -72,16 +74,18 @@ The output sigma is now 4.19 mV at tt, under the plan's 5 mV, and three sigma of
 
 ## Points asked for by the design review
 
+From the run of the table of rows (the record of issue 18).
+
 | Review | Point | Figure |
 |---|---|---|
-| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1994 to 1.2000 V over the dc sweep, 39.3 uA, phase margin 60.1 deg, PSRR at 10 kHz -51.5 dB |
-| R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -41.1 dB |
-| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -59.1 dB |
-| R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -42.9 dB at sf_hot, -53.4 dB at ss_cold, -41.1 dB at ss_hot |
-| R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2007 V at ff_hot and at ff_hot_rhigh |
-| R4 | tran, VIN 1.4 V, 0 pF | undershoot 272.4 mV at ss_cold and 424.7 mV at ss_hot |
-| R13 | tran, every point | the lowest output comes 187 to 449 ns into the rising ramp, while the load is still 1.9 to 4.5 mA |
-| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 101.9 mV at sf_hot |
+| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1994 to 1.2000 V over the dc sweep, 40.9 uA, phase margin 84.6 deg, PSRR at 10 kHz -51.6 dB |
+| R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -41.6 dB |
+| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -63.0 dB |
+| R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -43.4 dB at sf_hot, -54.8 dB at ss_cold, -41.6 dB at ss_hot |
+| R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2002 V at ff_hot and at ff_hot_rhigh |
+| R4 | tran, VIN 1.4 V, 0 pF | undershoot 194.1 mV at ss_cold and 262.2 mV at ss_hot |
+| R13 | tran, every point | the lowest output comes 57 to 105 ns into the rising ramp, while the load is still 0.57 to 1.05 mA |
+| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 102.0 mV at sf_hot |
 
 ## The two-stage amplifier
 
@@ -136,21 +140,107 @@ Any adaptive current that enters through Gma ends in D1 or V1. Taken back out at
 
 ## Load step
 
-The tran bench ran at every corner, at VIN 1.4 and 1.8 V and at 0 and 50 pF. Both rows miss at all 32 points. The undershoot lies between 265 and 495 mV and is worst at ff_hot, VIN 1.8 V, with 50 pF. The overshoot lies between 202 and 644 mV and is worst at ss_cold, VIN 1.8 V and 0 pF; at VIN 1.4 V it is held near 202 mV at ff_hot only because VOUT cannot rise above VIN. The output settles to within 2 mV at most 14.6 us after the rising ramp (ss_hot, VIN 1.4 V, 50 pF) and 11.2 us after the falling one (ff_hot, VIN 1.8 V, 50 pF). The lowest output comes 187 to 449 ns into the rising ramp, while the load is still 1.9 to 4.5 mA, and the highest 1.03 to 1.34 us after the falling ramp starts, 27 to 341 ns after the load reaches zero.
+### What was built
 
-The slew-rate enhancement is the one-stage schematic's (MX, M24, M25, 61 nA at rest). The one-stage tries L1 to L3, with their best figures of 305.0 mV (undershoot) and 618.4 mV (overshoot), each on a design that missed other rows, are in this file as committed in 2de03b2. The load-step rows are not tried on the two-stage record yet. `reports/gate_charge.md` gives the currents into the pass gate at the worst points (commit 02ce67d): the pull side reaches only 10.4 uA at ff_hot, VIN 1.4 V and 9.3 uA at ss_cold, VIN 1.8 V, 0.6 to 0.8 us into the rising ramp, while the output is lowest 0.22 to 0.36 us into it, and the push side 11.5 and 90.1 uA. The charge moved onto the gate over the rising step, -6.11 pC at ss_cold and -10.02 pC at ff_hot, is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT at tt (`tests/test_gate_charge.py`, -7.15 against -7.06 pC).
+The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose gate is coupled to VSENSE by a MIM capacitor (CX for the pull side, CXN for the push side) and held by a 2000 um `res_xhigh_po` string (about 11.5 Mohm) at the gate of a bias diode four times the sensor's size. The sensor so rests at about a quarter of its bias current, against a sink (pull side, M24) or a source (push side, MSP) of the full bias current, and takes over from it once VOUT has moved by a few tens of millivolts: that is the dead zone. On the pull side the sensor's current beyond the sink runs into a small diode MD25 and is mirrored by M25, 38 times its W/L, onto the pass gate through M25L, a current limit with its gate on IBIAS. On the push side the sense node SP swings from VIN to VSS, and the switch M26 pushes the pass gate up through M26L, a current limit with its gate on PB. The overshoot sink MOC, 32 fingers of 4 by 1 um, has its gate on the push sensor's coupled node SXN and takes the excess current off VOUT while the pass device turns off. CSN (40 by 40 um) couples VSENSE onto NS, the gate of the minimum-load sink MS, so that the sink eases during an undershoot and grows during an overshoot. At rest, every branch of the enhancement together draws 1.6 to 3.2 uA over the corners, most of it in MOC (below).
 
-`reports/step_estimate.md` is the estimate before the enhancement is drawn: the tran schedule at 0 pF on the record's pass array and a kit MIM Cm, with the amplifier replaced by an idealised driver (a linear part crossing near 1 MHz and limited to 5 uA, an enhancement of I_e beyond a turn-on error V_on through a 20 ns lag) and an ideal minimum load (`python -m amesize.verify.step_estimate`, commit 02ce67d). With no enhancement, 25 uA of minimum load and Cm of 8 pF it gives 430.8 mV of undershoot at ff_hot, VIN 1.4 V and 347.6 mV of overshoot at ss_cold, VIN 1.8 V, against the record's 494.8 and 643.6 mV. With 20 uA beyond 80 mV it gives 198.4 and 190.3 mV at ff_hot and 152.1 and 211.8 mV at ss_cold (Cm 8 pF), or 233.0 and 181.2 mV and 171.6 and 185.8 mV (Cm 4 pF). With a 20 to 40 mV turn-on, or 50 uA or more of enhancement, most runs cycle and do not settle. A 50 uA minimum load meets both points with some of these enhancements but takes the no-load current to 66.6 uA, over the 50 uA budget. So no point of this grid meets both worst points within 50 uA. The estimate's no-driver case is held against charge conservation on the gate node by hand at tt (`tests/test_step_estimate.py`, within 15%).
+### Estimate beside the simulated figures
 
-Three first tries of an enhancement on both sides were run with `signoff sim signoff/ldo.toml tran --schematic` at every corner, on copies of the record over commit 1c68e55, and none is kept. Each side had a sensor with its gate coupled to VSENSE (the pull side's MX through Cx and Rx as before, the push side's through a copy of them from IBIAS) that works against a 1 uA current source, so that its drain node stays at a rail until the sensor's current outgrows the source, and then turns on a device of 4 by 0.5 um, 4 fingers, onto the pass gate. At rest the two drive devices carry 23 pA and 1.4 nA at tt.
+`reports/step_estimate.md` (commit 02ce67d, before drawing) held an idealised driver against the bench's load at 0 pF, the issue's two points. Its best grid point, 20 uA of enhancement beyond 80 mV with a 25 uA minimum load and Cm of 8 pF, against the record:
 
-| Try | Change | Worst undershoot of the runs that settle | Worst overshoot | Runs that do not settle |
+| Point | Estimate: undershoot, overshoot (mV) | Schematic: undershoot, overshoot (mV) | Schematic: peak enhancement, pull and push (uA) |
+|---|---|---|---|
+| ff_hot, VIN 1.4 V, 0 pF | 198.4, 190.3 | 258.7, 163.9 | 14.2, 24.8 |
+| ss_cold, VIN 1.8 V, 0 pF | 152.1, 211.8 | 189.6, 137.7 | 9.7, 51.0 |
+
+The undershoot lies above the estimate: the pull side peaks at 10 to 14 uA about 100 ns into the ramp (`reports/gate_charge.md`), against the estimate's 20 uA through a 20 ns lag. The overshoot lies under it, because MOC, which the estimate does not hold, takes 36 to 45 uA off VOUT at the end of the falling ramp. At 50 pF, where the undershoot is worst and which the estimate did not run, the schematic gives 296.9 mV at ff_hot, VIN 1.4 V.
+
+### Every point
+
+`python scripts/tran_table.py build/signoff/ldo/spec/tran` on the run of the table of rows. Times are from the start of each ramp; settling is to within 2 mV of the settled output, from the ramp's start, as `amesize.measure.tran` reads it.
+
+| Corner | VIN (V) | Cload (pF) | Undershoot (mV) | Lowest at (ns) | Settled after rise (us) | Overshoot (mV) | Highest at (ns) | Settled after fall (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.4 | 0 | 226.9 | 75 | 7.32 | 152.2 | 1011 | 6.61 |
+| tt | 1.4 | 50 | 254.5 | 95 | 7.34 | 130.2 | 1061 | 7.38 |
+| tt | 1.8 | 0 | 221.6 | 69 | 6.52 | 152.2 | 1009 | 6.28 |
+| tt | 1.8 | 50 | 250.6 | 91 | 6.55 | 112.4 | 1075 | 6.46 |
+| ss_hot | 1.4 | 0 | 262.2 | 89 | 9.22 | 183.8 | 1023 | 7.69 |
+| ss_hot | 1.4 | 50 | 291.1 | 105 | 9.25 | 156.3 | 1075 | 7.36 |
+| ss_hot | 1.8 | 0 | 257.1 | 81 | 8.12 | 190.3 | 1011 | 7.33 |
+| ss_hot | 1.8 | 50 | 287.8 | 101 | 8.16 | 142.1 | 1075 | 6.28 |
+| ss_cold | 1.4 | 0 | 194.1 | 79 | 6.88 | 136.9 | 1023 | 7.71 |
+| ss_cold | 1.4 | 50 | 211.6 | 93 | 6.89 | 119.0 | 1109 | 8.78 |
+| ss_cold | 1.8 | 0 | 189.6 | 71 | 6.11 | 137.7 | 1023 | 7.29 |
+| ss_cold | 1.8 | 50 | 209.2 | 87 | 6.12 | 117.2 | 1107 | 7.89 |
+| ff_hot | 1.4 | 0 | 258.7 | 71 | 8.32 | 163.9 | 1007 | 7.50 |
+| ff_hot | 1.4 | 50 | 296.9 | 95 | 8.35 | 132.2 | 1045 | 7.55 |
+| ff_hot | 1.8 | 0 | 255.2 | 67 | 7.38 | 172.7 | 1005 | 3.54 |
+| ff_hot | 1.8 | 50 | 294.1 | 93 | 7.41 | 131.5 | 1047 | 6.97 |
+| ff_cold | 1.4 | 0 | 190.0 | 63 | 5.64 | 122.6 | 1019 | 5.84 |
+| ff_cold | 1.4 | 50 | 214.5 | 83 | 5.66 | 95.0 | 1069 | 6.70 |
+| ff_cold | 1.8 | 0 | 185.6 | 57 | 5.03 | 123.5 | 1013 | 5.47 |
+| ff_cold | 1.8 | 50 | 211.5 | 79 | 5.05 | 91.7 | 1075 | 6.00 |
+| sf_hot | 1.4 | 0 | 246.4 | 73 | 8.21 | 179.8 | 1021 | 6.90 |
+| sf_hot | 1.4 | 50 | 278.6 | 95 | 8.24 | 154.9 | 1067 | 7.18 |
+| sf_hot | 1.8 | 0 | 241.6 | 69 | 7.24 | 184.5 | 1011 | 6.61 |
+| sf_hot | 1.8 | 50 | 275.2 | 91 | 7.27 | 137.1 | 1079 | 6.12 |
+| fs_cold | 1.4 | 0 | 204.5 | 79 | 6.33 | 126.0 | 1011 | 6.29 |
+| fs_cold | 1.4 | 50 | 226.5 | 95 | 6.35 | 104.7 | 1059 | 7.05 |
+| fs_cold | 1.8 | 0 | 199.3 | 71 | 5.58 | 126.3 | 1011 | 5.88 |
+| fs_cold | 1.8 | 50 | 223.1 | 89 | 5.61 | 96.5 | 1065 | 6.34 |
+| ff_hot_rhigh | 1.4 | 0 | 255.0 | 83 | 10.40 | 165.4 | 1007 | 8.60 |
+| ff_hot_rhigh | 1.4 | 50 | 287.2 | 101 | 10.44 | 136.9 | 1047 | 9.20 |
+| ff_hot_rhigh | 1.8 | 0 | 251.5 | 77 | 8.59 | 173.6 | 1007 | 4.56 |
+| ff_hot_rhigh | 1.8 | 50 | 284.9 | 97 | 8.63 | 136.2 | 1049 | 7.90 |
+
+The undershoot is worst at ff_hot with 50 pF and least at the cold corners with 0 pF; the overshoot is worst at the hot corners, VIN 1.8 V and 0 pF. The lowest output comes 57 to 105 ns into the rising ramp, while the load is still 0.57 to 1.05 mA, and the highest 5 to 109 ns after the load reaches zero. The output settles within 10.44 us of the rising ramp's start and 9.20 us of the falling one's (both ff_hot_rhigh, VIN 1.4 V, 50 pF).
+
+### Large-signal figures
+
+`reports/gate_charge.md` (same record) gives, at the issue's two points at 0 pF and at the worst points of both rows, the peak current into and out of the pass gate, the enhancement's own peaks, the charge moved onto the gate and the time from the start of each ramp to the peak deviation. The pass gate takes 13.0 to 18.1 uA of pull at its peak, 105 to 127 ns into the rising ramp, and 26.0 to 63.3 uA of push, 11 to 25 ns after the falling ramp ends. Neither side reaches our target of 50 uA in the rising step; the push side reaches it only at ss_cold. The charge moved onto the gate over the rising step is -10.00 pC at ff_hot, VIN 1.4 V and -6.10 pC at ss_cold, VIN 1.8 V. The charge over the step at tt, VIN 1.6 V and 0 pF is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT, within 20% (`tests/test_gate_charge.py`).
+
+At rest, with no load, the enhancement's branches from VIN (MXD, MX, MXND, MXN, M26 and MOC) draw 1.62 uA at the least (ss_hot, VIN 1.4 V) and 3.18 uA at the most (ff_hot, VIN 1.8 V), counted in the quiescent current. At tt, VIN 1.6 V they are 0.14 uA (MXD), 0.06 (MX), 0.29 (MXND), 0.11 (MXN), 0.003 (M26) and 1.57 uA (MOC). Their sum is held against the change of the supply current when every device on the enhancement's nodes is cut out of a copy, within 20% (`tests/test_gate_charge.py`). A first-order hand sum from the mirror ratios of the netlist, 1.37 uA against 2.17 uA, misses its 40% and stands as a listed miss of that file: MOC's drain at VOUT, against its diode's 0.29 V, carries about twice its W/L share. So the rest current is 32 to 64 times our target of 50 nA, and stands as `miss:sre_rest_current`. M25's own rest current is not counted: the loop takes it off M8.
+
+### Tries on the way to the record
+
+Each try ran `signoff sim signoff/ldo.toml tran --schematic` at every corner on a copy of the record over commit 651cc31, and the table gives the worst figure of the runs that settle. S1 to S3 of the last change (both sides driven by sensors coupled through 2.3 Mohm, bang-bang against 1 uA sources) are not repeated here; S1 reached 361.2 mV of undershoot with 16 of 32 runs cycling.
+
+| Try | Change | Undershoot (mV) | Overshoot (mV) | Runs that do not settle |
 |---|---|---|---|---|
-| S1 | sensors at a quarter of their source's current at rest (a dead zone of about 50 mV) | 361.2 mV | 592.3 mV | 16 of 32, most at VIN 1.8 V |
-| S2 | S1 with an eighth (about 75 mV) and drive devices of 2 fingers | 476.1 mV | 874.9 mV | 1 of 32 |
-| S3 | S1 with the push side off | 362.1 mV | 760.1 mV | 5 of 32 |
+| W1 | the record of 02ce67d with CSN only | 494.4 | 579.4 | 0 |
+| W2 | S1 with CSN, and the coupling resistors at 4000 um | 375.1 | 457.6 | 4 |
+| W3 | each sensor biased by a diode four times its size from a 40 nA copy of IBIAS or PB, switches in series with current limits that gave about 5 uA (pull, ff_hot) and 17 uA (push, ss_cold) | 370.5 | 526.0 | 0 |
+| W4 | W3 with switches and limits four times stronger | 300.9 | 361.5 | 26 |
+| W5 | W3 with switches and limits twice as strong and a diode on each sense node, so that each side mirrors its sensor's current beyond the sink or source | 398.4 | 585.5 | 0 |
+| W6 | W5 with sensors of W/L 8, bias currents of 0.14 to 0.29 uA at tt (bias devices at L 2 um), a pull mirror of 38 and the push side back to a switch, its limit M26L at 2 fingers | 308.9 | 511.0 | 0 |
+| W7 | W6 with MOC on SXN (16 fingers) and CXN at 30 by 30 um | 306.6 | 232.5 | 0 |
+| W8 | W7 with an undershoot source (a PMOS from VIN to VOUT with its gate on SX), MOC at 32 fingers, CXN at 50 by 50 um, CX at 40 by 40 um | 288.0 | 190.2 | 0 |
+| record | W8 without the undershoot source, CX at 20 by 20 um | 296.9 | 190.3 | 0 |
 
-In S1 the worst undershoot of the runs that settle is 361.2 mV, against 494.8 mV on the record, but the runs that do not settle cycle after the falling ramp. The sensors are coupled through Cx, so they see the change of VSENSE over about 1 us and not its level: when the output falls back from an overshoot to 1.2 V, the pull side reads that as an undershoot and fires. An enhancement that senses the level of the error, against VREF, is the next try.
+W4 shows the estimate's warning: the stronger enhancement cycles after the steps at most corners. W8 missed psrr_10khz in the whole run (-35.6 dB at ff_hot_rhigh, VIN 1.8 V, no load, 4 of 64 points out): the undershoot source's gate follows VOUT above the coupling corner, so VIN's ripple reaches VOUT through it. Without it, and with CX back at 20 by 20 um, psrr_10khz is met and the undershoot is 8.9 mV higher; without it and with CX kept at 40 by 40 um the bench read 293.8 mV.
+
+### Tries on the undershoot row
+
+The undershoot row misses. Each try below changed the record alone and ran the tran bench at every corner; none is kept.
+
+| Try | Change | Undershoot (mV) | Overshoot (mV) |
+|---|---|---|---|
+| T1 | pull sensor MX at 4 fingers and its diode MXD at 16 | 289.3 at ss_hot, VIN 1.4 V, 50 pF | 190.3 |
+| T2 | Cm 70 by 70 um (about 9.8 pF) | 287.0 at ff_hot, VIN 1.4 V, 50 pF | 195.1 |
+| T3 | minimum-load sink MS at 24 fingers, about 2.2 uA more at no load by its ratio | 291.5 | 190.3 |
+| T4 | pull mirror M25 at 4 fingers and its limit M25L at 8 | 296.5 | 190.5 |
+| T5 | pass device 12 rows of 24 fingers (1440 um) | 289.6 | 191.0 |
+| T1 and T2 | | 281.7 | 195.0 |
+| T1, T2 and T5 | | 280.1 | 195.9 |
+
+Two more moved the quiescent current the other way: MS at 20 fingers (2 uA less) gave 302.7 mV, and the sensors' bias at half with MS at 20 fingers gave 314.0 mV and an overshoot of 216.5 mV. The combination of T1, T2 and T5, 280.1 mV, is the best figure reached; the other rows were not run on it.
+
+Why the row is out of reach of this enhancement: the worst points lie at 50 pF, where the ramp of 10 mA/us takes 0.5 x 10 mA/us x (50 ns)^2 / 50 pF = 250 mV off the output in its first 50 ns, while the load is only 0.5 mA. To hold 200 mV the pass device must add about 0.3 mA within about 40 ns. At no load it runs at 27 uA, in weak inversion, so its gate must fall by about 0.1 V that soon, which takes some 30 uA into its gate (a few picofarads at this current) and Cm (8 pF) within tens of nanoseconds of the first millivolts of error. An enhancement that rests at a few microamps and turns on through a dead zone reaches 10 to 18 uA only at about 100 ns. A larger no-load pass current or an output capacitor would close it, and the quiescent budget holds neither (R21 in `doc/design_review.rst`).
+
+### Reports made again on this record
+
+`reports/line_regulation.md`: largest +0.485 mV/V at ff_hot_rhigh, 0 mA, within our 10 mV/V target at every point. `reports/mismatch_groups.md`: 3.254 mV of output sigma with every group on at tt and a root sum of the groups of 4.150 mV; both enhancement groups give 0.001 mV or less. The copy-by-copy sum came within 242.0 uV (10% of the rms deviation, 3.283 mV, is the tolerance). A first run of the same command on the same record gave 446.0 uV, outside it, with the same sigmas; this was not explained (see the closing note of issue 18). `reports/half_active_feedback_cap.md`: halving Ca moves the worst no-load margin from 78.8 to 73.6 deg (ff_cold, 50 pF), so the fault is still not caught.
 
 ## Dropout
 
