@@ -58,14 +58,21 @@ class GateError(ValueError):
     pass
 
 
-def tran_deck(models, corner, vdd, cload, cells=CELLS):
+def regulator_lines(title, models, corner, vdd, cells):
+    """Title, models and the ldo cell with its sources, as the benches wire it."""
     cells = Path(cells).resolve()
-    return "\n".join([
-        f"* ldo load step at {corner['name']}, VIN {vdd:g} V, {cload * 1e12:g} pF, with the pass gate's currents",
-        *models, f".temp {corner['temp']:g}", ".options gminsteps=0",
+    return [
+        title, *models, f".temp {corner['temp']:g}", ".options gminsteps=0",
         f".include {cells / 'ldo_pass.spice'}", f".include {cells / 'ldo.spice'}",
         "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo", f"Vin VIN 0 dc {vdd:g}", "Ibias VIN IBIAS dc 1u",
         "Vref VREF 0 dc 0.6", "Vsense VSENSE VOUT dc 0",
+    ]
+
+
+def tran_deck(models, corner, vdd, cload, cells=CELLS):
+    title = f"* ldo load step at {corner['name']}, VIN {vdd:g} V, {cload * 1e12:g} pF, with the pass gate's currents"
+    return "\n".join([
+        *regulator_lines(title, models, corner, vdd, cells),
         tran.load_source(),
         "Vload LOAD 0 dc 0", f"Cload VOUT 0 {cload:g}",
         ".control", "set wr_singlescale", "set wr_vecnames",
@@ -172,16 +179,9 @@ def rest_current_ua(point):
 
 def rest_deck(models, corner, vdd, cells=CELLS):
     """An operating point at no load with the enhancement's branch currents, in uA."""
-    cells = Path(cells).resolve()
     kinds = dict(operating_point.devices(cells))
-    lines = [
-        f"* ldo enhancement at rest, {corner['name']}, VIN {vdd:g} V, no load",
-        *models, f".temp {corner['temp']:g}", ".options gminsteps=0",
-        f".include {cells / 'ldo_pass.spice'}", f".include {cells / 'ldo.spice'}",
-        "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo", f"Vin VIN 0 dc {vdd:g}", "Ibias VIN IBIAS dc 1u",
-        "Vref VREF 0 dc 0.6", "Vsense VSENSE VOUT dc 0", ".control", "op",
-        "let iq_ua = -i(vin) * 1e6", "print iq_ua",
-    ]
+    title = f"* ldo enhancement at rest, {corner['name']}, VIN {vdd:g} V, no load"
+    lines = [*regulator_lines(title, models, corner, vdd, cells), ".control", "op", "let iq_ua = -i(vin) * 1e6", "print iq_ua"]
     for name in REST_BRANCHES:
         device = name.upper()
         if device not in kinds:
@@ -201,15 +201,10 @@ def greatest_rest(rows):
     """The row of greatest rest current; ties go to the first."""
     if not rows:
         raise GateError("no rest currents to judge")
-    best = rows[0]
-    for row in rows[1:]:
-        if not math.isfinite(row[1]):
-            raise GateError(f"rest current at {row[0]} is not finite")
-        if row[1] > best[1]:
-            best = row
-    if not math.isfinite(best[1]):
-        raise GateError(f"rest current at {best[0]} is not finite")
-    return best
+    for where, value in rows:
+        if not math.isfinite(value):
+            raise GateError(f"rest current at {where} is not finite")
+    return max(rows, key=lambda row: row[1])
 
 
 def rest_over_target(rest_ua, target=REST_TARGET_UA):

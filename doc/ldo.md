@@ -11,7 +11,7 @@ The error amplifier has two gain stages, after *A Capacitor-Free Low Dropout Reg
 - **Miller capacitor.** Cm (about 8 pF) goes from PG to VOUT (R18 in `doc/design_review.rst`).
 - **Active feedback.** Ca couples VSENSE into X, the source of the common-gate PMOS Gma (MGA), whose drain is D1. A change of VOUT within the high-pass corner of Ca and Ra = 1/gma moves D1, and with it both the push side (M5, M6, M7) and, through the mirror M4, V1 and the pull side. MGS (10 by 10 um, for matching) gives Gma a fixed 0.88 uA at tt (the dissertation's Gmb, which follows the load there; here it does not yet, see `reports/ldo_schematic.md`). MGV puts the same current into V1 through MGC, a common-gate copy of MGA, so that both sides of the mirror take the same current and MGS and MGV see the same drain voltage as VIN moves. MPB and the diode MPC set the gate PC of MGA and MGC.
 - **Dynamic biasing.** Ccc and Rcc form a high-pass from VSENSE to the gate of MF (Gmf), which draws extra current from the push mirror's diode PD when VOUT rises. MFP returns MF's steady current to PD, so the push current is unchanged in steady state.
-- **Slew-rate enhancement, both sides.** CX couples VSENSE into SX, the gate of the pull side's sensor MX (Gmx), and RX, a 2000 um `res_xhigh_po` string, holds SX at BX, the gate of the diode MXD, which is four times MX's size and carries a copy of IBIAS (MXB). At rest MX so carries a quarter of the current that the sink M24 can take, and SN stays near VSS. When VOUT drops by a few tens of millivolts, MX outgrows M24, and its excess current runs into the small diode MD25 and is mirrored by M25 (38 times its W/L) onto the pass gate, through the current limit M25L. The push side is the mirror image: CXN, RXN and the NMOS diode MXND, fed from PB by MXNB, bias the sensor MXN against the source MSP; when VOUT rises, SP falls and the switch M26 pushes PG toward VIN through the current limit M26L. MOC, a wide NMOS with its gate on SXN, takes the excess current off VOUT while the pass device turns off. At tt, VIN 1.6 V and no load these branches draw 2.1 uA, 1.57 uA of it in MOC (`reports/gate_charge.md` gives every corner).
+- **Slew-rate enhancement, both sides.** CX couples VSENSE into SX, the gate of the pull side's sensor MX (Gmx), and RX, a 2000 um `res_xhigh_po` string, holds SX at BX, the gate of the diode MXD, which is four times MX's size and carries a copy of IBIAS (MXB). At rest MX so carries under half of the current that the sink M24 can take (0.42 of it at tt), and SN stays near VSS. When VOUT drops by a few tens of millivolts, MX outgrows M24, and its excess current runs into the small diode MD25 and is mirrored by M25 (38 times its W/L) onto the pass gate, through the current limit M25L. The push side is the mirror image: CXN, RXN and the NMOS diode MXND, fed from PB by MXNB, bias the sensor MXN against the source MSP; when VOUT rises, SP falls and the switch M26 pushes PG toward VIN through the current limit M26L. MOC, a wide NMOS with its gate on SXN, takes the excess current off VOUT while the pass device turns off. At tt, VIN 1.6 V and no load these branches draw 2.1 uA, 1.57 uA of it in MOC (`reports/gate_charge.md` gives every corner).
 - **Minimum load.** MS sinks about 25 uA from VOUT at no load, mirrored from IBIAS through MBS and MSD, so that the pass device never runs below it. MR, a small replica of the pass device with its gate on PG, takes the sink's reference away through MA1 and MA3 as the load rises, and at 10 mA the sink is off. CSN couples VSENSE onto the sink's gate NS, so that the sink eases during an undershoot and grows during an overshoot; it also adds output conductance at high frequency, which raises the no-load phase margin.
 - **Divider.** Two `res_high_po_0p69` strings of 493 um by 0.69 um, about 230 kohm each. The wider strings halve the divider's share of the output offset.
 - **Bias.** MB1 takes the 1 uA IBIAS, and MB2 to MB4, MTD, MPB and MBS copy it.

@@ -142,7 +142,7 @@ Any adaptive current that enters through Gma ends in D1 or V1. Taken back out at
 
 ### What was built
 
-The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose gate is coupled to VSENSE by a MIM capacitor (CX for the pull side, CXN for the push side) and held by a 2000 um `res_xhigh_po` string (about 11.5 Mohm) at the gate of a bias diode four times the sensor's size. The sensor so rests at about a quarter of its bias current, against a sink (pull side, M24) or a source (push side, MSP) of the full bias current, and takes over from it once VOUT has moved by a few tens of millivolts: that is the dead zone. On the pull side the sensor's current beyond the sink runs into a small diode MD25 and is mirrored by M25, 38 times its W/L, onto the pass gate through M25L, a current limit with its gate on IBIAS. On the push side the sense node SP swings from VIN to VSS, and the switch M26 pushes the pass gate up through M26L, a current limit with its gate on PB. The overshoot sink MOC, 32 fingers of 4 by 1 um, has its gate on the push sensor's coupled node SXN and takes the excess current off VOUT while the pass device turns off. CSN (40 by 40 um) couples VSENSE onto NS, the gate of the minimum-load sink MS, so that the sink eases during an undershoot and grows during an overshoot. At rest, every branch of the enhancement together draws 1.6 to 3.2 uA over the corners, most of it in MOC (below).
+The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose gate is coupled to VSENSE by a MIM capacitor (CX for the pull side, CXN for the push side) and held by a 2000 um `res_xhigh_po` string (about 11.5 Mohm) at the gate of a bias diode four times the sensor's size. The sensor so rests under half of its bias current (0.42 of it on the pull side and 0.38 on the push side at tt, rather than the quarter of the W/L ratio, because its drain sees more voltage than the diode's), against a sink (pull side, M24) or a source (push side, MSP) of the full bias current, and takes over from it once VOUT has moved by a few tens of millivolts: that is the dead zone. On the pull side the sensor's current beyond the sink runs into a small diode MD25 and is mirrored by M25, 38 times its W/L, onto the pass gate through M25L, a current limit with its gate on IBIAS. On the push side the sense node SP swings from VIN to VSS, and the switch M26 pushes the pass gate up through M26L, a current limit with its gate on PB. The overshoot sink MOC, 32 fingers of 4 by 1 um, has its gate on the push sensor's coupled node SXN and takes the excess current off VOUT while the pass device turns off. CSN (40 by 40 um) couples VSENSE onto NS, the gate of the minimum-load sink MS, so that the sink eases during an undershoot and grows during an overshoot. At rest, every branch of the enhancement together draws 1.6 to 3.2 uA over the corners, most of it in MOC (below).
 
 ### Estimate beside the simulated figures
 
