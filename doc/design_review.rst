@@ -226,7 +226,7 @@ R21 came from a bound on the load step with an idealised driver. What this chang
      - A linear driver that is stable needs about 0.2 V of error at the divider before it puts 20 uA into the pass gate. On the two-stage schematic with the one-stage enhancement (61 nA at rest) the pull side reached 10.4 uA, the output dipped 495 mV (ff_hot, VIN 1.8 V, 50 pF) and rose 644 mV (ss_cold, VIN 1.8 V, 0 pF). The idealised driver's estimate at 0 pF found no grid point that met both worst points within 50 uA, and 50 uA or more of enhancement cycled.
      - High
      - Both sides have a sensor coupled to VSENSE and biased by a diode four times its size, so that it turns on through a dead zone of a few tens of millivolts: the pull side mirrors its current beyond a sink onto the pass gate, the push side switches a limited current onto it. MOC, a sink on VOUT with its gate on the push sensor's coupled node, takes the excess current off VOUT while the pass device turns off, and CSN couples VSENSE onto the minimum-load sink's gate.
-     - In part, on the schematic. load_step_overshoot is met at all 32 points, worst 190.3 mV (ss_hot, VIN 1.8 V, 0 pF). load_step_undershoot misses at 27 of 32 points, worst 296.9 mV (ff_hot, VIN 1.4 V, 50 pF); five tries on it reached 287.0 mV and three together 280.1 mV, with the other rows not run, and it stands on ``signoff/pending``: at 50 pF the ramp takes 250 mV off the output in its first 50 ns, before the pass device at 27 uA can answer. Every other row is met; the no-load phase margin rose from 51.4 to 78.8 deg, and the quiescent current from 43.6 to 46.3 uA (48.0 uA with mismatch). The enhancement draws 1.6 to 3.2 uA at rest, most of it in MOC, against our target of 50 nA (``miss:sre_rest_current``). The pull side peaks at 13 to 18 uA and the push side at 26 to 63 uA, under the 50 uA of the fix in the rising step. The charge moved onto the gate is held against the pass array's gate charge and Cm at tt within 20%, and the rest current against the change of the supply current with the enhancement cut out (``tests/test_gate_charge.py``). Not run: the rows after extraction, for want of a layout.
+     - In part, on the schematic. load_step_overshoot is met at all 32 points, worst 190.3 mV (ss_hot, VIN 1.8 V, 0 pF). load_step_undershoot misses at 27 of 32 points, worst 296.9 mV (ff_hot, VIN 1.4 V, 50 pF); six tries on it reached 283.9 mV and three together 280.1 mV, with the other rows not run, and it stands on ``signoff/pending``: at 50 pF the ramp takes 250 mV off the output in its first 50 ns, before the pass device at 27 uA can answer. Every other row is met; the no-load phase margin rose from 51.4 to 78.8 deg, and the quiescent current from 43.6 to 46.3 uA (48.0 uA with mismatch). The enhancement draws 1.6 to 3.2 uA at rest, most of it in MOC, against our target of 50 nA (``miss:sre_rest_current``). The pull side peaks at 13 to 18 uA and the push side at 26 to 63 uA, under the 50 uA of the fix in the rising step. The charge moved onto the gate is held against the pass array's gate charge and Cm at tt within 20%, and the rest current against the change of the supply current with the enhancement cut out (``tests/test_gate_charge.py``). Not run: the rows after extraction, for want of a layout.
 
 Finding R22
 -----------

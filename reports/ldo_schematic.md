@@ -231,6 +231,7 @@ The undershoot row misses. Each try below changed the record alone and ran the t
 | T3 | minimum-load sink MS at 24 fingers, about 2.2 uA more at no load by its ratio | 291.5 | 190.3 |
 | T4 | pull mirror M25 at 4 fingers and its limit M25L at 8 | 296.5 | 190.5 |
 | T5 | pass device 12 rows of 24 fingers (1440 um) | 289.6 | 191.0 |
+| T6 | pull side's bias MXB and sink M24 at L 1 um, twice their current, then at L 0.5 um | 288.7, then 283.9 | 190.4 |
 | T1 and T2 | | 281.7 | 195.0 |
 | T1, T2 and T5 | | 280.1 | 195.9 |
 
