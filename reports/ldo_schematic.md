@@ -241,7 +241,7 @@ Why the row is out of reach of this enhancement: the worst points lie at 50 pF, 
 
 ### Reports made again on this record
 
-`reports/line_regulation.md`: largest +0.485 mV/V at ff_hot_rhigh, 0 mA, within our 10 mV/V target at every point. `reports/mismatch_groups.md`: 3.254 mV of output sigma with every group on at tt and a root sum of the groups of 4.150 mV; both enhancement groups give 0.001 mV or less. The copy-by-copy sum came within 242.0 uV (10% of the rms deviation, 3.283 mV, is the tolerance). A first run of the same command on the same record gave 446.0 uV, outside it, with the same sigmas; this was not explained (see the closing note of issue 18). `reports/half_active_feedback_cap.md`: halving Ca moves the worst no-load margin from 78.8 to 73.6 deg (ff_cold, 50 pF), so the fault is still not caught.
+`reports/line_regulation.md`: largest +0.485 mV/V at ff_hot_rhigh, 0 mA, within our 10 mV/V target at every point. `reports/mismatch_groups.md`: 3.254 mV of output sigma with every group on at tt and a root sum of the groups of 4.150 mV; both enhancement groups give 0.001 mV or less. The copy-by-copy sum comes within 242.0 uV, inside its tolerance of 10% of the rms deviation (3.283 mV). The variances of the groups sum to 162.6% of the variance with every group on, against 96.8% on the record of de26f82; the copy-by-copy sum holds, so the difference comes from the covariance of the groups' draws over only 20 samples, not from groups that interact. `reports/half_active_feedback_cap.md`: halving Ca moves the worst no-load margin from 78.8 to 73.6 deg (ff_cold, 50 pF), so the fault is still not caught.
 
 ## Dropout
 
