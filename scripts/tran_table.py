@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from amesize.measure import tran
+
 FIGURES = ("undershoot_mv", "settle_rise_us", "overshoot_mv", "settle_fall_us")
 FOLDER = re.compile(r"(?P<corner>.+)_cload_(?P<cload>[^_]+)_vdd_(?P<vdd>[^_]+)$")
 TIMES = re.compile(r"lowest output at ([\d.]+) us, highest at ([\d.]+) us")
@@ -39,9 +41,10 @@ def main(argv):
           "| Overshoot (mV) | Highest at (ns) | Settled after fall (us) |")
     print("|---|---|---|---|---|---|---|---|---|")
     for corner, vdd, cload, v, lowest, highest in rows:
-        # times from the start of each ramp (the bench's 5 us and 30 us)
-        print(f"| {corner} | {vdd:g} | {cload * 1e12:g} | {v['undershoot_mv']:.1f} | {(lowest - 5) * 1e3:.0f} | "
-              f"{v['settle_rise_us']:.2f} | {v['overshoot_mv']:.1f} | {(highest - 30) * 1e3:.0f} | {v['settle_fall_us']:.2f} |")
+        lowest_ns = (lowest * 1e-6 - tran.RISE_START_S) * 1e9
+        highest_ns = (highest * 1e-6 - tran.FALL_START_S) * 1e9
+        print(f"| {corner} | {vdd:g} | {cload * 1e12:g} | {v['undershoot_mv']:.1f} | {lowest_ns:.0f} | "
+              f"{v['settle_rise_us']:.2f} | {v['overshoot_mv']:.1f} | {highest_ns:.0f} | {v['settle_fall_us']:.2f} |")
     return 0
 
 
