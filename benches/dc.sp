@@ -12,6 +12,12 @@ Vsense VSENSE VOUT dc 0
 Iload VOUT LOAD dc 0
 Vload LOAD 0 dc 0
 
+* The kit's HSPICE compatibility mode makes ngspice solve every point of a dc sweep from a fresh
+* start, which this regulator reaches only by source stepping. Any event-driven instance sends the
+* sweep down ngspice's mixed-signal path instead, which starts each point from the one before.
+Awarm warm_start warm_start
+.model warm_start d_pulldown
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -19,10 +25,11 @@ set wr_vecnames
 * load points, the same list as LOADS_A in amesize/measure/dc.py: 0, 1u, 10u and 100u from a
 * fine sweep, then every 0.25 mA to 10 mA. Each sweep starts from its own no-load solution and
 * walks up in small steps, because a fresh operating point at a high load can converge on a
-* solution with the amplifier latched. The sweeps are the plots dc1 and dc2 only while they stay
-* the deck's first two dc analyses.
+* solution with the amplifier latched. The second sweep steps by 50 uA, because from no load
+* to 0.25 mA in one step Newton fails at some corners and the point is solved from a fresh start.
+* The sweeps are the plots dc1 and dc2 only while they stay the deck's first two dc analyses.
 dc Iload 0 100u 1u
-dc Iload 0 10m 0.25m
+dc Iload 0 10m 50u
 
 * The load column is the current measured in Vload, so a point picked from the wrong index
 * of a sweep fails the load check of amesize.measure.dc.
@@ -43,9 +50,9 @@ while point < 4
 end
 let point = 1
 while point < 41
-  let const.iload_at[point + 3] = dc2.i(vload)[point]
-  let const.vout_at[point + 3] = dc2.v(vout)[point]
-  let const.ivin_at[point + 3] = dc2.i(vin)[point]
+  let const.iload_at[point + 3] = dc2.i(vload)[point * 5]
+  let const.vout_at[point + 3] = dc2.v(vout)[point * 5]
+  let const.ivin_at[point + 3] = dc2.i(vin)[point * 5]
   let point = point + 1
 end
 

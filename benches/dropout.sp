@@ -12,6 +12,12 @@ Vsense VSENSE VOUT dc 0
 Iload VOUT LOAD dc 10m
 Vload LOAD 0 dc 0
 
+* The kit's HSPICE compatibility mode makes ngspice solve every point of a dc sweep from a fresh
+* start, which this regulator reaches only by source stepping. Any event-driven instance sends the
+* sweep down ngspice's mixed-signal path instead, which starts each point from the one before.
+Awarm warm_start warm_start
+.model warm_start d_pulldown
+
 .control
 set wr_singlescale
 set wr_vecnames

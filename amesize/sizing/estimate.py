@@ -178,25 +178,31 @@ def lowest_gate(gates):
 
 
 # push side of the regulator
-def model_lines(kit, corner):
+def model_lines(kit, corner, mismatch=False, written_out=False):
+    """Model lines of a corner; with mismatch, the kit's section of the same process that draws it.
+
+    ngspice takes several seconds longer over a .lib line than over the same section written
+    out as includes, which counts where a deck runs for under a second.
+    """
     lib = kit_lib(kit)
-    if "res" not in corner:
-        return [f".lib {lib} {corner['process']}"]
+    section = corner["process"] + ("_mm" if mismatch else "")
+    if "res" not in corner and not written_out:
+        return [f".lib {lib} {section}"]
 
     # The kit pairs its resistor and capacitor corners with typical transistors only, so the
     # process section is written out here with its passive files swapped.
-    found = re.search(rf"^\.lib {re.escape(corner['process'])}[ \t]*$(.*?)^\.endl", lib.read_text(), re.S | re.M)
+    found = re.search(rf"^\.lib {re.escape(section)}[ \t]*$(.*?)^\.endl", lib.read_text(), re.S | re.M)
     if not found:
-        raise RecordError(f"{lib}: no section '{corner['process']}'")
+        raise RecordError(f"{lib}: no section '{section}'")
     text = found.group(1)
-    swaps = {
+    swaps = {} if "res" not in corner else {
         "parameters_res_nom": f"parameters_res_{corner['res']}",
         "parameters_cap_nom": f"parameters_cap_{corner['cap']}",
         "res_typical__cap_typical": f"res_{corner['res']}__cap_{corner['cap']}",
     }
     for old, new in swaps.items():
         if old not in text:
-            raise RecordError(f"{lib}: section '{corner['process']}' names no {old} to swap for corner '{corner['name']}'")
+            raise RecordError(f"{lib}: section '{section}' names no {old} to swap for corner '{corner['name']}'")
         text = text.replace(old, new)
     lines = []
     for line in text.splitlines():
@@ -206,7 +212,7 @@ def model_lines(kit, corner):
         if words[0].lower() == ".include":
             lines.append(f".include {lib.parent / words[1].strip(QUOTES)}")
         elif words[0].lower() == ".lib":
-            raise RecordError(f"{lib}: section '{corner['process']}' calls another section, which is not written out")
+            raise RecordError(f"{lib}: section '{section}' calls another section, which is not written out")
         else:
             lines.append(line.strip())
     return lines
