@@ -3,6 +3,8 @@ VENV := .venv
 BIN := $(VENV)/bin
 AMESIZE := $(BIN)/amesize
 RECORD := designs/ldo_10ma.toml
+# test workers: the cores this process may use
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup characterise fit fit-check refit-check derive derive-check netlist layout signoff wiring test clean
 
@@ -59,7 +61,7 @@ wiring: layout
 	$(AMESIZE) wiring build/extracted/ldo_pass.spice --report build/wiring_ldo_pass.md
 
 test: $(AMESIZE)
-	$(BIN)/pytest -q
+	$(BIN)/pytest -q -n $(JOBS)
 
 clean:
 	rm -rf build spec

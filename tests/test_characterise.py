@@ -141,8 +141,8 @@ CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.4, "temp": 100.0}
     (PFET, "0 0.2 0.4 0.6 0.8 1", "-0.05 -0.1 -0.2 -0.3 -0.45 -0.6 -0.9 -1.2 -1.5 -1.8", "dc VG 0 -1.8 -0.025"),
 ])
 def test_deck(model, body, drain, sweep):
-    lines = characterise.deck("/kit/sky130.lib.spice", CORNER, model, [(0.35, 0.84), (2, 3)]).splitlines()
-    assert ".lib /kit/sky130.lib.spice ss" in lines
+    lines = characterise.deck([".include /kit/models.spice"], CORNER, model, [(0.35, 0.84), (2, 3)]).splitlines()
+    assert lines[1] == ".include /kit/models.spice"
     assert ".temp 100" in lines
     assert [line for line in lines if line.startswith("XM")] == [
         f"XM1 d1 g s b1 sky130_fd_pr__{model} w=0.84 l=0.35 nf=1",
@@ -158,10 +158,10 @@ def test_deck(model, body, drain, sweep):
 def test_deck_point_limit(count, points):
     shapes = [(1, 1)] * count
     if points <= characterise.MAX_POINTS:
-        assert characterise.deck("/kit/sky130.lib.spice", CORNER, NFET, shapes).count("\nXM") == count
+        assert characterise.deck([], CORNER, NFET, shapes).count("\nXM") == count
     else:
         with pytest.raises(CharacteriseError, match=f"ss_hot: {points} device points, over the limit of 400000"):
-            characterise.deck("/kit/sky130.lib.spice", CORNER, NFET, shapes)
+            characterise.deck([], CORNER, NFET, shapes)
 
 
 def test_unknown_model_fails():

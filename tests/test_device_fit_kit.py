@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 from amesize.devices import characterise, ngspice
 from amesize.model import ekv, fit
 from amesize.sizing import estimate, record
+from amesize.sizing.record import RecordError
 
 REPO = Path(__file__).resolve().parents[1]
 LIMITS = REPO / "signoff" / "ldo.limits.toml"
@@ -137,8 +138,15 @@ def test_body_at_vss_is_rejected(corners, tmp_path):
 
 
 # failing runs
-def test_ngspice_error_fails_the_characterisation(tmp_path):
+def test_process_missing_from_the_kit_fails(tmp_path):
     corner = {"name": "tt", "process": "nokit", "temp": 27.0, "vdd": 1.6}
+    with pytest.raises(RecordError, match="no section 'nokit'"):
+        characterise.characterise("sky130A", corner, "nfet_01v8_lvt", [(1, 5)], tmp_path, vds=(0.6,), vsb=(0.0,))
+
+
+def test_ngspice_error_fails_the_characterisation(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "model_lines", lambda kit, corner: [f".include {tmp_path / 'missing.spice'}"])
+    corner = {"name": "tt", "process": "tt", "temp": 27.0, "vdd": 1.6}
     with pytest.raises(ngspice.NgspiceError):
         characterise.characterise("sky130A", corner, "nfet_01v8_lvt", [(1, 5)], tmp_path, vds=(0.6,), vsb=(0.0,))
 

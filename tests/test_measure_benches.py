@@ -23,7 +23,9 @@ def test_deck_rules(repo, bench):
     assert any(re.fullmatch(r"Vin VIN 0 dc \{vdd\}( ac 1)?", line) for line in lines)
     assert "Ibias VIN IBIAS dc 1u" in lines
     assert "Vref VREF 0 dc 0.6" in lines
-    assert not any(re.match(r"\.(include|lib|model|subckt|param|temp)\b", line, re.IGNORECASE) for line in lines)
+    # the only model a deck may define is the dc sweeps' event-driven warm start
+    own = [line for line in lines if re.match(r"\.(include|lib|model|subckt|param|temp)\b", line, re.IGNORECASE)]
+    assert own == ([".model warm_start d_pulldown"] if bench in ("dc", "dropout") else [])
     assert lines[-1] == ".end"
 
 

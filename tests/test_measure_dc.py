@@ -145,3 +145,15 @@ def test_command_fails_on_a_garbled_file(tmp_path, capsys):
     (tmp_path / "dc.dat").write_text(text)
     assert dc.main([str(tmp_path)]) == 1
     assert "is not a number" in capsys.readouterr().err
+
+
+# a false operating point, as gmin stepping found on this regulator, still fails the figures
+@pytest.mark.parametrize("draw, fails", [(-3e-6, True), (0.0, True), (1e-9, False)])
+def test_supply_current_under_the_load_fails(draw, fails):
+    quiescent = np.full(LOADS.size, 20e-6)
+    quiescent[25] = draw
+    if fails:
+        with pytest.raises(MeasureError, match="false operating point"):
+            dc.figures(LOADS, np.full(LOADS.size, 1.2), supply(quiescent))
+    else:
+        assert dc.figures(LOADS, np.full(LOADS.size, 1.2), supply(quiescent))["iq_max_ua"] == pytest.approx(20)

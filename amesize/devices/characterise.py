@@ -2,6 +2,7 @@ import json
 import os
 import sys
 import time
+import zipfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -73,7 +74,13 @@ def saved_vectors(model, count):
     return names
 
 
-def deck(lib, corner, model, shapes, vds=VDS_V, vsb=VSB_V, table="table.txt"):
+def model_lines(kit, corner):
+    """The transistor models of the corner's process, written out so that ngspice reads them in
+    about 3 s where a .lib line of the same section takes about 8 s."""
+    return estimate.model_lines(kit, {"name": corner["name"], "process": corner["process"]}, written_out=True)
+
+
+def deck(models, corner, model, shapes, vds=VDS_V, vsb=VSB_V, table="table.txt"):
     sign = polarity(model)
     points = len(vgs_grid()) * len(vds) * len(vsb) * len(shapes)
     if points > MAX_POINTS:
@@ -81,7 +88,7 @@ def deck(lib, corner, model, shapes, vds=VDS_V, vsb=VSB_V, table="table.txt"):
 
     lines = [
         f"* {model} at {corner['name']}, {len(shapes)} geometries",
-        f".lib {lib} {corner['process']}",
+        *models,
         f".temp {number(corner['temp'])}",
         "VS s 0 0",
         "VG g 0 0",
@@ -182,8 +189,8 @@ def forward_biased(quantities):
 
 
 def characterise(kit, corner, model, shapes, runs=RUNS, vds=VDS_V, vsb=VSB_V):
-    lib = estimate.kit_lib(kit)
-    folder, _ = ngspice.execute(deck(lib, corner, model, shapes, vds, vsb), runs)
+    deck_text = deck(model_lines(kit, corner), corner, model, shapes, vds, vsb)
+    folder, _ = ngspice.execute(deck_text, runs, name=table_stem(model, corner["name"]))
     bias, quantities = read_table(folder / "table.txt", model, shapes, vds, vsb)
     # the text table runs to 10 MB a deck, and the npz keeps the same numbers
     (folder / "table.txt").unlink()
@@ -208,13 +215,23 @@ def save(table, folder=TABLES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stem = table_stem(table["model"], table["corner"]["name"])
-    arrays = {f"bias_{key}": value for key, value in table["bias"].items()}
+    arrays = {"lengths_um": table["lengths_um"], "widths_um": table["widths_um"], "rejected": table["rejected"]}
+    arrays.update({f"bias_{key}": value for key, value in table["bias"].items()})
     arrays.update({key: value for key, value in table["quantities"].items()})
-    np.savez(folder / f"{stem}.npz", lengths_um=table["lengths_um"], widths_um=table["widths_um"], rejected=table["rejected"], **arrays)
+    write_arrays(folder / f"{stem}.npz", arrays)
     about = {key: table[key] for key in ("model", "corner", "run")}
     about["rejected_points"] = int(table["rejected"].sum())
     (folder / f"{stem}.json").write_text(json.dumps(about, indent=1) + "\n")
     return folder / f"{stem}.npz"
+
+
+def write_arrays(path, arrays):
+    """np.savez with a fixed date on every member, so that the same table gives the same bytes."""
+    with zipfile.ZipFile(path, "w", zipfile.ZIP_STORED) as archive:
+        for key, value in arrays.items():
+            member = zipfile.ZipInfo(f"{key}.npy", date_time=(1980, 1, 1, 0, 0, 0))
+            with archive.open(member, "w", force_zip64=True) as handle:
+                np.lib.format.write_array(handle, np.asanyarray(value), allow_pickle=False)
 
 
 def load(folder, model, corner_name):

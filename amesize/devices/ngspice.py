@@ -65,11 +65,19 @@ def parse(text, names):
     return values
 
 
-def execute(deck, runs=RUNS, timeout=TIMEOUT_S):
-    """Run `deck` in a fresh folder under `runs` and return that folder and what ngspice printed."""
+def execute(deck, runs=RUNS, timeout=TIMEOUT_S, name=None):
+    """Run `deck` in a fresh folder under `runs` and return that folder and what ngspice printed.
+
+    A `name` gives the folder a fixed name, emptied first, for results that record where they were made.
+    """
     command = binary()
     Path(runs).mkdir(parents=True, exist_ok=True)
-    folder = Path(tempfile.mkdtemp(prefix="run-", dir=runs))
+    if name is None:
+        folder = Path(tempfile.mkdtemp(prefix="run-", dir=runs))
+    else:
+        folder = Path(runs) / name
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir()
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "deck.spice").write_text(deck)
 

@@ -20,6 +20,14 @@ def figures(iload, vout, ivin):
 
     # ngspice counts a source's current from its + node through the source, so a supplying VIN reads negative
     quiescent = -ivin - iload
+
+    # a supply current at or under the load's breaks Kirchhoff's current law: a false operating point
+    if np.any(quiescent <= 0):
+        worst = int(quiescent.argmin())
+        raise MeasureError(
+            f"the VIN current is {quiescent[worst] * 1e6:.6g} uA over the load at {iload[worst] * 1e3:g} mA: "
+            "a false operating point"
+        )
     return {
         "vout_min_v": float(vout.min()),
         "vout_max_v": float(vout.max()),

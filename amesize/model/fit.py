@@ -288,9 +288,8 @@ def fit_geometry(table, index):
     }
 
 
-def fit_table(folder, model, corner_name):
-    table = characterise.load(folder, model, corner_name)
-    return [fit_geometry(table, index) for index in range(len(table["lengths_um"]))]
+def fit_one(folder, model, corner_name, index):
+    return fit_geometry(characterise.load(folder, model, corner_name), index)
 
 
 # the whole fit
@@ -316,14 +315,16 @@ def fit_all(rec, limits, tables, jobs=None):
     if strangers:
         raise FitError(f"{tables}: table {strangers[0]} is of no corner of {display_path(limits)} or no drawn device")
 
-    work = [(model, name) for model in shapes for name in corners]
-    with ProcessPoolExecutor(max_workers=characterise.workers(jobs)) as pool:
-        found = list(pool.map(fit_table, [tables] * len(work), *zip(*work)))
+    for model in shapes:
+        for name in corners:
+            table = characterise.load(tables, model, name)
+            holds_drawn(shapes, model, name, list(zip(table["lengths_um"].tolist(), table["widths_um"].tolist())))
 
-    sets = []
-    for (model, name), results in zip(work, found):
-        holds_drawn(shapes, model, name, [(entry["l_um"], entry["w_um"]) for entry in results])
-        sets += results
+    # One task a set rather than a table, so that two workers stay busy to the end. The sets
+    # come back in the order of the work list whatever the number of workers.
+    work = [(model, name, index) for model in shapes for name in corners for index in range(len(shapes[model]))]
+    with ProcessPoolExecutor(max_workers=characterise.workers(jobs)) as pool:
+        sets = list(pool.map(fit_one, [tables] * len(work), *zip(*work)))
     return document(rec, sets)
 
 

@@ -1,0 +1,178 @@
+import pytest
+
+from amesize.sizing import estimate
+from amesize.verify import sweep_start
+from amesize.verify.sweep_start import SweepStartError
+
+# the one point where the fresh route left the curve when the figures were made
+OFF_THE_CURVE = {"dc ss_cold 1.4 2"}
+
+WARM = {"vout_min_v": 1.2, "vout_max_v": 1.21, "iq_max_ua": 40.0, "source_steps": 2}
+
+
+def moved(figures, **steps):
+    return {**figures, **{name: figures[name] + step for name, step in steps.items()}}
+
+
+@pytest.fixture
+def figures(repo):
+    return sweep_start.read_figures(repo / sweep_start.FIGURES)
+
+
+# bounds, a case each side and in both orders
+@pytest.mark.parametrize("step", [9.9e-6, -9.9e-6])
+def test_voltage_inside_the_bound(step):
+    assert sweep_start.verdict(WARM, moved(WARM, vout_min_v=step)) == "same"
+
+
+@pytest.mark.parametrize("step", [10.1e-6, -10.1e-6])
+def test_voltage_just_past_the_bound(step):
+    with pytest.raises(SweepStartError, match="gmin stepping was not run"):
+        sweep_start.verdict(WARM, moved(WARM, vout_max_v=step))
+    with pytest.raises(SweepStartError, match="gmin stepping was not run"):
+        sweep_start.verdict(moved(WARM, vout_max_v=step), WARM)
+
+
+@pytest.mark.parametrize("step, same", [(0.0299, True), (-0.0299, True), (0.0301, False), (-0.0301, False)])
+def test_current_bound(step, same):
+    # iq_max_ua is in uA, so 30 nA is 0.03
+    if same:
+        assert sweep_start.verdict(WARM, moved(WARM, iq_max_ua=step)) == "same"
+    else:
+        with pytest.raises(SweepStartError):
+            sweep_start.verdict(WARM, moved(WARM, iq_max_ua=step))
+
+
+def test_dropout_bound_in_millivolts():
+    dropout = {"dropout_mv": 100.0, "vout_ref_v": 1.2, "vin_dropout_v": 1.3}
+    assert sweep_start.verdict(dropout, moved(dropout, dropout_mv=0.0099)) == "same"
+    with pytest.raises(SweepStartError):
+        sweep_start.verdict(dropout, moved(dropout, dropout_mv=0.0101))
+
+
+# a split decided by gmin stepping
+def test_fresh_off_the_curve():
+    fresh = moved(WARM, vout_min_v=-122e-6)
+    assert sweep_start.verdict(WARM, fresh, moved(WARM, vout_min_v=3e-6)) == "fresh off the curve"
+
+
+def test_warm_off_the_curve_fails():
+    fresh = moved(WARM, vout_min_v=-122e-6)
+    with pytest.raises(SweepStartError, match="warm route is off the curve"):
+        sweep_start.verdict(WARM, fresh, moved(fresh, vout_min_v=3e-6))
+
+
+def test_gmin_on_neither_route_fails():
+    fresh = moved(WARM, vout_min_v=-122e-6)
+    with pytest.raises(SweepStartError, match="neither route"):
+        sweep_start.verdict(WARM, fresh, moved(WARM, vout_min_v=-60e-6))
+
+
+def test_figure_missing_from_a_route_fails():
+    fresh = dict(WARM)
+    del fresh["iq_max_ua"]
+    with pytest.raises(SweepStartError, match="different figures"):
+        sweep_start.verdict(WARM, fresh)
+    with pytest.raises(SweepStartError, match="different figures"):
+        sweep_start.verdict(fresh, WARM)
+
+
+def test_figure_without_a_bound_fails():
+    with pytest.raises(SweepStartError, match="no bound"):
+        sweep_start.verdict({**WARM, "gain_db": 1.0}, {**WARM, "gain_db": 1.0})
+
+
+# the check of the mend: source stepping only at the first point of each sweep
+def test_warm_log_passes(repo):
+    log = (repo / "tests" / "fixtures" / "sweep_start" / "warm_dc_tt.txt").read_text()
+    assert sweep_start.check_warm(log, 2) == 2
+
+
+def test_fresh_log_fails(repo):
+    log = (repo / "tests" / "fixtures" / "sweep_start" / "fresh_dc_tt.txt").read_text()
+    with pytest.raises(SweepStartError, match="269 source-stepping notes in a deck of 2 sweeps"):
+        sweep_start.check_warm(log, 2)
+
+
+def test_one_note_more_than_the_sweeps_fails(cases):
+    with pytest.raises(SweepStartError, match="3 source-stepping notes in a deck of 2 sweeps"):
+        sweep_start.check_warm((cases / "sweep_start" / "one_step_too_many.txt").read_text(), 2)
+
+
+@pytest.mark.parametrize("name, sweeps", [("cut_short.txt", 2), ("empty", 2), ("one_step_too_many.txt", 3)])
+def test_log_without_every_sweep_ended_fails(cases, name, sweeps):
+    log = "" if name == "empty" else (cases / "sweep_start" / name).read_text()
+    with pytest.raises(SweepStartError, match=f"sweeps ended, not {sweeps}"):
+        sweep_start.check_warm(log, sweeps)
+
+
+# decks
+@pytest.mark.parametrize("bench, count", [("dc", 2), ("dropout", 1)])
+def test_benches_carry_the_warm_start(repo, bench, count):
+    body = sweep_start.bench_body((repo / "benches" / f"{bench}.sp").read_text())
+    fresh = sweep_start.without_warm_start(body)
+    assert len(body) - len(fresh) == 2
+    assert not any("warm_start" in line for line in fresh)
+    assert sweep_start.sweeps(body) == count
+
+
+def test_deck_without_warm_start_fails(cases):
+    body = sweep_start.bench_body((cases / "sweep_start" / "no_warm_start.sp").read_text())
+    with pytest.raises(SweepStartError, match="0 warm-start lines"):
+        sweep_start.without_warm_start(body)
+
+
+def test_deck_without_title_fails(cases):
+    with pytest.raises(SweepStartError, match="no title"):
+        sweep_start.bench_body((cases / "sweep_start" / "no_title.sp").read_text())
+
+
+def test_deck_without_end_fails(repo):
+    text = (repo / "benches" / "dc.sp").read_text().replace(".end\n", "")
+    with pytest.raises(SweepStartError, match="does not end"):
+        sweep_start.bench_body(text)
+
+
+def test_routes(repo):
+    corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml", "ff_hot_rhigh")
+    body = sweep_start.bench_body((repo / "benches" / "dc.sp").read_text())
+    warm = sweep_start.run_deck("dc", body, corner, 1.4, 2, "warm")
+    fresh = sweep_start.run_deck("dc", body, corner, 1.4, 2, "fresh")
+    gmin = sweep_start.run_deck("dc", body, corner, 1.4, None, "gmin")
+    assert "Awarm warm_start warm_start" in warm and "warm_start" not in fresh
+    assert ".option seed=2 gminsteps=0" in warm and ".option seed=2 gminsteps=0" in fresh
+    assert ".option seed=1\n" in gmin and "gminsteps" not in gmin
+    assert ".param MC_MM_SWITCH=1" in warm and ".param MC_MM_SWITCH=1" not in gmin
+    assert "parameters_res_high.spice" in warm and ".param vdd=1.4" in warm
+    with pytest.raises(SweepStartError, match="no route"):
+        sweep_start.run_deck("dc", body, corner, 1.4, 2, "cold")
+
+
+# the committed figures of the fresh route
+def test_figures_file_holds_every_point(figures):
+    assert len(figures) == 36
+    assert {key for key, routes in figures.items() if "gmin" in routes} == OFF_THE_CURVE
+
+
+def test_garbled_figures_file_fails(tmp_path):
+    (tmp_path / "figures.json").write_text('{"points": {"dc tt 1.4 1": ')
+    with pytest.raises(SweepStartError, match="not readable"):
+        sweep_start.read_figures(tmp_path / "figures.json")
+    with pytest.raises(SweepStartError, match="no such file"):
+        sweep_start.read_figures(tmp_path / "missing.json")
+    (tmp_path / "figures.json").write_text('{"points": {"dc tt 1.4 1": {"fresh": {}}}}')
+    with pytest.raises(SweepStartError, match="points differ"):
+        sweep_start.read_figures(tmp_path / "figures.json")
+
+
+# the committed benches against the fresh route, at every point
+@pytest.mark.slow
+@pytest.mark.parametrize("point", sweep_start.points(), ids=lambda point: sweep_start.point_key(*point))
+def test_warm_bench_against_the_fresh_route(repo, figures, tmp_path, point):
+    bench, corner, vdd, seed = point
+    corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml", corner)
+    level = sweep_start.dropout.VIN_START_V if vdd is None else vdd
+    warm = sweep_start.run_point(bench, corner, level, seed, "warm", tmp_path, repo / "benches", repo / "cells")
+    routes = figures[sweep_start.point_key(*point)]
+    found = sweep_start.verdict(warm, routes["fresh"], routes.get("gmin"))
+    assert found == ("fresh off the curve" if sweep_start.point_key(*point) in OFF_THE_CURVE else "same")
