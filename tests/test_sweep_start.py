@@ -1,5 +1,9 @@
+import shutil
+import subprocess
+
 import pytest
 
+from amesize.devices import ngspice
 from amesize.sizing import estimate
 from amesize.verify import sweep_start
 from amesize.verify.sweep_start import SweepStartError
@@ -106,6 +110,35 @@ def test_log_without_every_sweep_ended_fails(cases, name, sweeps):
         sweep_start.check_warm(log, sweeps)
 
 
+# the cause: under the kit's compatibility mode a plain dc sweep starts each point afresh, and an
+# event-driven instance gives back the sweep that starts from the point before
+def run_ngspice(deck, folder, spiceinit):
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spiceinit)
+    shutil.copy(deck, folder / "deck.spice")
+    done = subprocess.run([ngspice.binary(), "-b", "deck.spice"], cwd=folder, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    return sweep_start.newton_iterations(done.stdout + done.stderr)
+
+
+@pytest.mark.slow
+def test_compatibility_mode_starts_each_point_afresh(cases, tmp_path):
+    plain, warm = cases / "sweep_start" / "diode_sweep.sp", cases / "sweep_start" / "diode_sweep_warm.sp"
+    spiceinit = ngspice.SPICEINIT
+    without_mode = run_ngspice(plain, tmp_path / "plain", "set num_threads=1\n")
+    fresh = run_ngspice(plain, tmp_path / "fresh", spiceinit)
+    warmed = run_ngspice(warm, tmp_path / "warm", spiceinit)
+    # 1057, 3454 and 1057 with ngspice-45
+    assert warmed == without_mode
+    assert fresh > 2 * warmed
+
+
+@pytest.mark.parametrize("log", ["", "Total iterations = \n", "Total iterations = 12\nTotal iterations = 13\n"])
+def test_iteration_count_missing_or_doubled_fails(log):
+    with pytest.raises(SweepStartError, match="counts of Newton iterations"):
+        sweep_start.newton_iterations(log)
+
+
 # decks
 @pytest.mark.parametrize("bench, count", [("dc", 2), ("dropout", 1)])
 def test_benches_carry_the_warm_start(repo, bench, count):
@@ -176,3 +209,20 @@ def test_warm_bench_against_the_fresh_route(repo, figures, tmp_path, point):
     routes = figures[sweep_start.point_key(*point)]
     found = sweep_start.verdict(warm, routes["fresh"], routes.get("gmin"))
     assert found == ("fresh off the curve" if sweep_start.point_key(*point) in OFF_THE_CURVE else "same")
+
+
+# the report's largest differences, by unit
+def test_largest_difference_by_unit():
+    routes = {"warm": WARM, "fresh": moved(WARM, vout_min_v=-5e-6, vout_max_v=2e-6, iq_max_ua=0.02)}
+    assert sweep_start.largest(routes, "warm", "fresh", 1.0) == pytest.approx(5e-6)
+    assert sweep_start.largest(routes, "fresh", "warm", 1e-6) == pytest.approx(20e-9)
+    routes = {"warm": moved(WARM, vout_max_v=7e-6), "fresh": WARM}
+    assert sweep_start.largest(routes, "warm", "fresh", 1.0) == pytest.approx(7e-6)
+
+
+def test_bench_without_a_current_figure_reports_none():
+    dropout = {"dropout_mv": 100.0, "vout_ref_v": 1.2, "vin_dropout_v": 1.3}
+    routes = {"warm": dropout, "fresh": moved(dropout, dropout_mv=0.004)}
+    assert sweep_start.largest(routes, "warm", "fresh", 1.0) == pytest.approx(4e-6)
+    assert sweep_start.largest(routes, "warm", "fresh", 1e-6) is None
+    assert sweep_start.shown(None, 1e9) == "no such figure"

@@ -110,6 +110,17 @@ def source_steps(log):
     return len(SOURCE_STEPPING.findall(log))
 
 
+ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
+
+
+def newton_iterations(log):
+    """The count that `rusage totiter` prints; a log without exactly one such line fails."""
+    found = ITERATIONS.findall(log)
+    if len(found) != 1:
+        raise SweepStartError(f"the log holds {len(found)} counts of Newton iterations, not one")
+    return int(found[0])
+
+
 def check_warm(log, sweep_count):
     """A warm sweep may source-step only at the first point of each sweep.
 
@@ -247,9 +258,14 @@ def read_figures(path):
 
 
 def largest(routes, first, second, unit):
-    """Largest |difference| between two routes over the figures in `unit` (1 for volts, 1e-6 for uA)."""
+    """Largest |difference| between two routes over the figures in `unit` (1 for volts, 1e-6 for uA),
+    or None where the bench prints no such figure."""
     found = differences(routes[first], routes[second])
-    return max((value for name, value in found.items() if BOUNDS[name][0] in (unit, unit * 1e-3)), default=0.0)
+    return max((value for name, value in found.items() if BOUNDS[name][0] in (unit, unit * 1e-3)), default=None)
+
+
+def shown(value, scale):
+    return "no such figure" if value is None else f"{value * scale:.2f}"
 
 
 def report(results, split, run, made_at, seconds):
@@ -272,8 +288,8 @@ def report(results, split, run, made_at, seconds):
             found = verdict(routes["warm"], routes["fresh"], routes.get("gmin"))
         except SweepStartError as err:
             found = f"fails: {err}"
-        lines.append(f"| {key} | {found} | {largest(routes, 'warm', 'fresh', 1.0) * 1e6:.2f} | "
-                     f"{largest(routes, 'warm', 'fresh', 1e-6) * 1e9:.2f} | {routes['warm']['source_steps']} | "
+        lines.append(f"| {key} | {found} | {shown(largest(routes, 'warm', 'fresh', 1.0), 1e6)} | "
+                     f"{shown(largest(routes, 'warm', 'fresh', 1e-6), 1e9)} | {routes['warm']['source_steps']} | "
                      f"{routes['fresh']['source_steps']} |")
     if split:
         lines += ["", "Where the routes differ, gmin stepping decides:", "",
