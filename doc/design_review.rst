@@ -65,7 +65,7 @@ The figures in the failing cases are those given in *Design review of the plan* 
      - About 330 ngspice runs, each loading the kit's library for 4.7 to 6.6 s, take 15 minutes on two cores before any analysis, and sign-off came to 34 to 54 minutes against 40.
      - Medium
      - The dll row runs at three corners with a short form of one beat of its two clocks, the tran stop time comes from measured settling, and a timed sign-off run pinned to two cores after the first regulator layout sets each bench's short form.
-     - In part. Each CI step was timed once pinned to two cores (commit 4abc8bf, ``taskset -c 0,1 bash .ci/run`` with an empty HOME): install 32 s, unit tests 54 s, netlists and layout 5 s, sign-off 14 s, wiring reading 17 s, 2 min 2 s in all. The timed sign-off run of the first regulator layout is open until the regulator is laid out as a whole.
+     - In part. The CI steps' times on two cores are in the run-time table of ``doc/benches.md``, with the commit and command that made them. The dc and dropout benches start each sweep point from the one before (the warm start in ``doc/benches.md``), characterisation reads the kit's models written out, and characterisation, fitting and the unit tests use every core. The timed sign-off run of the first regulator layout is open until the regulator is laid out as a whole.
 
 Cases from a second review of the plan
 --------------------------------------
@@ -182,7 +182,7 @@ R9 to R12 are the four cases above, R13 to R15 came from a reading of the bench 
      - The body of ``res_xhigh_po`` is a resistor whose value is an expression of its own voltages. With it in the divider, ngspice settled in 14 of 16 dc sweeps on points that break Kirchhoff's current law by milliamps (VOUT above VIN, or a supply current below the load current), and once on a divider node at -7e14 V. With ideal resistors or ``res_high_po`` in its place, every sweep was clean.
      - Medium
      - The divider uses ``res_high_po``, whose body model is linear. ``signoff/ldo.toml`` sets ``gminsteps=0``, and the dc bench walks its loads up in small steps from no load instead of solving each load afresh. Rcc and Rx stay ``res_xhigh_po``, since they carry no DC current.
-     - Answered by the dc runs of the report, all 336 of which are clean. No test catches a false operating point in general. A dc figure outside its limit by a wide margin on one sample only is the sign to look for.
+     - In part. Under the kit's compatibility mode the walk-up did not act until the warm start of ``doc/benches.md`` (commit 57bee2f): each point was solved afresh by source stepping. The dc post command now fails where the supply current at any point is at or under the load current (``tests/test_measure_dc.py``). VOUT above VIN is not caught, since ``dc.dat`` holds no VIN. No test catches a false operating point in general, and a dc figure outside its limit by a wide margin on one sample only is the sign to look for.
 
 Finding R20
 -----------

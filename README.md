@@ -11,7 +11,7 @@ make         # the main job on the default specification: fit checks, derivation
 make test    # the unit tests
 ```
 
-Both create a virtual environment in `.venv` and install the package with its dependencies from PyPI. `.ci/run` runs the same steps as CI does and prints `signoff/pending` at the end.
+Both create a virtual environment in `.venv` and install the package with its dependencies from PyPI. Characterisation, fitting and the unit tests run as many workers as the process has cores (`make test JOBS=1` for one), and their results do not depend on the count. `.ci/run` runs the same steps as CI does, prints each step's time and prints `signoff/pending` at the end; `doc/benches.md` keeps the steps' times on two cores.
 
 ## Tools
 
@@ -38,6 +38,7 @@ Each stage of `amesize` reads files and writes files (`amesize --help` lists the
 | `amesize netlist` | the sizing record | `cells/ldo_pass.spice`, `cells/ldo.spice` |
 | `amesize layout` | the sizing record | `build/gds/ldo_pass.gds` |
 | `amesize wiring` | an extracted netlist with wiring resistors | the VIN and VOUT wiring resistance, against 2 ohm |
+| `python -m amesize.verify.sweep_start` | `benches/dc.sp`, `benches/dropout.sp`, `cells/ldo.spice`, the corners of `signoff/ldo.limits.toml` | both benches with and without their warm start, `reports/sweep_start.md` and `tests/cases/sweep_start/figures.json` (`doc/benches.md`) |
 
 The sizing record holds the pass device and every other device of the regulator, each marked as set by hand or by the tool. It is committed, and so is every netlist generated from it. CI rebuilds the netlists and checks that they equal the committed ones. It also characterises the devices again and replays `models/lvt_fit.json` on the fresh tables (`make fit-check`), and then fits them again under the machine's OpenBLAS kernel and under a second one (`make refit-check`). Both hold the figures of the committed fit within the tolerances given in `doc/devices.md`. `make fit` writes the committed fit and `reports/device_fit.md` after a change to the model, the grid or the record's finger widths. `make derive` writes `reports/derivation.md`, and `make derive-check` writes it again and holds its figures to the committed report (`doc/derivation.md`). The full sizing, prediction and datasheet stages are listed by `amesize --help` but not built yet.
 

@@ -21,7 +21,7 @@ The bias current is drawn from VIN, so it is part of the quiescent current. VREF
 
 ## dc bench
 
-The load sink steps through 44 points: 0, 1 uA, 10 uA, 100 uA, then every 0.25 mA up to 10 mA. The deck takes them from two dc sweeps of `Iload`, 0 to 100 uA in 1 uA steps and 0 to 10 mA in 0.25 mA steps, each starting from its own no-load solution. On the regulator a fresh operating point at each load sometimes settled on a false solution (VOUT above VIN, or a supply current below the load current), while a sweep that walks up in small steps did not. `signoff/ldo.toml` also sets `gminsteps=0`, for the same reason. The vectors go to `dc.dat` as `iload`, `vout` and `ivin`, where `ivin` is ngspice's `i(vin)` and `iload` is the current measured in `Vload`, a 0 V source under the sink, so a point taken from the wrong place in a sweep fails the check of the load points.
+The load sink steps through 44 points: 0, 1 uA, 10 uA, 100 uA, then every 0.25 mA up to 10 mA. The deck takes them from two dc sweeps of `Iload`, 0 to 100 uA in 1 uA steps and 0 to 10 mA in 50 uA steps, each starting from its own no-load solution, and picks every fifth point of the second. On the regulator a fresh operating point at each load sometimes settled on a false solution (VOUT above VIN, or a supply current below the load current), while a sweep that walks up in small steps did not. In one step of 0.25 mA from no load Newton failed at some corners, and ngspice then solved the point from a fresh start, so the second sweep steps by 50 uA. The walk-up works only with the warm start described below. `signoff/ldo.toml` also sets `gminsteps=0`, for the same reason. The vectors go to `dc.dat` as `iload`, `vout` and `ivin`, where `ivin` is ngspice's `i(vin)` and `iload` is the current measured in `Vload`, a 0 V source under the sink, so a point taken from the wrong place in a sweep fails the check of the load points.
 
 | Figure | Meaning |
 |---|---|
@@ -29,7 +29,7 @@ The load sink steps through 44 points: 0, 1 uA, 10 uA, 100 uA, then every 0.25 m
 | `vout_max_v` | highest VOUT over the sweep, in V |
 | `iq_max_ua` | highest quiescent current over the sweep, in uA |
 
-ngspice counts a source's current from its + node through the source, so a VIN that supplies the regulator reads negative. The quiescent current at each point is therefore `-i(vin) - iload`, which includes the 1 uA bias. The load list is written twice, in the deck's `compose` line and as `LOADS_A` in `amesize/measure/dc.py`. The post command fails when the file does not hold exactly those points (within 1 pA), and a test checks that the two lists agree.
+ngspice counts a source's current from its + node through the source, so a VIN that supplies the regulator reads negative. The quiescent current at each point is therefore `-i(vin) - iload`, which includes the 1 uA bias. The load list is written twice, in the deck's `compose` line and as `LOADS_A` in `amesize/measure/dc.py`. The post command fails when the file does not hold exactly those points (within 1 pA), and a test checks that the two lists agree. It also fails when the supply current at any point is at or under the load current, which breaks Kirchhoff's current law and so is a false operating point.
 
 ## loop bench
 
@@ -93,7 +93,19 @@ The load is 10 mA, and `Vin` is swept from 1.8 V down to 1.0 V in 1 mV steps, wh
 
 Walking down from 1.8 V, the first point outside the band ends it, even if the output comes back further down. The band edge lies between that point and the one before it, and is interpolated linearly between them. A point exactly on the edge counts as inside. The post command fails when the sweep has no point at 1.8 V, when it never leaves the band, when a step is larger than 1 mV, and when the load current is more than 1 uA off 10 mA.
 
-Note that the band edge is 1% below the output at 1.8 V and 10 mA, which lies 17 to 27 mV under 1.2 V, so at ff_hot the dropout is read at 1.1616 V, under the 1.164 V of the output rows. On the regulator, ngspice could not continue the sweep from the previous point at about 40% of the points and solved them afresh by source stepping. The output of every such run was read for false solutions (VOUT above VIN, a jump or a return into the band), and none was found. VOUT moves by 0.1 to 0.7 mV from point to point within regulation, which is ngspice's default `reltol` of 1e-3. A scratch run at `reltol=1e-5` cut that to a few microvolts and moved the dropout by 0.01 mV or less.
+Note that the band edge is 1% below the output at 1.8 V and 10 mA, which lies 17 to 27 mV under 1.2 V, so at ff_hot the dropout is read at 1.1616 V, under the 1.164 V of the output rows. The sweep starts each point from the one before through the warm start described below. VOUT moves by 0.1 to 0.7 mV from point to point within regulation, which is ngspice's default `reltol` of 1e-3. A scratch run at `reltol=1e-5` cut that to a few microvolts and moved the dropout by 0.01 mV or less.
+
+## Warm start of the dc and dropout sweeps
+
+The kit's models need ngspice's HSPICE compatibility mode (`set ngbehavior=hsa` in `.spiceinit`), which sign-off and `amesize.devices.ngspice` both set. In that mode ngspice solves each point of a dc sweep from a fresh operating point instead of from the point before, and the regulator reaches its operating point from a fresh start only by source stepping. Before commit 57bee2f every point of the dc and dropout sweeps under sign-off was solved that way, so the walk-up from no load protected no point. Timed on one core at commit 1f139f4 (tt, no mismatch, VIN 1.4 V for the dc bench, each deck staged by `amesize.verify.sweep_start.run_point`), the decks without the instance took 16.0 s (dc, with its 50 uA steps) and 29.2 s (dropout), and with it 0.46 s each.
+
+Each of the two benches holds one event-driven instance on a node of its own, `Awarm warm_start warm_start` with `.model warm_start d_pulldown`, a digital pull-down with no analog terminal. With an event-driven instance in the circuit ngspice takes its mixed-signal dc sweep, which starts each point from the one before in either mode. The instance touches no analog node. `tests/test_sweep_start.py` holds the cause on a 1 kohm resistor and a diode swept from 0 to 5 V in 10 mV steps (`tests/cases/sweep_start/diode_sweep.sp`): with ngspice-45 the sweep takes 1057 Newton iterations without the mode, 3454 with it and 1057 with it and the instance. The test fails if the warm sweep takes other than the count without the mode, or if the fresh one takes no more than twice that.
+
+A warm run source-steps at most once a sweep, at its first point. The comparison below reads every warm run's ngspice output and fails on a note more, and on a log that does not show each sweep ended, so a later ngspice that leaves the mixed-signal path shows at once in the unit tests (logs in `tests/fixtures/sweep_start/`).
+
+`python -m amesize.verify.sweep_start --report reports/sweep_start.md` runs both benches on `cells/ldo.spice` at tt, ss_cold, ff_hot and ff_hot_rhigh, VIN 1.4 and 1.8 V (the dropout bench sweeps VIN itself) and mismatch seeds 1 to 3, each deck staged as sign-off stages it, once as committed (warm) and once without the instance (fresh). Every printed figure of the two routes must agree within 10 uV and 30 nA. Where they differ by more, the fresh deck with gmin stepping on decides which route is on the curve; the point is named in the report and in `tests/test_sweep_start.py`, which runs the committed benches at every point against the fresh figures kept in `tests/cases/sweep_start/figures.json`. `reports/sweep_start.md` gives the figures and the run that made them.
+
+`gminsteps=0` stays in `signoff/ldo.toml`. Gmin stepping was run here only at the point where the two routes differ, so nothing yet shows that it no longer lands on false operating points at every corner.
 
 ## How the benches were checked
 
