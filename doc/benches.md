@@ -125,3 +125,20 @@ The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases
 On the loop stand-in, T from the bench equals the hand-worked return ratio within 1e-5 wherever |T| is above 1e-3. Two faults were tried there and both were caught. Feeding the two runs to the formula in the wrong order gives a T that starts on the negative real axis, and the margins are refused. Moving `Iprobe` from VSENSE to VOUT gives -54 dB at DC and a crossing at 3.4 MHz. The formula itself is derived in `tests/test_measure_loop.py` with sympy on a general two-port at the break, and on the unilateral case it reduces to the return ratio of the controlled source by Bode's definition.
 
 The analytic cases cover a two-pole loop with 135 - atan(1000) = 45.06 degrees, the three-pole loop 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)), which crosses at 411 kHz with -9.65 degrees, a conditionally stable loop with three crossings given in rising and in falling frequency order, and margins 0.1 degree either side of 45.
+
+## Run times
+
+CI must end within 60 minutes on a two-core machine. The steps' times below are from `taskset -c 0,1 bash .ci/run` on a fresh clone of commit ef6c440 with an empty HOME, on a machine of the project's kind.
+
+| Step | Time |
+|---|---|
+| install | 31 s |
+| tests | 210 s |
+| characterise-and-fit | 623 s |
+| derive | 33 s |
+| netlist-and-layout | 8 s |
+| signoff | 350 s |
+| wiring | 21 s |
+| total | 1276 s (21 min 16 s) |
+
+At commit ebf7e07 the same command took 50 min 36 s and 56 min 18 s in two runs, with tests at 385 to 437 s, characterise-and-fit at 900 to 914 s and sign-off at 1641 to 1934 s. Sign-off came down with the warm start above, and characterise-and-fit because characterisation reads the kit's models written out and the fit takes the current and its gm points in one array. Most of characterise-and-fit is the two refits, each about 1.75 s of one core a set. With the lengths of 4, 8 and 10 um added to the grid, the fit holds 704 sets. One refit of them took 624 s on two cores at commit 1f139f4, before the one-array change, so the step should come to about 1000 s with both refits.
