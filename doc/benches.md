@@ -141,4 +141,4 @@ CI must end within 60 minutes on a two-core machine. The steps' times below are 
 | wiring | 21 s |
 | total | 1276 s (21 min 16 s) |
 
-At commit ebf7e07 the same command took 50 min 36 s and 56 min 18 s in two runs, with tests at 385 to 437 s, characterise-and-fit at 900 to 914 s and sign-off at 1641 to 1934 s. Sign-off came down with the warm start above, and characterise-and-fit because characterisation reads the kit's models written out and the fit takes the current and its gm points in one array. Most of characterise-and-fit is the two refits, each about 1.75 s of one core a set. With the lengths of 4, 8 and 10 um added to the grid, the fit holds 704 sets. One refit of them took 624 s on two cores at commit 1f139f4, before the one-array change, so the step should come to about 1000 s with both refits.
+At commit ebf7e07 the same command took 50 min 36 s and 56 min 18 s in two runs, with tests at 385 to 437 s, characterise-and-fit at 900 to 914 s and sign-off at 1641 to 1934 s. Sign-off came down with the warm start above, and characterise-and-fit because characterisation reads the kit's models written out and the fit takes the current and its gm points in one array. Most of characterise-and-fit is the two refits, each about 1.75 s of one core a set. With the lengths of 4, 8 and 10 um added to the grid, the fit holds 704 sets. On a copy of commit 1f139f4 with those lengths added to `LENGTHS_UM` in `amesize/devices/characterise.py`, pinned to two cores, characterisation took 47 s and one refit 624 s, before the one-array change. We estimate the step at about 1000 s with both refits from those figures and the one-array change's three quarters.
