@@ -17,7 +17,7 @@ Cload VOUT 0 {cload}
 set wr_singlescale
 set wr_vecnames
 
-* A 2 ns step limit holds the peak at 0 pF, which comes 100 to 300 ns into the rising ramp
+* A 2 ns step limit resolves the lowest output, which comes early in the rising ramp (reports/ldo_schematic.md)
 tran 1n 55u 0 2n
 let vout = v(vout)
 let iload = i(vload)

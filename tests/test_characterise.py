@@ -6,6 +6,7 @@ import re
 import numpy as np
 import pytest
 
+from amesize import cli
 from amesize.devices import characterise, ngspice
 from amesize.devices.characterise import CharacteriseError
 from amesize.sizing import estimate, record
@@ -141,8 +142,8 @@ CORNER = {"name": "ss_hot", "process": "ss", "vdd": 1.4, "temp": 100.0}
     (PFET, "0 0.2 0.4 0.6 0.8 1", "-0.05 -0.1 -0.2 -0.3 -0.45 -0.6 -0.9 -1.2 -1.5 -1.8", "dc VG 0 -1.8 -0.025"),
 ])
 def test_deck(model, body, drain, sweep):
-    lines = characterise.deck([".include /kit/models.spice"], CORNER, model, [(0.35, 0.84), (2, 3)]).splitlines()
-    assert lines[1] == ".include /kit/models.spice"
+    lines = characterise.deck([".include models.spice"], CORNER, model, [(0.35, 0.84), (2, 3)]).splitlines()
+    assert lines[1] == ".include models.spice"
     assert ".temp 100" in lines
     assert [line for line in lines if line.startswith("XM")] == [
         f"XM1 d1 g s b1 sky130_fd_pr__{model} w=0.84 l=0.35 nf=1",
@@ -300,5 +301,22 @@ def test_command_with_missing_kit(repo, cases, tmp_path, no_runs, capsys):
     assert characterise.run(args) == 1
     error = capsys.readouterr().err
     assert error.startswith("amesize characterise: ") and "kit 'nokit' is not installed" in error
+    assert no_runs == []
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
+def test_command_without_pdk_root(repo, cases, tmp_path, no_runs, monkeypatch, capsys, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    argv = [
+        "characterise", str(cases / "records" / "good.toml"), "--limits", str(repo / estimate.LIMITS),
+        "--out", str(tmp_path / "tables"), "--runs", str(tmp_path / "runs"),
+    ]
+    assert cli.main(argv) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("amesize characterise: ") and "PDK_ROOT is not set or is empty" in error
     assert no_runs == []
     assert list(tmp_path.iterdir()) == []

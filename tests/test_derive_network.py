@@ -94,23 +94,23 @@ def test_departures_read_both_senses():
     assert within({"loop_db": 0.09, "loop_deg": 0.99, "supply_db": 0.09, "supply_deg": 0.99})
 
 
-# hand calculations
+# closed forms
 def test_dc_loop_gain_is_the_product_of_the_stages(derived, cases):
     point = network.check_point(point_of(cases))
-    hand = (
+    closed_form = (
         network.divider_ratio(point) * point["gm1"] * point["r1"] * point["gm2"] * point["r2"]
         * point["gmp"] * network.output_resistance(point)
     )
     found = derived.evaluate(point, [1e-3])["loop_gain"][0]
     assert abs(found.imag) < 1e-3 * abs(found)
-    assert found.real == pytest.approx(hand, rel=1e-3)
+    assert found.real == pytest.approx(closed_form, rel=1e-3)
 
 
 def test_dissertation_dc_gain(derived, cases):
     # equation 3.6, with the divider counted in Rout
     point = network.check_point(point_of(cases))
-    hand = point["gm1"] * point["r1"] * point["gm2"] * point["r2"] * point["gmp"] * network.output_resistance(point)
-    assert derived.evaluate(point, [1e-3])["amplifier"][0].real == pytest.approx(hand, rel=1e-3)
+    closed_form = point["gm1"] * point["r1"] * point["gm2"] * point["r2"] * point["gmp"] * network.output_resistance(point)
+    assert derived.evaluate(point, [1e-3])["amplifier"][0].real == pytest.approx(closed_form, rel=1e-3)
 
 
 def plain_miller(point):
@@ -118,14 +118,14 @@ def plain_miller(point):
 
 
 def test_gate_pole_of_a_plain_miller_capacitor(derived, cases):
-    # Without Ca, Ccc and Gmf the gate pole is R2 (CgsP + Cm (1 + gmP Rout)). The hand point
-    # has no C1, C2 or CgdP, so Cm and CgsP are all there is at the gate.
+    # Without Ca, Ccc and Gmf the gate pole is R2 (CgsP + Cm (1 + gmP Rout)). C1, C2 and CgdP are
+    # taken out too, so Cm and CgsP are all there is at the gate.
     point = network.check_point(plain_miller(point_of(cases, "plain_miller")))
     rout = network.output_resistance(point)
-    hand = 1 / (point["r2"] * (point["cgsp"] + point["cm"] * (1 + point["gmp"] * rout)))
+    closed_form = 1 / (point["r2"] * (point["cgsp"] + point["cm"] * (1 + point["gmp"] * rout)))
     poles = network.by_size(derived.roots("amplifier_den", point))
     assert len(poles) == 2
-    assert -poles[0].real == pytest.approx(hand, rel=0.05)
+    assert -poles[0].real == pytest.approx(closed_form, rel=0.05)
     assert poles[0].imag == 0
 
 

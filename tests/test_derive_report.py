@@ -8,6 +8,7 @@ import sympy
 from amesize.derive import network, report
 from amesize.measure import MeasureError, loop
 from amesize.sizing import estimate, record
+from conftest import CASES
 
 
 @pytest.fixture(scope="module")
@@ -58,8 +59,8 @@ def test_load_class(current_ma, load):
     assert report.load_class(current_ma) == load
 
 
-# the dissertation's terms, by hand at the light-load case
-def test_dissertation_terms_by_hand(cases):
+# the dissertation's terms in closed form at the light-load case
+def test_dissertation_terms_in_closed_form(cases):
     point = light_point(cases)
     terms = report.dissertation_terms(point, "light")
     rout = 1 / (0.3e-6 + 0.1e-6 + 1 / 200e3)
@@ -207,7 +208,7 @@ def test_missing_points_file_fails(tmp_path):
 
 
 # a rebuilt report against the committed one
-COMMITTED = "Made by run A.\n| heavy | 92.1 deg at 8.36e+05 Hz |\n| b1 | 0.004009 |\n"
+COMMITTED = (CASES / "derive" / "committed_report.md").read_text()
 
 
 def test_same_report_holds():

@@ -1,5 +1,3 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 from scipy.optimize import brentq
@@ -8,8 +6,8 @@ from amesize.devices import characterise, ngspice
 from amesize.model import ekv, fit
 from amesize.sizing import estimate, record
 from amesize.sizing.record import RecordError
+from conftest import CASES, REPO
 
-REPO = Path(__file__).resolve().parents[1]
 LIMITS = REPO / "signoff" / "ldo.limits.toml"
 RECORD = REPO / "designs" / "ldo_10ma.toml"
 
@@ -29,28 +27,14 @@ def corners():
 def finger_op(runs, corner, model, l_um, w_um, vgs, vds, vsb=0.0):
     """ngspice operating point of one finger, in the device's own sense."""
     sign = characterise.polarity(model)
-    device = f"@m.xm1.msky130_fd_pr__{model}"
-    deck = f"""\
-* one finger of {model} at {corner['name']}
-.lib {estimate.kit_lib('sky130A')} {corner['process']}
-.temp {corner['temp']}
-VG g 0 {sign * vgs}
-VD d 0 {sign * vds}
-VB b 0 {-sign * vsb}
-XM1 d g 0 b sky130_fd_pr__{model} w={w_um} l={l_um} nf=1
-.control
-op
-let drain_a = {-sign}*i(VD)
-let gm_s = {device}[gm]
-let cgg_f = {device}[cgg]
-print drain_a gm_s cgg_f
-.endc
-.end
-"""
+    deck = (CASES / "devices" / "finger_op.spice").read_text().format(
+        model=model, corner=corner["name"], lib=estimate.kit_lib("sky130A"), process=corner["process"], temp=corner["temp"],
+        vg=sign * vgs, vd=sign * vds, vb=-sign * vsb, drain_sign=-sign, w_um=w_um, l_um=l_um,
+    )
     return ngspice.run(deck, ["drain_a", "gm_s", "cgg_f"], runs)
 
 
-# hand calculation at one point each
+# one point each, against the weak-inversion closed form and ngspice
 def test_weak_inversion_gm_over_id_is_one_over_n_ut(fits):
     device = fits.device("nfet_01v8_lvt", "tt", 1, 5, rejected_too=True)
     found = device.small_signal(device.params["vt0_v"] - 0.35, 0.6)
@@ -97,22 +81,10 @@ def test_seven_micron_fit_misses_one_micron_leakage(corners, tmp_path):
 
 # body bias: the input pair with its n-well at VIN
 def input_pair_source(runs, corner, vin, finger_a, vref=0.6, drain_v=0.5):
-    deck = f"""\
-* input pair finger with its body at VIN
-.lib {estimate.kit_lib('sky130A')} {corner['process']}
-.temp {corner['temp']}
-VIN vin 0 {vin}
-VREF g 0 {vref}
-VD d 0 {drain_v}
-IT vin s {finger_a}
-XM1 d g s vin sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1
-.control
-op
-let source_v = v(s)
-print source_v
-.endc
-.end
-"""
+    deck = (CASES / "devices" / "input_pair_finger.spice").read_text().format(
+        lib=estimate.kit_lib("sky130A"), process=corner["process"], temp=corner["temp"],
+        vin=vin, vref=vref, drain_v=drain_v, finger_a=finger_a,
+    )
     return ngspice.run(deck, ["source_v"], runs)["source_v"]
 
 

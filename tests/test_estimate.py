@@ -1,7 +1,6 @@
 import os
 import shutil
 import tomllib
-from pathlib import Path
 
 import pytest
 
@@ -9,40 +8,11 @@ from amesize.devices import ngspice
 from amesize.devices.ngspice import NgspiceError
 from amesize.sizing import estimate
 from amesize.sizing.record import RecordError, load
+from conftest import CASES
 
-DIVIDER = """\
-* divider
-V1 top 0 1
-R1 top mid 1k
-R2 mid 0 1k
-.control
-op
-let v_mid = v(mid)
-print v_mid
-.endc
-.end
-"""
-
+DIVIDER = (CASES / "estimate" / "divider.spice").read_text()
 # the drawn array, all its fingers in one device, held where it carries 10 mA
-ARRAY_DECK = """\
-* {fingers} fingers at {name}, gate held where it carries 10 mA
-.lib {lib} {process}
-.temp {temp}
-VIN vin 0 {vin}
-VD drain 0 {vd}
-XM1 drain gate vin vin sky130_fd_pr__pfet_01v8_lvt w={w} l={l} m={fingers}
-HSENSE sense 0 VD 1
-VTARGET target 0 0.01
-VSTART start 0 0.4
-EGATE gate start sense target 1e4
-.control
-op
-let array_gate_v = v(gate)
-let array_current_a = i(VD)
-print array_gate_v array_current_a
-.endc
-.end
-"""
+ARRAY_DECK = (CASES / "estimate" / "array_at_10ma.spice").read_text()
 
 
 @pytest.fixture
@@ -317,7 +287,7 @@ def test_runner_unknown_vector(tmp_path):
 
 
 def test_runner_kit_nokit(tmp_path):
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice"
+    lib = tmp_path / "nokit" / "libs.tech" / "combined" / "sky130.lib.spice"
     deck = DIVIDER.replace("V1 top 0 1", f".lib {lib} tt\nV1 top 0 1")
     with pytest.raises(NgspiceError, match="(?i)could not find library file"):
         ngspice.run(deck, ["v_mid"], tmp_path)

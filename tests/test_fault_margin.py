@@ -1,28 +1,22 @@
-import math
-
 import pytest
 
 from amesize.verify.fault_margin import FaultMarginError, least, no_load_margins, table
 
-LINES = """\
-loop tt cload=0 iload=0 vdd=1.4: pm_deg=60.5, ugf_hz=1e6, gain_margin_db=12, dc_gain_db=60
-loop tt cload=0 iload=0 vdd=1.8: pm_deg=58.25, ugf_hz=1e6, gain_margin_db=12, dc_gain_db=60
-loop tt cload=0 iload=0.01 vdd=1.4: pm_deg=20, ugf_hz=1e6, gain_margin_db=12, dc_gain_db=60
-loop ss_hot cload=5e-11 iload=0 vdd=1.4: pm_deg=44.9, ugf_hz=1e6, gain_margin_db=12, dc_gain_db=60
-row phase_margin_0ma, met on the schematic: 44.9 deg
-"""
+
+@pytest.fixture
+def output(cases):
+    return lambda name: (cases / "fault_margin" / name).read_text()
 
 
-def test_reads_the_no_load_runs_and_keeps_the_lower_vin():
-    margins = no_load_margins(LINES)
+def test_reads_the_no_load_runs_and_keeps_the_lower_vin(output):
+    margins = no_load_margins(output("sim_output.txt"))
     assert margins == {("tt", 0.0): 58.25, ("ss_hot", 5e-11): 44.9}
 
 
-def test_the_lower_vin_is_kept_in_either_order():
-    a = "loop tt cload=0 iload=0 vdd=1.4: pm_deg=50.0\n"
-    b = "loop tt cload=0 iload=0 vdd=1.8: pm_deg=49.0\n"
-    assert no_load_margins(a + b)[("tt", 0.0)] == 49.0
-    assert no_load_margins(b + a)[("tt", 0.0)] == 49.0
+def test_the_lower_vin_is_kept_in_either_order(output):
+    low, high = output("tt_vin_1p4.txt"), output("tt_vin_1p8.txt")
+    assert no_load_margins(low + high)[("tt", 0.0)] == 49.0
+    assert no_load_margins(high + low)[("tt", 0.0)] == 49.0
 
 
 def test_least_in_either_order():
@@ -36,17 +30,18 @@ def test_the_limit_is_crossed_just_under_45_degrees():
     assert rows[3].startswith("| tt |") and rows[3].endswith("| no |")
 
 
-@pytest.mark.parametrize("text", [
-    "loop tt cload=0 iload=0 vdd=1.4: the post of bench loop exited with 1\n",
-    "loop tt cload=0 iload=0 vdd=1.4: pm_deg=nan\n",
-    "loop tt cload=zero iload=0 vdd=1.4: pm_deg=50\n",
-    "loop tt iload=0 vdd=1.4: pm_deg=50\n",
-    "row phase_margin_0ma, met\n",
-    "",
+@pytest.mark.parametrize("name", [
+    "post_failed.txt", "nan.txt", "cload_not_a_number.txt", "no_cload.txt", "no_loop_run.txt", "empty.txt",
 ])
-def test_a_missing_or_garbled_run_fails(text):
+def test_a_missing_or_garbled_run_fails(output, name):
     with pytest.raises(FaultMarginError):
-        no_load_margins(text)
+        no_load_margins(output(name))
+
+
+def test_a_vin_missing_at_one_corner_fails(output):
+    # ss_hot ran at 1.4 V only, so its lower VIN end is not known
+    with pytest.raises(FaultMarginError, match="no loop run at 0 mA for ss_hot, 50 pF at VIN 1.8 V"):
+        no_load_margins(output("missing_vin.txt"))
 
 
 def test_runs_missing_on_one_side_fail():

@@ -1,6 +1,7 @@
 import copy
 import json
 import re
+import tomllib
 from types import SimpleNamespace
 
 import numpy as np
@@ -9,14 +10,14 @@ import pytest
 from amesize.devices import characterise
 from amesize.model import fit
 from amesize.model.fit import FitError
-from conftest import model_table
+from conftest import CASES, model_table
 
 NFET = "nfet_01v8_lvt"
 TT = {"name": "tt", "process": "tt", "vdd": 1.6, "temp": 27.0}
 SS_HOT = {"name": "ss_hot", "process": "ss", "vdd": 1.4, "temp": 100.0}
 
 # an nfet away from the fit's starting point, so the fit has to move
-TRUE = {"n": 1.35, "vt0_v": 0.42, "gamma": 0.4, "theta": 0.25, "lambda": 0.12, "sigma": 0.02, "zeta": 0.15, "transition": 0.5, "weak_offset": 1.0, "weak_drain": 1.2, "lambda_fall": 0.5, "moderate_offset": 0.8, "theta_square": 0.05}
+TRUE = tomllib.loads((CASES / "devices" / "ekv_nfet_fit.toml").read_text())
 COX_F_UM2, COV_F_UM = 8e-15, 2e-16
 L_UM = 1.0
 WIDTHS_UM = (1.0, 2.5)

@@ -1,7 +1,7 @@
 import json
 import re
+import tomllib
 from argparse import Namespace
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -12,15 +12,10 @@ from amesize.model import fit
 from amesize.model.fit import FitError
 from amesize.sizing import record
 from amesize.sizing.record import RecordError
-from conftest import model_table
+from conftest import CASES, model_table
 
-CASES = Path(__file__).resolve().parent / "cases"
 PFET = "pfet_01v8_lvt"
-PARAMS = {
-    "n": 1.4, "vt0_v": 0.45, "gamma": 0.45, "theta": 0.1, "lambda": 0.15, "sigma": 0.01, "zeta": 0.1,
-    "transition": 0.45, "weak_offset": 0.5, "weak_drain": 1.5, "lambda_fall": 0.3, "moderate_offset": 0.8,
-    "theta_square": 0.1, "cox_f_um2": 6e-15, "cov_f_um": 1e-16, "charge_scale": 1.0,
-}
+PARAMS = tomllib.loads((CASES / "devices" / "ekv_pfet_fit_all.toml").read_text())
 VGS = np.round(np.arange(37) * 0.05, 6)
 VDS = (0.1, 0.3, 0.6, 1.2)
 VSB = (0.0, 0.5, 1.0)

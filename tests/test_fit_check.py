@@ -1,5 +1,6 @@
 import copy
 import re
+import tomllib
 from types import SimpleNamespace
 
 import numpy as np
@@ -9,15 +10,11 @@ from amesize.devices import characterise
 from amesize.devices.characterise import CharacteriseError
 from amesize.model import fit
 from amesize.model.fit import FitError
-from conftest import model_table
+from conftest import CASES, model_table
 
 NFET = "nfet_01v8_lvt"
 TT = {"name": "tt", "process": "tt", "vdd": 1.6, "temp": 27.0}
-PARAMS = {
-    "n": 1.35, "vt0_v": 0.42, "gamma": 0.4, "theta": 0.25, "lambda": 0.12, "sigma": 0.02, "zeta": 0.15, "transition": 0.5,
-    "weak_offset": 1.0, "weak_drain": 1.2, "lambda_fall": 0.5, "moderate_offset": 0.8, "theta_square": 0.01,
-    "cox_f_um2": 8e-15, "cov_f_um": 2e-16, "charge_scale": 1.0,
-}
+PARAMS = tomllib.loads((CASES / "devices" / "ekv_nfet_replay.toml").read_text())
 SHAPES = [(1.0, 1.0), (1.0, 2.5)]
 VGS = np.round(np.arange(37) * 0.05, 6)
 VDS = (0.1, 0.3, 0.6, 1.2)

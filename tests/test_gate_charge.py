@@ -65,17 +65,41 @@ def test_the_larger_pull_wins_in_either_order(first, second):
     assert gc.figures(synthetic(first, second))["peak_pull_ua"] == pytest.approx(60, rel=1e-3)
 
 
-@pytest.mark.parametrize("spoil", ["nan", "short", "backwards"])
-def test_garbled_waveforms_fail(spoil):
+@pytest.mark.parametrize("spoil, message", [
+    ("nan", "i_pull is missing points or not finite"),
+    ("short", "vout is missing points or not finite"),
+    ("backwards", "does not rise"),
+    ("time nan", "time column is not finite"),
+    ("no column", "no column i_sink"),
+])
+def test_garbled_waveforms_fail(spoil, message):
     columns = synthetic()
     if spoil == "nan":
         columns["i_pull"][100] = math.nan
     elif spoil == "short":
         columns["vout"] = columns["vout"][:-1]
-    else:
+    elif spoil == "backwards":
         columns["time"][200] = columns["time"][199]
-    with pytest.raises(gc.GateError):
+    elif spoil == "time nan":
+        columns["time"][20000] = math.nan
+    else:
+        del columns["i_sink"]
+    with pytest.raises(gc.GateError, match=message):
         gc.figures(columns)
+
+
+@pytest.mark.parametrize("start_s, passes", [(tran.RISE_START_S - 1.5e-9, True), (tran.RISE_START_S - 0.5e-9, False)])
+def test_a_run_without_a_point_before_the_rise_fails(start_s, passes):
+    # the gate's and the output's voltages at the start are read at the last point before the rise, 1 ns
+    # before it on this grid
+    columns = synthetic()
+    keep = columns["time"] >= start_s
+    columns = {name: values[keep] for name, values in columns.items()}
+    if passes:
+        assert gc.figures(columns)["start"]["vout"] == pytest.approx(columns["vout"][0])
+    else:
+        with pytest.raises(gc.GateError, match="no point before the rising ramp"):
+            gc.figures(columns)
 
 
 def test_a_window_without_points_fails():
@@ -133,39 +157,40 @@ def test_greatest_rest_refuses_no_or_garbled_rows(rows):
         gc.greatest_rest(rows)
 
 
-def test_rest_deck_needs_the_enhancement(tmp_path):
-    (tmp_path / "ldo.spice").write_text(".subckt ldo VIN VSS VOUT VSENSE VREF IBIAS\nXM8 PG V1 VSS VSS "
-                                        "sky130_fd_pr__nfet_01v8_lvt w=5 l=4\n.ends\n")
-    (tmp_path / "ldo_pass.spice").write_text("")
+def test_rest_deck_needs_the_enhancement(cases):
     corner = {"name": "tt", "temp": 27}
     with pytest.raises(gc.GateError, match="XMXD"):
-        gc.rest_deck([], corner, 1.6, cells=tmp_path)
+        gc.rest_deck([], corner, 1.6, cells=cases / "gate_charge" / "no_enhancement")
 
 
-def mim_capacitance_f(repo, runs):
+def test_devices_take_their_kind_from_the_model(repo, cases):
+    kinds = dict(op_module.devices(repo / "cells"))
+    assert (kinds["M7"], kinds["M8"], kinds["MXD"], kinds["MXND"]) == ("pfet", "nfet", "pfet", "nfet")
+    with pytest.raises(op_module.OperatingPointError, match="XM8 is not a device of"):
+        op_module.devices(cases / "gate_charge" / "other_model")
+
+
+def mim_capacitance_f(repo, cases, runs):
     line = next(line for line in (repo / "cells" / "ldo.spice").read_text().splitlines() if line.startswith("XCM "))
     sizes = dict(word.split("=") for word in line.split()[4:])
-    deck = "\n".join([
-        "* Cm alone", f".lib {estimate.kit_lib('sky130A')} tt", f"X1 a 0 sky130_fd_pr__cap_mim_m3_1 w={sizes['w']} l={sizes['l']}",
-        "V1 a 0 dc 0 ac 1", ".control", "ac lin 1 1meg 1meg", "let c_f = imag(-i(v1)) / (2 * pi * 1e6)", "print c_f",
-        ".endc", ".end",
-    ]) + "\n"
+    deck = (cases / "gate_charge" / "cm_alone.spice").read_text().format(lib=estimate.kit_lib("sky130A"), **sizes)
     return ngspice.run(deck, ["c_f"], runs)["c_f"]
 
 
 @pytest.mark.slow
-def test_gate_charge_against_the_pass_array_and_cm(repo, tmp_path):
+def test_gate_charge_against_the_pass_array_and_cm(repo, cases, tmp_path):
     # tt, VIN 1.6 V, 0 pF: the charge the driver and the enhancement put on the gate over the rising
-    # step, against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT
+    # step, against the pass array's gate charge from an operating point at each end plus Cm times
+    # the change of VG - VOUT
     corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml", "tt")
     found = gc.measure(corner, 1.6, 0.0, tmp_path / "tran", cells=repo / "cells")
     start, loaded = found["start"], found["loaded"]
     passed = (gc.pass_charge_pc(corner, 1.6, loaded["vpg"], loaded["vout"], tmp_path / "op", repo / "cells")
               - gc.pass_charge_pc(corner, 1.6, start["vpg"], start["vout"], tmp_path / "op", repo / "cells"))
-    cm = mim_capacitance_f(repo, tmp_path / "cm")
-    hand = passed + cm * ((loaded["vpg"] - loaded["vout"]) - (start["vpg"] - start["vout"])) * 1e12
-    assert hand < 0
-    assert found["charge_rise_pc"] == pytest.approx(hand, rel=0.2)
+    cm = mim_capacitance_f(repo, cases, tmp_path / "cm")
+    from_operating_points = passed + cm * ((loaded["vpg"] - loaded["vout"]) - (start["vpg"] - start["vout"])) * 1e12
+    assert from_operating_points < 0
+    assert found["charge_rise_pc"] == pytest.approx(from_operating_points, rel=0.2)
 
 
 # the enhancement's own nodes; a line of cells/ldo.spice that touches one of them is the enhancement's
@@ -197,11 +222,11 @@ def ratio(line):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed miss: the first-order mirror ratios give 1.37 uA against 2.17 uA "
-                   "simulated at tt (written at the record of issue 18); MOC's drain at VOUT against its diode's 0.29 V "
+@pytest.mark.xfail(strict=True, reason="listed miss: miss:rest_current_mirror_ratios, the first-order mirror ratios "
+                   "give 1.37 uA against 2.17 uA simulated at tt; MOC's drain at VOUT against its diode's 0.29 V "
                    "carries about twice its W/L share")
-def test_rest_current_against_mirror_ratios_by_hand(repo):
-    # tt, VIN 1.6 V, no load, by hand from the netlist's W/L: IBIAS (1 uA in MB1) mirrored into the
+def test_rest_current_against_first_order_mirror_ratios(repo):
+    # tt, VIN 1.6 V, no load, first order in the netlist's W/L: IBIAS (1 uA in MB1) mirrored into the
     # pull side's bias MXB and, through MB2 and the PMOS diode MB3, into the push side's bias MXNB;
     # each sensor and MOC at its bias diode's gate voltage carries its W/L share of the diode's
     # current, and the switch M26 is off. Narrow devices and DIBL take the simulated sum away from this
@@ -212,7 +237,7 @@ def test_rest_current_against_mirror_ratios_by_hand(repo):
     ibias = 1.0
     pull_bias = ibias * r["MXB"] / r["MB1"]
     push_bias = ibias * r["MB2"] / r["MB1"] * r["MXNB"] / r["MB3"]
-    hand = (pull_bias * (1 + r["MX"] / r["MXD"])
-            + push_bias * (1 + (r["MXN"] + r["MOC"]) / r["MXND"]))
+    first_order = (pull_bias * (1 + r["MX"] / r["MXD"])
+                   + push_bias * (1 + (r["MXN"] + r["MOC"]) / r["MXND"]))
     point = operating_point(0.0, cells=repo / "cells")
-    assert gc.rest_current_ua(point) == pytest.approx(hand, rel=0.4)
+    assert gc.rest_current_ua(point) == pytest.approx(first_order, rel=0.4)

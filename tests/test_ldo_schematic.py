@@ -1,6 +1,5 @@
 import math
 import re
-from pathlib import Path
 
 import pytest
 
@@ -8,17 +7,13 @@ from amesize.devices import ngspice
 from amesize.measure import dc, loop, read_table
 from amesize.sizing import record
 from amesize.verify.operating_point import operating_point
+from conftest import CASES, REPO
 
-REPO = Path(__file__).resolve().parents[1]
-LIB = record.kit_root("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
-HEADER = f"""\
-.lib {LIB} tt
-.temp 27
-.options gminsteps=0
-.param vdd=1.6
-.include {REPO / 'cells' / 'ldo_pass.spice'}
-.include {REPO / 'cells' / 'ldo.spice'}
-"""
+
+def header():
+    """The schematic's cells at tt and VIN 1.6 V, for a bench deck."""
+    lib = record.kit_root("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+    return (CASES / "benches" / "schematic_header.spice").read_text().format(lib=lib, cells=REPO / "cells")
 
 
 def vin_sources():
@@ -36,7 +31,7 @@ def test_quiescent_current_is_the_sum_of_the_vin_branches(tmp_path):
     # the dc bench's quiescent current at no load, against an operating point's own branch currents
     title, *body = (REPO / "benches" / "dc.sp").read_text().splitlines()
     runs = tmp_path / "bench"
-    ngspice.run("\n".join([title, HEADER, *body]) + "\n", [], runs=runs)
+    ngspice.run("\n".join([title, header(), *body]) + "\n", [], runs=runs)
     (folder,) = runs.glob("run-*")
     columns = read_table(folder / dc.FILE_NAME, real=("iload", "vout", "ivin"))
     assert columns["iload"][0] == 0
@@ -67,21 +62,22 @@ def test_dc_loop_gain_is_the_product_of_the_stages(tmp_path):
     # tt, VIN 1.6 V, 10 mA: first stage gm2 into V1, second stage gm8 into the pass gate, the pass device
     # gmP into VOUT, and the divider's 0.5, against the loop bench's return ratio at its lowest frequency.
     # Each stage gives 17 dB or more, so the 2 dB tolerance catches a missing stage or a factor of 2 in
-    # any gm or gds. Left out by hand: the push path through D1, M5 and M7 (it adds the first stage's
-    # current once to the pull path's gm8 times V1's swing), the tail's finite resistance and MGA's load on D1.
+    # any gm or gds. The product is first order in the operating point and leaves out the push path through
+    # D1, M5 and M7 (it adds the first stage's current once to the pull path's gm8 times V1's swing), the
+    # tail's finite resistance and MGA's load on D1.
     point = operating_point(0.01, cells=REPO / "cells", small_signal=True)
     # MGV reaches V1 through the common-gate MGC, whose drain conductance is gds_mgc gds_mgv / gm_mgc
     cascode = point["gds_mgc"] * point["gds_mgv"] / point["gm_mgc"]
     first = point["gm_m2"] / (point["gds_m2"] + point["gds_m4"] + cascode)
     second = point["gm_m8"] / (point["gds_m7"] + point["gds_m8"] + point["gds_m25"])
     third = point["gm_pass_xm1"] / (point["gds_pass_xm1"] + point["gds_ms"] + divider_conductance_us())
-    hand_db = 20 * math.log10(first * second * third * 0.5)
+    product_db = 20 * math.log10(first * second * third * 0.5)
 
     title, *body = (REPO / "benches" / "loop.sp").read_text().splitlines()
-    header = HEADER.replace(".param vdd=1.6", ".param vdd=1.6 iload=0.01 cload=0")
+    text = header().replace(".param vdd=1.6", ".param vdd=1.6 iload=0.01 cload=0")
     runs = tmp_path / "bench"
-    ngspice.run("\n".join([title, header, *body]) + "\n", [], runs=runs)
+    ngspice.run("\n".join([title, text, *body]) + "\n", [], runs=runs)
     (folder,) = runs.glob("run-*")
     figures, _ = loop.measure(folder / loop.FILE_NAME)
-    assert figures["dc_gain_db"] == pytest.approx(hand_db, abs=2.0)
+    assert figures["dc_gain_db"] == pytest.approx(product_db, abs=2.0)
     assert min(20 * math.log10(stage) for stage in (first, second, third)) > 17

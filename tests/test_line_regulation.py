@@ -5,8 +5,10 @@ import pytest
 from amesize.devices import ngspice
 from amesize.sizing import estimate
 from amesize.verify import line_regulation as lr
+from conftest import CASES
 
-GOOD = {"vout_low_v": 1.2, "change_mv": 0.4, "spread_mv": 0.5, "points": 41, "least_iq_ua": 20.0}
+NAMES = ["vout_low_v", "change_mv", "spread_mv", "points", "least_iq_ua"]
+GOOD = ngspice.parse((CASES / "line_regulation" / "sweep_printout.txt").read_text(), NAMES)
 
 
 def test_mv_per_v_and_sign():
@@ -24,6 +26,16 @@ def test_mv_per_v_and_sign():
 def test_garbled_sweeps_fail(broken, message):
     with pytest.raises(lr.LineError, match=message):
         lr.figures(GOOD | broken)
+
+
+@pytest.mark.parametrize("least_iq_ua, passes", [(0.0, False), (0.001, True)])
+def test_just_past_a_false_operating_point(least_iq_ua, passes):
+    printed = GOOD | {"least_iq_ua": least_iq_ua}
+    if passes:
+        lr.figures(printed)
+    else:
+        with pytest.raises(lr.LineError, match="false operating point"):
+            lr.figures(printed)
 
 
 def test_missing_figure_fails():
@@ -66,13 +78,8 @@ def test_missing_netlist_fails(repo, tmp_path):
 
 
 def op_vout(repo, vin, load_a, runs):
-    deck = "\n".join([
-        "* ldo operating point", f".lib {estimate.kit_lib('sky130A')} tt", ".temp 27", lr.OPTIONS,
-        f".include {repo / 'cells' / 'ldo_pass.spice'}", f".include {repo / 'cells' / 'ldo.spice'}",
-        "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo", f"Vin VIN 0 dc {vin}", "Ibias VIN IBIAS dc 1u",
-        "Vref VREF 0 dc 0.6", "Vsense VSENSE VOUT dc 0", f"Iload VOUT 0 dc {load_a}",
-        ".control", "op", "let vout_mv = v(vout) * 1e3", "print vout_mv", ".endc", ".end",
-    ]) + "\n"
+    deck = (CASES / "line_regulation" / "operating_point.spice").read_text().format(
+        lib=estimate.kit_lib("sky130A"), options=lr.OPTIONS, cells=repo / "cells", vin=vin, load=load_a)
     return ngspice.run(deck, ["vout_mv"], runs)["vout_mv"]
 
 
@@ -83,6 +90,6 @@ def test_sweep_against_two_operating_points(repo, tmp_path):
     corner = estimate.corner_conditions(repo / "signoff" / "ldo.limits.toml", "tt")
     found = lr.measure(corner, 0.01, tmp_path / "sweep", cells=repo / "cells")
     low, high = (op_vout(repo, vin, 0.01, tmp_path / "op") for vin in (1.4, 1.8))
-    hand = (high - low) / 0.4
-    assert found["mv_per_v"] == pytest.approx(hand, rel=0.2)
+    from_operating_points = (high - low) / 0.4
+    assert found["mv_per_v"] == pytest.approx(from_operating_points, rel=0.2)
     assert abs(found["mv_per_v"]) > 0.05

@@ -41,7 +41,7 @@ def test_dc_deck_picking_a_wrong_point_fails(repo, simulate):
 
 
 # dc bench on a stand-in: 2 x VREF behind rout, with the output current mirrored into VIN
-def dc_by_hand(rout, mirror, vdd=1.6):
+def dc_closed_form(rout, mirror, vdd=1.6):
     # Rsense draws vout/120k from the output, Rq draws vdd/160k and the IBIAS source 1 uA from VIN
     loads = np.array(dc.LOADS_A)
     vout = (1.2 - rout * loads) / (1 + rout / 120e3)
@@ -54,9 +54,9 @@ def dc_by_hand(rout, mirror, vdd=1.6):
     "rout, mirror, first_is_highest",
     [(1.0, 1.001, True), (-1.0, 0.999, False)],
 )
-def test_dc_bench_by_hand(simulate, rout, mirror, first_is_highest):
+def test_dc_bench_against_the_closed_form(simulate, rout, mirror, first_is_highest):
     folder = simulate("dc", "dc_cell.spice", vdd=1.6, rout=rout, mirror=mirror)
-    vout, quiescent = dc_by_hand(rout, mirror)
+    vout, quiescent = dc_closed_form(rout, mirror)
 
     # falling output with a rising quiescent current, then the other way round
     assert (vout.argmax(), quiescent.argmax()) == ((0, 43) if first_is_highest else (43, 0))
@@ -81,7 +81,7 @@ def test_dc_bench_by_hand(simulate, rout, mirror, first_is_highest):
 
 
 # psrr bench on an RC divider
-def psrr_by_hand(freq, cload):
+def psrr_closed_form(freq, cload):
     # 10k from VIN over 100 ohm, 1 nF and the load capacitor
     s = 2j * np.pi * freq
     lower = 1 / (1 / 100 + s * (1e-9 + cload))
@@ -91,13 +91,13 @@ def psrr_by_hand(freq, cload):
 @pytest.mark.slow
 @pytest.mark.parametrize("cload", [0, 50e-12])
 @pytest.mark.parametrize("iload", [0, 0.01])
-def test_psrr_bench_by_hand(simulate, iload, cload):
+def test_psrr_bench_against_the_closed_form(simulate, iload, cload):
     folder = simulate("psrr", "psrr_cell.spice", vdd=1.6, iload=iload, cload=cload)
     figures, _ = psrr.measure(folder / "psrr.dat")
 
     # -40.09 dB below the 1.6 MHz pole, and 1.5 dB further down at 1 MHz
-    assert figures["psrr_10k_db"] == pytest.approx(psrr_by_hand(1e4, cload), abs=0.01)
-    assert figures["psrr_1m_db"] == pytest.approx(psrr_by_hand(1e6, cload), abs=0.01)
+    assert figures["psrr_10k_db"] == pytest.approx(psrr_closed_form(1e4, cload), abs=0.01)
+    assert figures["psrr_1m_db"] == pytest.approx(psrr_closed_form(1e6, cload), abs=0.01)
     assert figures["psrr_10k_db"] == pytest.approx(-40.09, abs=0.01)
 
     result = post(folder, "psrr")
@@ -106,15 +106,15 @@ def test_psrr_bench_by_hand(simulate, iload, cload):
 
 
 # loop bench on a two-stage stand-in, loaded on both sides of the probe
-def loop_by_hand(freq, cload):
-    """Return ratio of G2 in loop_cell.spice.
+def loop_closed_form(freq, cload, cfb=0.5e-12):
+    """Return ratio of G2 in loop_cell.spice, or in loop_two_poles.spice with cfb = 0.
 
     The probe joins VOUT (10k, 2 pF and the load capacitor) to VSENSE (20k into a 10k
-    leg with 0.5 pF), so G2 drives both sides in parallel and the 20k passes
+    leg with cfb across it), so G2 drives both sides in parallel and the 20k passes
     leg / (20k + leg) of the joined node on to G1. At DC: 100 x 1 mS x 7.5k / 3 = 250.
     """
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    leg = 10e3 / (1 + s * 10e3 * 0.5e-12)
+    leg = 10e3 / (1 + s * 10e3 * cfb)
     sensing = 20e3 + leg
     driving = 1 / (1 / 10e3 + s * (2e-12 + cload))
     joined = 1 / (1 / driving + 1 / sensing)
@@ -122,12 +122,16 @@ def loop_by_hand(freq, cload):
     return first_stage * 1e-3 * joined * leg / sensing
 
 
-def margins_by_hand(cload):
-    crossing = brentq(lambda freq: abs(loop_by_hand(freq, cload)) - 1, 1e3, 1e9)
-    pm = 180 + np.degrees(np.angle(loop_by_hand(crossing, cload)))
+def crossing_closed_form(cload, cfb=0.5e-12):
+    crossing = brentq(lambda freq: abs(loop_closed_form(freq, cload, cfb)) - 1, 1e3, 1e9)
+    return crossing, 180 + np.degrees(np.angle(loop_closed_form(crossing, cload, cfb)))
+
+
+def gain_margin_closed_form(cload):
     # the phase passes -180 deg where Im(T) turns positive above the crossing
-    turn = brentq(lambda freq: loop_by_hand(freq, cload).imag, crossing, 1e9)
-    return crossing, pm, -20 * np.log10(abs(loop_by_hand(turn, cload)))
+    crossing, _ = crossing_closed_form(cload)
+    turn = brentq(lambda freq: loop_closed_form(freq, cload).imag, crossing, 1e9)
+    return -20 * np.log10(abs(loop_closed_form(turn, cload)))
 
 
 def loop_columns(folder):
@@ -136,30 +140,46 @@ def loop_columns(folder):
 
 
 @pytest.mark.slow
-@pytest.mark.parametrize("cload, pm_by_hand", [(0, 65.94), (5e-12, 43.21)])
-def test_loop_bench_by_hand(simulate, cload, pm_by_hand):
+@pytest.mark.parametrize("cload, pm_closed_form", [(0, 65.94), (5e-12, 43.21)])
+def test_loop_bench_against_the_closed_form(simulate, cload, pm_closed_form):
     folder = simulate("loop", "loop_cell.spice", vdd=1.6, iload=1e-3, cload=cload)
     freq, columns = loop_columns(folder)
     assert freq.size == 901
     found = loop.return_ratio(columns["vsense_vinj"], columns["iprobe_vinj"], columns["vsense_iinj"], columns["iprobe_iinj"])
 
     # wrdata keeps 9 digits, and T is a difference of readings near 1, so compare down to |T| = 1e-3
-    by_hand = loop_by_hand(freq, cload)
-    assert np.allclose(found, by_hand, rtol=1e-5, atol=1e-8)
-    assert np.abs(by_hand[np.abs(found) > 1e-3] / found[np.abs(found) > 1e-3] - 1).max() < 1e-5
+    closed_form = loop_closed_form(freq, cload)
+    assert np.allclose(found, closed_form, rtol=1e-5, atol=1e-8)
+    assert np.abs(closed_form[np.abs(found) > 1e-3] / found[np.abs(found) > 1e-3] - 1).max() < 1e-5
 
-    crossing, pm, gain_margin = margins_by_hand(cload)
-    assert pm == pytest.approx(pm_by_hand, abs=0.01)
+    crossing, pm = crossing_closed_form(cload)
+    assert pm == pytest.approx(pm_closed_form, abs=0.01)
     figures, _ = loop.measure(folder / "loop.dat")
     assert figures["pm_deg"] == pytest.approx(pm, abs=0.01)
     assert figures["ugf_hz"] == pytest.approx(crossing, rel=1e-4)
-    assert figures["gain_margin_db"] == pytest.approx(gain_margin, abs=0.01)
+    assert figures["gain_margin_db"] == pytest.approx(gain_margin_closed_form(cload), abs=0.01)
     assert figures["dc_gain_db"] == pytest.approx(20 * np.log10(250), abs=0.01)
 
     result = post(folder, "loop")
     assert result.returncode == 0, result.stderr
     names = ["pm_deg", "ugf_hz", "gain_margin_db", "dc_gain_db"]
     assert ngspice.parse(result.stdout, names) == pytest.approx(figures, rel=1e-6)
+
+
+@pytest.mark.slow
+def test_loop_bench_with_two_poles_prints_no_gain_margin(simulate):
+    # the phase of two poles stays above -180 deg up to 1 GHz: the phase margin is printed and the
+    # gain margin left out with a note, and the post command ends well
+    folder = simulate("loop", "loop_two_poles.spice", vdd=1.6, iload=1e-3, cload=0)
+    crossing, pm = crossing_closed_form(0, cfb=0)
+    result = post(folder, "loop")
+    assert result.returncode == 0, result.stderr
+    printed = ngspice.parse(result.stdout, ["pm_deg", "ugf_hz", "dc_gain_db"])
+    assert printed["pm_deg"] == pytest.approx(pm, abs=0.01)
+    assert printed["ugf_hz"] == pytest.approx(crossing, rel=1e-4)
+    assert printed["dc_gain_db"] == pytest.approx(20 * np.log10(250), abs=0.01)
+    assert "gain_margin_db" not in result.stdout + result.stderr
+    assert "no gain margin: the phase stays above -180 deg up to 1e+09 Hz" in result.stdout
 
 
 @pytest.mark.slow
@@ -176,7 +196,7 @@ def test_swapped_runs_are_caught(simulate):
     folder = simulate("loop", "loop_cell.spice", vdd=1.6, iload=1e-3, cload=5e-12)
     freq, columns = loop_columns(folder)
     swapped = loop.return_ratio(columns["vsense_iinj"], columns["iprobe_iinj"], columns["vsense_vinj"], columns["iprobe_vinj"])
-    assert np.max(np.abs(swapped / loop_by_hand(freq, 5e-12) - 1)) > 0.5
+    assert np.max(np.abs(swapped / loop_closed_form(freq, 5e-12) - 1)) > 0.5
     with pytest.raises(MeasureError, match="not negative"):
         loop.margins(freq, swapped)
 
@@ -188,10 +208,10 @@ def test_swapped_injection_is_caught(repo, simulate):
     folder = simulate("loop", "loop_cell.spice", deck=deck.replace("Iprobe 0 VSENSE ", "Iprobe 0 VOUT "), vdd=1.6, iload=1e-3, cload=5e-12)
     freq, columns = loop_columns(folder)
     found = loop.return_ratio(columns["vsense_vinj"], columns["iprobe_vinj"], columns["vsense_iinj"], columns["iprobe_iinj"])
-    assert np.max(np.abs(found / loop_by_hand(freq, 5e-12) - 1)) > 0.5
+    assert np.max(np.abs(found / loop_closed_form(freq, 5e-12) - 1)) > 0.5
 
-    # T reads 2e-3 at DC and rises through 1 near 3.4 MHz, against 250 and 2.87 MHz by hand
-    crossing, _, _ = margins_by_hand(5e-12)
+    # T reads 2e-3 at DC and rises through 1 near 3.4 MHz, against 250 and 2.87 MHz in closed form
+    crossing, _ = crossing_closed_form(5e-12)
     figures, _ = loop.measure(folder / "loop.dat")
     assert figures["dc_gain_db"] < 0
     assert figures["ugf_hz"] > 1.1 * crossing

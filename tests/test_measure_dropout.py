@@ -32,7 +32,7 @@ def test_deck_load_and_sweep(repo):
 
 # band edge
 @pytest.mark.parametrize("ascending", [False, True])
-def test_resistive_dropout_by_hand(ascending):
+def test_resistive_dropout_in_closed_form(ascending):
     # 1.3385 V less 1.188 V, midway between the points at 1.339 V and 1.338 V
     order = slice(None, None, -1) if ascending else slice(None)
     figures = dropout.figures(VIN[order], resistive(VIN)[order], LOAD)
@@ -180,7 +180,7 @@ def test_command_prints_the_figures(tmp_path):
 # deck on a stand-in: 2 x VREF, or VIN less 15.05 ohm x 10 mA
 @pytest.mark.slow
 @pytest.mark.parametrize("vdd", [1.4, 1.8])
-def test_dropout_bench_by_hand(simulate, vdd):
+def test_dropout_bench_against_the_closed_form(simulate, vdd):
     folder = simulate("dropout", "dropout_cell.spice", vdd=vdd, rpass=15.05)
     figures, _ = dropout.measure(folder / "dropout.dat")
     assert figures == pytest.approx({"dropout_mv": 150.5, "vout_ref_v": 1.2, "vin_dropout_v": 1.3385}, abs=1e-6)

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -6,6 +7,7 @@ import sympy as sp
 from scipy.optimize import brentq
 
 from amesize.measure import MeasureError, loop
+from conftest import post
 
 # 100 points a decade from 1 Hz to 1 GHz, as the bench sweeps
 GRID = np.logspace(0, 9, 901)
@@ -23,7 +25,7 @@ def bode(magnitude_db, phase_deg, freq=GRID):
     """T from breakpoints (log10 f, value) of dB and degrees, each linear in log f between them.
 
     With every breakpoint on a grid point, linear interpolation between samples is exact,
-    so crossings and margins can be worked by hand.
+    so crossings and margins follow in closed form.
     """
     log_freq = np.log10(freq)
     gain_db = np.interp(log_freq, *zip(*magnitude_db))
@@ -72,12 +74,12 @@ def test_tian_formula_is_the_return_ratio_of_a_unilateral_loop():
     # -gm*vt/(ya+yb), and T = -v(VSENSE)/vt.
     ya, yb, gm, test = sp.symbols("ya yb gm vt")
     joined = sp.solve(sp.Eq(-gm * test, (ya + yb) * sp.Symbol("v")), sp.Symbol("v"))[0]
-    by_hand = sp.simplify(-joined / test)
-    assert by_hand == gm / (ya + yb)
+    bode_ratio = sp.simplify(-joined / test)
+    assert bode_ratio == gm / (ya + yb)
 
     (y11, y12, y21, y22), voltage_run, current_run = probe_runs()
     found = loop.return_ratio(*voltage_run, *current_run).subs({y11: ya, y12: gm, y21: 0, y22: yb})
-    assert sp.simplify(found - by_hand) == 0
+    assert sp.simplify(found - bode_ratio) == 0
 
 
 def test_swapped_runs_or_injection_point_are_wrong():
@@ -89,7 +91,7 @@ def test_swapped_runs_or_injection_point_are_wrong():
     assert sp.simplify(loop.return_ratio(*voltage_run, *current_run) - right) != 0
 
 
-# two poles, worked by hand
+# two poles, in closed form
 def test_two_pole_loop():
     # Second pole at the crossing, first pole three decades below: the phase there is
     # -atan(1000) - 45 deg, so PM = 135 - 89.9427 = 45.0573 deg.
@@ -103,14 +105,12 @@ def test_two_pole_loop():
     assert len(result.crossings) == 1
 
 
-def test_two_pole_gain_margin_above_the_crossing():
-    # two poles never reach -180 deg, so the margin is the least one above the last crossing
-    loop_gain = poles(GRID, math.sqrt(2e6), 1e3, 1e6)
-    result = loop.margins(GRID, loop_gain)
+def test_two_poles_have_no_gain_margin():
+    # two poles never reach -180 deg, so there is no gain margin, while the phase margin stands
+    result = loop.margins(GRID, poles(GRID, math.sqrt(2e6), 1e3, 1e6))
     assert not result.phase_reaches_180
-    above = np.abs(loop_gain[GRID > result.ugf_hz])
-    assert result.gain_margin_db == pytest.approx(-20 * math.log10(above.max()))
-    assert result.gain_margin_db > 0
+    assert result.gain_margin_db is None
+    assert result.pm_deg == pytest.approx(135 - math.degrees(math.atan(1000)), abs=0.01)
 
 
 # three poles: unstable
@@ -260,8 +260,7 @@ def test_just_past_minus_180_degrees(lowest_deg, reaches):
         # -180 deg just below log10 f = 6, where |T| is -39 dB
         assert result.gain_margin_db == pytest.approx(39, abs=1e-9)
     else:
-        # the first point above the crossing, log10 f = 2.57, is 0.12 dB below 0 dB
-        assert result.gain_margin_db == pytest.approx(0.12, abs=1e-9)
+        assert result.gain_margin_db is None
 
 
 @pytest.mark.parametrize("start_deg, passes", [(-89.9, True), (-90.1, False), (89.9, True), (90.1, False)])
@@ -353,12 +352,67 @@ def test_command_prints_figures(run_folder, monkeypatch, capsys):
     assert float(printed["dc_gain_db"]) == pytest.approx(60, abs=1e-4)
 
 
-def test_command_notes_a_gain_margin_above_the_crossing(tmp_path, capsys):
-    write_table(tmp_path / "loop.dat", ("frequency", GRID), probe_columns(poles(GRID, math.sqrt(2e6), 1e3, 1e6)))
-    assert loop.main([str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    assert "gain_margin_db = " in out
-    assert "stays above -180 deg" in out
+# sign-off takes every line that starts with a name and '=' as a figure, from stdout and stderr alike
+FIGURE_LINE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+
+def read_as_signoff(done):
+    lines = (done.stdout + done.stderr).splitlines()
+    return {found[1]: float(found[2]) for found in map(FIGURE_LINE.match, lines) if found}
+
+
+def two_poles(freq):
+    return poles(freq, math.sqrt(2e6), 1e3, 1e6)
+
+
+@pytest.mark.parametrize("case", ["loop_two_poles", "loop_from_10_hz"])
+def test_two_poles_leave_the_gain_margin_out(cases, case):
+    # the phase of two poles never reaches -180 deg, while the phase margin at the crossing stands
+    done = post(cases / "sweeps" / case, "loop")
+    assert done.returncode == 0, done.stderr
+    printed = read_as_signoff(done)
+    assert "gain_margin_db" not in printed
+    assert "no gain margin: the phase stays above -180 deg up to 1e+07 Hz" in done.stdout
+
+    crossing = brentq(lambda freq: abs(two_poles(freq)) - 1, 1e5, 1e7)
+    assert printed["ugf_hz"] == pytest.approx(crossing, rel=1e-4)
+    lag = math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert printed["pm_deg"] == pytest.approx(180 - lag, abs=0.01)
+    if case == "loop_two_poles":
+        assert set(printed) == {"pm_deg", "ugf_hz", "dc_gain_db"}
+        assert printed["dc_gain_db"] == pytest.approx(20 * math.log10(abs(two_poles(1.0))), abs=1e-4)
+    else:
+        assert set(printed) == {"pm_deg", "ugf_hz"}
+        assert "no DC gain: the sweep from 10 Hz to 1e+07 Hz does not reach 1 Hz" in done.stdout
+
+
+def test_a_crossing_in_the_last_step_leaves_the_gain_margin_out(cases):
+    # One pole at 1 kHz that crosses 1 at 10^5.99 Hz, between the last two points. The command once
+    # printed the 0.2 dB of the last point as the gain margin.
+    done = post(cases / "sweeps" / "loop_last_step", "loop")
+    assert done.returncode == 0, done.stderr
+    printed = read_as_signoff(done)
+    assert set(printed) == {"pm_deg", "ugf_hz", "dc_gain_db"}
+    assert printed["ugf_hz"] == pytest.approx(10**5.99, rel=1e-4)
+    assert printed["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(10**5.99 / 1e3)), abs=1e-3)
+    assert "no gain margin" in done.stdout
+
+
+def test_a_crossing_on_the_last_point_leaves_no_gain_margin():
+    # |T| falls from 40 dB to exactly 1 at 1 GHz, where the phase is -90 deg: no point lies above
+    # the crossing, and the gain margin once read 0 dB there
+    loop_gain = bode([(0, 40), (9, 0)], [(0, -5), (9, -90)])
+    loop_gain[-1] = -1j
+    result = loop.margins(GRID, loop_gain)
+    assert result.crossings == [(1e9, pytest.approx(90))]
+    assert result.gain_margin_db is None
+
+
+def test_the_dc_gain_needs_a_sweep_from_1_hz():
+    freq = np.logspace(0.01, 9, 900)
+    result = loop.margins(freq, poles(freq, 1e4, 1e3, 1e8))
+    assert result.dc_gain_db is None
+    assert loop.margins(GRID, poles(GRID, 1e4, 1e3, 1e8)).dc_gain_db == pytest.approx(80, abs=1e-5)
 
 
 def test_command_fails_without_a_crossing(tmp_path, capsys):

@@ -71,6 +71,14 @@ def test_just_past_points_a_decade(per_decade, passes):
             psrr.figures(*args)
 
 
+def test_a_gap_across_10_khz_fails(cases, capsys):
+    # 70 points a decade on average, but none from 3 kHz to 30 kHz, so 10 kHz would be read across the gap
+    with pytest.raises(MeasureError, match="steps from 2951 Hz to 3.02e\\+04 Hz, wider than 1/50 decade"):
+        psrr.measure(cases / "sweeps" / "psrr_gap" / "psrr.dat")
+    assert psrr.main([str(cases / "sweeps" / "psrr_gap")]) == 1
+    assert capsys.readouterr().out == ""
+
+
 def test_zero_supply_fails():
     vin = np.ones(GRID.size)
     vin[10] = 0

@@ -310,7 +310,7 @@ def second_order_drop(time):
     return SLEW * (resistance * time + inductance + ringing.real)
 
 
-def test_second_order_by_hand():
+def test_second_order_in_closed_form():
     # poles at 5.46 MHz with damping 0.351
     natural = math.sqrt((R + RP) / (L * C * RP))
     damping = (1 / (C * RP) + R / L) / (2 * natural)
@@ -374,7 +374,7 @@ def rc_settling_us(ohms):
 
 @pytest.mark.slow
 @pytest.mark.parametrize("rrise, rfall", [(10, 5), (5, 10)])
-def test_rc_bench_by_hand(simulate, rrise, rfall):
+def test_rc_bench_against_the_closed_form(simulate, rrise, rfall):
     folder = simulate("tran", "tran_handover.spice", vdd=1.6, cload="10n", rrise=rrise, rfall=rfall)
     step = tran.load_step(**read_table(folder / "tran.dat", real=("time", "vout", "iload")))
 
@@ -384,7 +384,7 @@ def test_rc_bench_by_hand(simulate, rrise, rfall):
     assert step.full_load_v == pytest.approx(1.2 - rrise * tran.LOAD_A, abs=1e-7)
     assert step.end_v == pytest.approx(1.2 - rrise * tran.LOAD_A + rfall * tran.LOAD_A, abs=1e-7)
 
-    # the last point outside the band lies less than one step before the hand figure
+    # the last point outside the band lies less than one step before the closed-form figure
     for found, ohms in ((step.settle_rise_us, rrise), (step.settle_fall_us, rfall)):
         assert rc_settling_us(ohms) - STEP_S * 1e6 - 1e-4 < found <= rc_settling_us(ohms) + 1e-4
 

@@ -1,8 +1,10 @@
 import math
+import tomllib
 
 import pytest
 
 from amesize.verify import mismatch_groups as mg
+from conftest import CASES
 
 
 def test_every_instance_is_in_one_group(repo):
@@ -32,8 +34,8 @@ def test_missing_netlist_fails(tmp_path):
         mg.instances(tmp_path)
 
 
-def test_quieted_replaces_mult():
-    text = "XM1 D G S B sky130_fd_pr__pfet_01v8_lvt w=10 l=2 mult=8 m=8\nXM2 D G S B sky130_fd_pr__pfet_01v8_lvt w=1 l=1 mult=1 m=1\n"
+def test_quieted_replaces_mult(cases):
+    text = (cases / "mismatch_groups" / "two_devices.spice").read_text()
     lines = mg.quieted(text, {"M1"}).splitlines()
     assert lines[0] == f"XM1 D G S B sky130_fd_pr__pfet_01v8_lvt w=10 l=2 m=8 mult={mg.QUIET_MULT}"
     assert lines[1] == text.splitlines()[1]
@@ -47,9 +49,9 @@ def test_sigma():
 
 
 def synthetic():
-    nominal = 1.2
-    a = [0.001, -0.002, 0.0005, 0.0015]
-    b = [-0.0005, 0.001, 0.002, -0.001]
+    """Two groups' outputs, and every group's as their deviations added copy by copy."""
+    data = tomllib.loads((CASES / "mismatch_groups" / "deviations.toml").read_text())
+    nominal, a, b = data["nominal"], data["a"], data["b"]
     by_group = {"a": [nominal + x for x in a], "b": [nominal + x for x in b]}
     every = [nominal + x + y for x, y in zip(a, b)]
     return nominal, by_group, every
@@ -77,10 +79,25 @@ def test_a_group_left_out_shows(dropped):
     assert not mg.analyse(nominal, by_group, every)["gap_ok"]
 
 
+@pytest.mark.parametrize("first_larger", [True, False])
+def test_the_worst_gap_in_either_order(first_larger):
+    # copies 0 and 2 of every group's outputs are off by 0.3 and 0.1 mV, in either order
+    nominal, by_group, every = synthetic()
+    every[0] += 0.3e-3 if first_larger else 0.1e-3
+    every[2] += 0.1e-3 if first_larger else 0.3e-3
+    assert mg.analyse(nominal, by_group, every)["worst_gap"] == pytest.approx(0.3e-3, rel=1e-9)
+
+
 def test_garbled_outputs_fail():
     nominal, by_group, every = synthetic()
     with pytest.raises(mg.MismatchError, match="not finite"):
         mg.analyse(nominal, by_group, every[:-1] + [math.nan])
+    with pytest.raises(mg.MismatchError, match="not finite"):
+        mg.analyse(math.nan, by_group, every)
+    with pytest.raises(mg.MismatchError, match="no group's outputs"):
+        mg.analyse(nominal, {}, every)
+    with pytest.raises(mg.MismatchError, match="no group's outputs spread"):
+        mg.analyse(nominal, {"a": [nominal] * len(every)}, every)
     with pytest.raises(mg.MismatchError, match="numbers of samples"):
         mg.analyse(nominal, {"a": by_group["a"][:-1]}, every)
     with pytest.raises(mg.MismatchError, match="do not spread"):
@@ -95,9 +112,9 @@ def test_input_pair_against_the_kit_threshold_spread(repo, tmp_path):
     text = (repo / "cells" / "ldo.spice").read_text()
     sizes = dict(word.split("=") for word in next(line for line in text.splitlines() if line.startswith("XM1 ")).split()[6:])
     area = float(sizes["w"]) * float(sizes["l"]) * float(sizes["mult"])
-    hand = 2 * math.sqrt(2) * 10.89e-3 / math.sqrt(area)
+    closed_form = 2 * math.sqrt(2) * 10.89e-3 / math.sqrt(area)
     values = mg.outputs(repo / "cells", "input pair", tmp_path, samples=40)
-    assert mg.sigma(values) == pytest.approx(hand, rel=0.25)
+    assert mg.sigma(values) == pytest.approx(closed_form, rel=0.25)
 
 
 @pytest.mark.slow

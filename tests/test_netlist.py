@@ -3,6 +3,7 @@ import re
 
 import pytest
 
+from amesize import cli
 from amesize.netlist import write
 from amesize.sizing.record import load, number
 
@@ -137,4 +138,19 @@ def test_floating_node_writes_nothing(cases, tmp_path, capsys):
     out = tmp_path / "cells"
     assert run_stage([str(record), "--out", str(out)]) == 1
     assert "net GATX is floating" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
+def test_without_pdk_root_writes_nothing(repo, tmp_path, monkeypatch, capsys, value):
+    # The netlist reads no model from the kit, but loading the record checks that its kit is installed.
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    monkeypatch.chdir(repo)
+    out = tmp_path / "cells"
+    assert cli.main(["netlist", SMALL_LDO, "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("amesize netlist: ") and "PDK_ROOT is not set or is empty" in error
     assert not out.exists()

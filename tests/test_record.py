@@ -172,7 +172,16 @@ def test_regulator_without_devices(cases, tmp_path):
 def test_two_pass_devices(cases, tmp_path):
     text = (cases / "records" / "small_ldo.toml").read_text()
     path = tmp_path / "record.toml"
-    path.write_text(text + '\n[[device]]\nname = "pass2"\nrole = "second pass device"\nmodel = "ldo_pass"\n'
-                    'pins = ["VIN", "VOUT", "GATE"]\nset_by = "tool"\n')
+    path.write_text(text + "\n" + (cases / "records" / "second_pass_device.toml").read_text())
     with pytest.raises(RecordError, match=r"exactly one ldo_pass device, not 2"):
         load(path)
+
+
+@pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
+def test_pdk_root_required(cases, monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(RecordError, match=r"PDK_ROOT is not set or is empty, so kit 'sky130A' cannot be found"):
+        load(records(cases, "good.toml"))

@@ -1,4 +1,5 @@
 import math
+import tomllib
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ from amesize.devices import ngspice
 from amesize.measure import tran
 from amesize.sizing import estimate
 from amesize.verify import step_estimate as se
+from conftest import CASES
 
 VALUES = {"enhancement_ua": 20.0, "turn_on_mv": 40.0, "no_load_ua": 25.0, "cm_pf": 8.0}
 
@@ -48,9 +50,36 @@ def test_within_just_past(under, over, load, ok):
 
 
 def test_a_run_that_does_not_settle_is_not_within():
-    assert not se.within({"undershoot_mv": math.inf, "overshoot_mv": math.inf, "settled": False}, VALUES)
-    with pytest.raises(se.EstimateError):
+    assert not se.within({"settled": False, "outcome": "does not settle"}, VALUES)
+    with pytest.raises(se.EstimateError, match="undershoot_mv is missing or not finite"):
         se.within({"undershoot_mv": math.nan, "overshoot_mv": 1.0, "settled": True}, VALUES)
+    with pytest.raises(se.EstimateError, match="overshoot_mv is missing or not finite"):
+        se.within({"undershoot_mv": 1.0, "settled": True}, VALUES)
+
+
+OUTPUTS = tomllib.loads((CASES / "step_estimate" / "outputs.toml").read_text())
+
+
+@pytest.mark.parametrize("case", OUTPUTS)
+def test_outcome_of_a_run(case):
+    ohm, ripple_mv, expected = (OUTPUTS[case][key] for key in ("ohm", "ripple_mv", "outcome"))
+    time = np.arange(round(tran.RUN_END_S / tran.MAX_STEP_S) + 1) * tran.MAX_STEP_S
+    iload = tran.schedule(time)
+    vout = 1.2 - ohm * iload + ripple_mv * 0.5e-3 * np.sin(2 * np.pi * time / 200e-9)
+    found = se.outcome({"time": time, "vout": vout, "iload": iload})
+    if expected == "settled":
+        assert found == {"undershoot_mv": pytest.approx(ohm * 10), "overshoot_mv": pytest.approx(ohm * 10), "settled": True}
+    else:
+        # a run without deviations carries none, so no number can stand in for them
+        assert found == {"settled": False, "outcome": expected}
+
+
+def test_report_says_why_a_run_has_no_deviations():
+    results = [(("ff_hot", 1.4, VALUES), {"settled": False, "outcome": "runs away"}),
+               (("ss_cold", 1.8, VALUES), {"settled": False, "outcome": "does not settle"})]
+    lines = se.report(results, "a run", "no commit").splitlines()
+    assert lines[-2].endswith("| runs away | runs away | no |")
+    assert lines[-1].endswith("| does not settle | does not settle | no |")
 
 
 def test_grid_is_every_combination():
@@ -59,14 +88,9 @@ def test_grid_is_every_combination():
 
 def pass_table(repo, corner, vdd, runs):
     """id and gate-terminal charge of the pass array over VG at a few VOUT, one ngspice run."""
-    deck = "\n".join([
-        "* pass array over VG and VOUT", *estimate.model_lines("sky130A", corner), f".temp {corner['temp']:g}",
-        f".include {repo / 'cells' / 'ldo_pass.spice'}", "Xp VIN VOUT G ldo_pass", f"Vin VIN 0 {vdd}",
-        "Vg G 0 0", "Vo VOUT 0 1.2", ".control", "set wr_singlescale", "set wr_vecnames",
-        "save all @m.xp.xm1.msky130_fd_pr__pfet_01v8_lvt[qg]", "dc vg 0 1.4 0.002 vo 0.2 1.2 0.025",
-        "let id_a = i(vo)", "let q_c = -@m.xp.xm1.msky130_fd_pr__pfet_01v8_lvt[qg]",
-        "wrdata table.dat id_a q_c", ".endc", ".end",
-    ]) + "\n"
+    deck = (CASES / "step_estimate" / "pass_table.spice").read_text().format(
+        models="\n".join(estimate.model_lines("sky130A", corner)), temp=f"{corner['temp']:g}",
+        cells=repo / "cells", vdd=vdd)
     folder, _ = ngspice.execute(deck, runs)
     data = np.loadtxt(folder / "table.dat", skiprows=1)
     vg_points = round(1.4 / 0.002) + 1
@@ -100,5 +124,5 @@ def test_undershoot_with_no_driver_against_charge_conservation(repo, tmp_path):
     loaded = [gate_node_charge(row, tran.LOAD_A + values["no_load_ua"] * 1e-6) for row in range(len(vouts))]
     order = np.argsort(loaded)
     low = float(np.interp(start, np.asarray(loaded)[order], vouts[order]))
-    hand_mv = (before - low) * 1e3
-    assert simulated_mv == pytest.approx(hand_mv, rel=0.15)
+    conserved_mv = (before - low) * 1e3
+    assert simulated_mv == pytest.approx(conserved_mv, rel=0.15)

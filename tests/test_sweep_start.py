@@ -226,3 +226,9 @@ def test_bench_without_a_current_figure_reports_none():
     assert sweep_start.largest(routes, "warm", "fresh", 1.0) == pytest.approx(4e-6)
     assert sweep_start.largest(routes, "warm", "fresh", 1e-6) is None
     assert sweep_start.shown(None, 1e9) == "no such figure"
+
+
+@pytest.mark.parametrize("name", ["figures_nan.json", "figures_text.json"])
+def test_figure_that_is_not_a_finite_number_fails(cases, name):
+    with pytest.raises(SweepStartError, match="vout_min_v is not a finite number"):
+        sweep_start.read_figures(cases / "sweep_start" / name)

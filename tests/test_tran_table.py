@@ -3,12 +3,9 @@ import sys
 
 import pytest
 
-POST = """lowest output at 5.0950 us, highest at 31.0450 us
-undershoot_mv = 296.8639
-overshoot_mv = 132.2249
-settle_rise_us = 8.35
-settle_fall_us = 7.55
-"""
+from conftest import CASES
+
+POST = (CASES / "tran_table" / "post_log.txt").read_text()
 
 
 def point(runs, name, text):

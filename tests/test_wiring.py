@@ -22,9 +22,9 @@ def run_stage(argv):
     return wiring.run(parser.parse_args(argv))
 
 
-@pytest.mark.parametrize("name", ["hand.spice", "hand_swapped.spice", "dummy.spice"])
-def test_hand_network(cases, name):
-    reading = wiring.read(netlist(cases, name), "hand")
+@pytest.mark.parametrize("name", ["two_fingers.spice", "two_fingers_swapped.spice", "dummy.spice"])
+def test_two_fingers_in_closed_form(cases, name):
+    reading = wiring.read(netlist(cases, name), "two_fingers")
     # each finger draws I/2: R1 carries I, R2..R5 carry I/2 each, and the figure is the mean drop over I
     assert reading.devices == 2
     assert reading.vin_ohm == pytest.approx(R1 + (R2 + R3) / 4, rel=1e-9)
@@ -32,7 +32,7 @@ def test_hand_network(cases, name):
 
 
 def test_run_within_budget(cases):
-    assert run_stage([str(netlist(cases, "hand.spice")), "--cell", "hand"]) == 0
+    assert run_stage([str(netlist(cases, "two_fingers.spice")), "--cell", "two_fingers"]) == 0
 
 
 def test_budget():
@@ -41,15 +41,17 @@ def test_budget():
 
 
 @pytest.mark.parametrize("name, cell, message", [
-    ("does_not_exist.spice", "hand", r"no such netlist"),
-    ("hand.spice", "nosuch", r"no subcircuit 'nosuch'"),
-    ("garbled_value.spice", "hand", r":5: '1x2' is not a number"),
-    ("unexpected_element.spice", "hand", r"unexpected element 'L1'"),
-    ("capacitance_only.spice", "hand", r"no wiring resistors"),
-    ("no_vout.spice", "hand", r"no port VOUT"),
-    ("floating_source.spice", "hand", r"end s2 is joined to neither VIN nor VOUT"),
-    ("zero_ohm.spice", "hand", r"zero-ohm resistor between n1 and s2"),
-    ("negative.spice", "hand", r"resistance -0.6"),
+    ("does_not_exist.spice", "two_fingers", r"no such netlist"),
+    ("two_fingers.spice", "nosuch", r"no subcircuit 'nosuch'"),
+    ("garbled_value.spice", "two_fingers", r":5: '1x2' is not a number"),
+    ("unexpected_element.spice", "two_fingers", r"unexpected element 'L1'"),
+    ("capacitance_only.spice", "two_fingers", r"no wiring resistors"),
+    ("no_vout.spice", "two_fingers", r"no port VOUT"),
+    ("floating_source.spice", "two_fingers", r"end s2 is joined to neither VIN nor VOUT"),
+    ("zero_ohm.spice", "two_fingers", r"zero-ohm resistor between n1 and s2"),
+    ("negative.spice", "two_fingers", r"resistance -0.6"),
+    ("no_wiring_on_vout.spice", "two_fingers", r"no wiring resistor on the net of VOUT"),
+    ("finger_cell.spice", "two_fingers", r":9: 'pass_finger' is not a MOS device"),
 ])
 def test_refused(cases, name, cell, message):
     path = netlist(cases, name)

@@ -13,7 +13,7 @@ import sympy
 from amesize.derive import large_signal, network
 from amesize.devices import ngspice
 from amesize.measure import MeasureError, loop
-from amesize.revision import commit
+from amesize.revision import RevisionError, commit
 from amesize.sizing import estimate, record
 
 POINTS = Path("designs") / "derive_points.toml"
@@ -494,7 +494,8 @@ def compare_reports(committed, rebuilt):
     return problems
 
 
-def report(record_path, points_path, out, limits=LIMITS, runs=ngspice.RUNS, command=None):
+def report(record_path, points_path, out, limits=LIMITS, runs=ngspice.RUNS, command=None, made_at=None):
+    made_at = made_at or commit(out)
     rec = record.load(record_path)
     points = read_points(points_path)
     corner = estimate.corner_conditions(limits, points["corner"])
@@ -508,7 +509,7 @@ def report(record_path, points_path, out, limits=LIMITS, runs=ngspice.RUNS, comm
         results.append({**analyse(derived, point, load), "point": point, "load": load, "gate_v": figures["gate_v"]})
 
     run = (
-        f"`{command}` at {commit()}, with {ngspice.version()} and sympy {sympy.__version__}, "
+        f"`{command}` at {made_at}, with {ngspice.version()} and sympy {sympy.__version__}, "
         f"pass device at {corner['name']}, VIN {corner['vdd']:g} V"
     )
     text = render(points, results, run)
@@ -528,13 +529,15 @@ def add_arguments(parser):
 def run(args):
     start = time.monotonic()
     try:
+        # before anything is written, so that a clean tree reads as clean
+        made_at = commit(args.report) if args.report else None
         derived = network.derive()
         print(f"amesize derive: {len(derived.expressions)} expressions in {network.CACHE} ({time.monotonic() - start:.1f} s)")
         if not args.report:
             return 0
         command = f"amesize derive {args.record} --points {args.points} --report {args.report}"
-        text = report(args.record, args.points, args.report, args.limits, command=command)
-    except (network.DeriveError, ReportError, MeasureError, ngspice.NgspiceError, record.RecordError) as err:
+        text = report(args.record, args.points, args.report, args.limits, command=command, made_at=made_at)
+    except (network.DeriveError, ReportError, MeasureError, ngspice.NgspiceError, record.RecordError, RevisionError) as err:
         print(f"amesize derive: {err}", file=sys.stderr)
         return 1
     print(f"amesize derive: wrote {args.report} ({time.monotonic() - start:.1f} s)")

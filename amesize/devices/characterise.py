@@ -22,7 +22,7 @@ VGS_STEP_V = 0.025
 VGS_MAX_V = 1.8
 VDS_V = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2, 1.5, 1.8)
 # The input pair's n-well sits at VIN with its source at VREF + VSG, which is 0.8 V under
-# the body at ff_hot and VIN 1.8 V, so the grid reaches past the plan's 0.6 V.
+# the body at ff_hot and VIN 1.8 V, so the grid reaches past the 0.6 V of *amesize architecture*.
 VSB_V = (0, 0.2, 0.4, 0.6, 0.8, 1.0)
 
 BODY_CURRENT_LIMIT = 0.01

@@ -79,6 +79,8 @@ def check_sweep(freq, points_per_decade):
     freq = np.asarray(freq, dtype=float)
     if freq.size < 2:
         raise MeasureError(f"{freq.size} frequency points, too few for a sweep")
+    if not np.all(np.isfinite(freq)):
+        raise MeasureError("the sweep holds a frequency that is not finite")
     if np.any(freq <= 0):
         raise MeasureError("the sweep holds a frequency at or below 0 Hz")
     order = np.argsort(freq, kind="stable")
@@ -92,6 +94,17 @@ def check_sweep(freq, points_per_decade):
         raise MeasureError(
             f"{freq.size} points over {decades:.3g} decades, fewer than {points_per_decade} a decade"
         )
+
+    # A gap is refused even when the sweep holds enough points on average, because a figure
+    # interpolated across it would stand for points that were never simulated. wrdata's
+    # 9 digits move a step by up to 1e-7 of itself, hence the slack.
+    steps = np.diff(np.log10(ordered))
+    widest = int(np.argmax(steps))
+    if steps[widest] * points_per_decade > 1 + 1e-6:
+        raise MeasureError(
+            f"the sweep steps from {ordered[widest]:.4g} Hz to {ordered[widest + 1]:.4g} Hz, "
+            f"wider than 1/{points_per_decade} decade"
+        )
     return order
 
 
@@ -103,7 +116,11 @@ def interpolate_log(freq, values, at):
 
 
 def main(measure, file_name, argv=None, prog=None):
-    """Command line of a measurement: read FILE_NAME in the run folder, print `name = value` lines."""
+    """Command line of a measurement: read FILE_NAME in the run folder, print `name = value` lines.
+
+    Sign-off takes every line of the output that starts with a name and '=' as a figure, stderr
+    included, so a note must never start that way.
+    """
     parser = argparse.ArgumentParser(prog=prog, description=f"Figures from {file_name} in a bench's run folder.")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
@@ -117,6 +134,11 @@ def main(measure, file_name, argv=None, prog=None):
     except MeasureError as err:
         print(f"{parser.prog}: {err}", file=sys.stderr)
         return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{parser.prog}: {name} came out as {value}, so no figure is printed", file=sys.stderr)
+            return 1
 
     for note in notes:
         print(note)

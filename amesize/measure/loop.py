@@ -10,15 +10,18 @@ from amesize.measure import MeasureError, check_sweep, main as run_main, read_ta
 
 FILE_NAME = "loop.dat"
 POINTS_PER_DECADE = 50
+DC_GAIN_HZ = 1.0
 COLUMNS = ("vout_vinj", "vsense_vinj", "iprobe_vinj", "vout_iinj", "vsense_iinj", "iprobe_iinj")
 
 
 @dataclass
 class Margins:
+    """Margins of one loop; gain_margin_db and dc_gain_db are None where the sweep cannot give them."""
+
     pm_deg: float
     ugf_hz: float
-    gain_margin_db: float
-    dc_gain_db: float
+    gain_margin_db: float | None
+    dc_gain_db: float | None
     crossings: list
     phase_reaches_180: bool
 
@@ -103,22 +106,24 @@ def margins(freq, loop_gain, points_per_decade=POINTS_PER_DECADE):
     pm_deg = min(pm for _, pm in crossings)
     ugf_hz = crossings[-1][0]
 
-    # gain margin where the phase first reaches -180 degrees
+    # gain margin where the phase first reaches -180 degrees; a phase that never gets there leaves none
     below = np.flatnonzero(phase <= -180)
+    gain_margin_db = None
     if below.size:
         index = below[0]
         share = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
         gain_at = log_gain[index - 1] + share * (log_gain[index] - log_gain[index - 1])
-        gain_margin_db = -20 * gain_at
-    else:
-        above = log_gain[freq > ugf_hz]
-        gain_margin_db = -20 * above.max() if above.size else 0.0
+        gain_margin_db = float(-20 * gain_at)
+
+    dc_gain_db = None
+    if freq[0] <= DC_GAIN_HZ <= freq[-1]:
+        dc_gain_db = float(20 * np.interp(math.log10(DC_GAIN_HZ), log_freq, log_gain))
 
     return Margins(
         pm_deg=float(pm_deg),
         ugf_hz=float(ugf_hz),
-        gain_margin_db=float(gain_margin_db),
-        dc_gain_db=float(20 * log_gain[0]),
+        gain_margin_db=gain_margin_db,
+        dc_gain_db=dc_gain_db,
         crossings=[(float(crossing_freq), float(pm)) for crossing_freq, pm in crossings],
         phase_reaches_180=bool(below.size),
     )
@@ -133,17 +138,15 @@ def measure(path):
     result = margins(freq, loop_gain)
 
     notes = [f"unity-gain crossing at {crossing_freq:.4g} Hz, phase margin {pm:.2f} deg" for crossing_freq, pm in result.crossings]
-    if not result.phase_reaches_180:
-        notes.append(
-            f"the phase stays above -180 deg up to {freq.max():.4g} Hz, so gain_margin_db is the least "
-            "-20 log10|T| above the last unity-gain crossing"
-        )
-    figures = {
-        "pm_deg": result.pm_deg,
-        "ugf_hz": result.ugf_hz,
-        "gain_margin_db": result.gain_margin_db,
-        "dc_gain_db": result.dc_gain_db,
-    }
+    figures = {"pm_deg": result.pm_deg, "ugf_hz": result.ugf_hz}
+    if result.gain_margin_db is None:
+        notes.append(f"no gain margin: the phase stays above -180 deg up to {freq.max():.4g} Hz")
+    else:
+        figures["gain_margin_db"] = result.gain_margin_db
+    if result.dc_gain_db is None:
+        notes.append(f"no DC gain: the sweep from {freq.min():.4g} Hz to {freq.max():.4g} Hz does not reach {DC_GAIN_HZ:g} Hz")
+    else:
+        figures["dc_gain_db"] = result.dc_gain_db
     return figures, notes
 
 

@@ -104,8 +104,8 @@ def check_time(time):
     if abs(time[-1] - RUN_END_S) > TIME_RESOLUTION_S:
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.9g} us, not at the bench's {RUN_END_S * 1e6:g} us")
 
-    # A coarser step could step over the peak at 0 pF, which comes 100 to 300 ns into the
-    # rising ramp. Every step from the first settled window on counts.
+    # A coarser step could step over the peak at 0 pF, which comes about 100 ns into the rising
+    # ramp (reports/ldo_schematic.md). Every step from the first settled window on counts.
     inside = np.flatnonzero((time[1:] > RISE_START_S - SETTLED_WINDOW_S) & (time[:-1] < RUN_END_S))
     longest = inside[np.argmax(steps[inside])]
     if steps[longest] > (MAX_STEP_S + TIME_RESOLUTION_S) * (1 + RELATIVE_SLACK):

@@ -1,6 +1,5 @@
 import json
 import math
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -14,6 +13,7 @@ from threadpoolctl import threadpool_info
 from amesize.devices import characterise
 from amesize.devices.characterise import CharacteriseError
 from amesize.model import ekv
+from amesize.revision import RevisionError, commit
 from amesize.sizing import estimate, record
 from amesize.sizing.record import RecordError, display_path, number
 
@@ -522,12 +522,8 @@ def made_with():
 
 
 # report
-def run_name(command):
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True, timeout=30, check=True).stdout.strip()
-    except (OSError, subprocess.SubprocessError):
-        commit = "outside a git work tree"
-    return f"`{command}` at commit {commit}"
+def run_name(command, *outputs):
+    return f"`{command}` at commit {commit(*outputs)}"
 
 
 def percent(value, digits=1):
@@ -654,8 +650,8 @@ def run(args):
     started = time.monotonic()
     command = " ".join(["amesize fit", *sys.argv[2:]]) if len(sys.argv) > 2 else "amesize fit"
     # named before the fit writes anything, so a clean tree reads as clean
-    made_by = run_name(command)
     try:
+        made_by = run_name(command, args.out, args.report)
         if args.kernel:
             check_kernel(args.kernel)
         rec = record.load(args.record)
@@ -670,7 +666,7 @@ def run(args):
             largest = largest_departures(committed, rebuilt)
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text(report(data, made_by, seconds, changed))
-    except (RecordError, CharacteriseError, FitError) as err:
+    except (RecordError, CharacteriseError, FitError, RevisionError) as err:
         print(f"amesize fit: {err}", file=sys.stderr)
         return 1
 

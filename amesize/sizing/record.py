@@ -129,7 +129,10 @@ def display_path(path):
 
 
 def kit_root(kit):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    folder = os.environ.get("PDK_ROOT", "")
+    if not folder:
+        raise RecordError(f"PDK_ROOT is not set or is empty, so kit '{kit}' cannot be found. Set it to the folder that holds the kits.")
+    root = Path(folder) / kit
     if not (root / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
         raise RecordError(f"kit '{kit}' is not installed under {root.parent}")
     return root

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from amesize.revision import commit
+from amesize.revision import RevisionError, commit
 
 CONFIG = "signoff/ldo.toml"
 LIMIT_DEG = 45.0
@@ -40,9 +40,10 @@ def _number(text, line):
 def no_load_margins(text):
     """{(corner, cload_f): least phase margin over VIN} of the runs at 0 mA in `signoff sim` output.
 
-    Every line that names a loop run must carry a phase margin; a run that gave none fails.
+    Every line that names a loop run must carry a phase margin; a run that gave none fails, and so
+    does a corner and load capacitance that lacks a VIN the others have.
     """
-    margins = {}
+    margins, vins = {}, {}
     for line in text.splitlines():
         if not line.startswith("loop "):
             continue
@@ -57,8 +58,16 @@ def no_load_margins(text):
         key = (found["corner"], _number(found["cload"], line))
         pm = _number(figure["pm"], line)
         margins[key] = min(pm, margins.get(key, math.inf))
+        vins.setdefault(key, set()).add(_number(found["vdd"], line))
     if not margins:
         raise FaultMarginError("no loop run at 0 mA in the output")
+
+    # the lower of the VIN ends is only the lower when both were run
+    every = set().union(*vins.values())
+    for (corner, cload), found in sorted(vins.items()):
+        if found != every:
+            missing = ", ".join(f"{vdd:g}" for vdd in sorted(every - found))
+            raise FaultMarginError(f"no loop run at 0 mA for {corner}, {cload * 1e12:g} pF at VIN {missing} V")
     return margins
 
 
@@ -131,6 +140,8 @@ def main(argv=None):
     parser.add_argument("--report", required=True)
     parser.add_argument("-j", type=int, default=2, help="ngspice runs at once (default %(default)s)")
     args = parser.parse_args(argv)
+    # before anything is written, so that a clean tree reads as clean
+    made_at = commit(args.report)
     project = Path.cwd()
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
@@ -139,7 +150,7 @@ def main(argv=None):
         planted_copy(project, args.patch, copy)
         faulty = no_load_margins(simulate(copy, scratch / "faulty", args.j))
     run = f"python -m amesize.verify.fault_margin {args.patch} --report {args.report}"
-    Path(args.report).write_text(report(args.patch, clean, faulty, run, commit()))
+    Path(args.report).write_text(report(args.patch, clean, faulty, run, made_at))
     print(f"{args.report}: least {least(clean)[1]:.1f} deg, with the fault {least(faulty)[1]:.1f} deg")
     return 0
 
@@ -147,6 +158,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except FaultMarginError as err:
+    except (FaultMarginError, RevisionError) as err:
         print(f"fault_margin: {err}", file=sys.stderr)
         sys.exit(1)

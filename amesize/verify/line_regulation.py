@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from amesize.devices import ngspice
+from amesize.revision import RevisionError, commit
 from amesize.sizing import estimate
 
 LIMITS = Path("signoff/ldo.limits.toml")
@@ -142,16 +143,16 @@ def run_all(limits, cells, runs, workers):
 def main(argv=None):
     import argparse
 
-    from amesize.revision import commit
-
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.line_regulation", description=__doc__)
     parser.add_argument("--report", required=True)
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("-j", type=int, default=2, help="ngspice runs at once (default %(default)s)")
     args = parser.parse_args(argv)
+    # before anything is written, so that a clean tree reads as clean
+    made_at = commit(args.report)
     results = run_all(args.limits, CELLS, ngspice.RUNS, args.j)
     run = f"python -m amesize.verify.line_regulation --report {args.report}"
-    Path(args.report).write_text(report(results, run, commit()))
+    Path(args.report).write_text(report(results, run, made_at))
     (corner, load_a), found = worst(results)
     print(f"{args.report}: largest {found['mv_per_v']:+.3f} mV/V at {corner}, {load_a * 1e3:g} mA")
     over = over_budget(results)
@@ -164,6 +165,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LineError, ngspice.NgspiceError, estimate.RecordError) as err:
+    except (LineError, ngspice.NgspiceError, estimate.RecordError, RevisionError) as err:
         print(f"line_regulation: {err}", file=sys.stderr)
         sys.exit(1)

@@ -14,6 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from amesize.devices import ngspice
+from amesize.revision import RevisionError, commit
 from amesize.sizing import record
 
 CELLS = Path("cells")
@@ -134,15 +135,19 @@ def sigma(values):
 
 def analyse(nominal, by_group, every, tolerance=SUM_TOLERANCE):
     """Sigma per group, the root sum of their variances, and the copy-by-copy sum check."""
+    if not by_group:
+        raise MismatchError("no group's outputs")
     if any(len(values) != len(every) for values in by_group.values()):
         raise MismatchError("the groups have different numbers of samples")
-    for values in [every, *by_group.values()]:
+    for values in [[nominal], every, *by_group.values()]:
         if not all(math.isfinite(value) for value in values):
             raise MismatchError("an output is not finite")
     sigmas = {group: sigma(values) for group, values in by_group.items()}
     every_sigma = sigma(every)
     if every_sigma == 0:
         raise MismatchError("the outputs with every group on do not spread")
+    if not any(sigmas.values()):
+        raise MismatchError("no group's outputs spread")
     summed = [sum(by_group[group][copy] - nominal for group in by_group) for copy in range(len(every))]
     worst_gap = max(abs(summed[copy] - (every[copy] - nominal)) for copy in range(len(every)))
     # held against the copies' rms deviation from the nominal output, which a few copies estimate
@@ -204,18 +209,18 @@ def main(argv=None):
     import argparse
     import tempfile
 
-    from amesize.revision import commit
-
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.mismatch_groups", description=__doc__)
     parser.add_argument("--report", required=True)
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("-j", type=int, default=2, help="ngspice runs at once (default %(default)s)")
     args = parser.parse_args(argv)
+    # before anything is written, so that a clean tree reads as clean
+    made_at = commit(args.report)
     with tempfile.TemporaryDirectory() as runs:
         nominal, by_group, every = run_all(CELLS, runs, args.j, args.samples)
     result = analyse(nominal, by_group, every)
     run = f"python -m amesize.verify.mismatch_groups --report {args.report}"
-    Path(args.report).write_text(report(nominal, result, args.samples, run, commit()))
+    Path(args.report).write_text(report(nominal, result, args.samples, run, made_at))
     print(f"{args.report}: {result['every_sigma'] * 1e3:.3f} mV with every group on, "
           f"root sum {result['root_sum'] * 1e3:.3f} mV")
     if not result["gap_ok"]:
@@ -227,6 +232,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (MismatchError, ngspice.NgspiceError) as err:
+    except (MismatchError, ngspice.NgspiceError, RevisionError) as err:
         print(f"mismatch_groups: {err}", file=sys.stderr)
         sys.exit(1)

@@ -9,14 +9,25 @@ from amesize.sizing import record
 CELLS = Path("cells")
 NODES = ("VOUT", "FB", "TAIL", "TR", "D1", "V1", "PD", "PG", "REP", "NS", "X", "XV", "PC", "F", "SN")
 
+# the decks below name each device's model as sky130_fd_pr__{kind}_01v8_lvt
+MODEL = re.compile(r"sky130_fd_pr__(?P<kind>[pn]fet)_01v8_lvt")
+
+
+class OperatingPointError(ValueError):
+    pass
+
 
 def devices(cells=CELLS):
+    """(name, "pfet" or "nfet") of each XM line of ldo.spice; a line of another model fails."""
     found = []
     for line in (Path(cells) / "ldo.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("XM"):
-            kind = "pfet" if "pfet" in line else "nfet"
-            found.append((words[0][1:], kind))
+            models = [MODEL.fullmatch(word) for word in words[1:]]
+            kinds = [model["kind"] for model in models if model]
+            if len(kinds) != 1:
+                raise OperatingPointError(f"{words[0]} is not a device of sky130_fd_pr__pfet_01v8_lvt or nfet_01v8_lvt")
+            found.append((words[0][1:], kinds[0]))
     return found
 
 

@@ -17,6 +17,7 @@ from pathlib import Path
 from amesize.devices import ngspice
 from amesize.measure import MeasureError, read_table
 from amesize.measure import tran
+from amesize.revision import RevisionError, commit
 from amesize.sizing import estimate
 
 LIMITS = Path("signoff/ldo.limits.toml")
@@ -94,19 +95,23 @@ def waveform(corner, vdd, values, runs, cells=CELLS, kit="sky130A", **driver):
     return read_table(folder / FILE_NAME, real=("time", "vout", "iload"))
 
 
-def run_point(corner, vdd, values, runs, cells=CELLS, kit="sky130A", **driver):
-    columns = waveform(corner, vdd, values, runs, cells, kit, **driver)
+def outcome(columns):
+    """Both deviations of a settled run; a run without them says why in `outcome` instead."""
     try:
         step = tran.load_step(columns["time"], columns["vout"], columns["iload"])
     except MeasureError as err:
         # an idealised enhancement can cycle; that is a result of the estimate, not a failure
         if "has not settled" in str(err):
-            return {"undershoot_mv": math.inf, "overshoot_mv": math.inf, "settled": False}
+            return {"settled": False, "outcome": "does not settle"}
         raise
     # with ideal sources and no clamp the output can leave the supply range altogether
     if max(step.undershoot_mv, step.overshoot_mv) > RUNAWAY_MV:
-        return {"undershoot_mv": math.inf, "overshoot_mv": math.inf, "settled": False}
+        return {"settled": False, "outcome": "runs away"}
     return {"undershoot_mv": step.undershoot_mv, "overshoot_mv": step.overshoot_mv, "settled": True}
+
+
+def run_point(corner, vdd, values, runs, cells=CELLS, kit="sky130A", **driver):
+    return outcome(waveform(corner, vdd, values, runs, cells, kit, **driver))
 
 
 def within(found, values, limit=LIMIT_MV, budget=BUDGET_UA, others=OTHER_BRANCHES_UA):
@@ -114,8 +119,9 @@ def within(found, values, limit=LIMIT_MV, budget=BUDGET_UA, others=OTHER_BRANCHE
     if not found.get("settled", False):
         return False
     for name in ("undershoot_mv", "overshoot_mv"):
-        if not math.isfinite(found[name]):
-            raise EstimateError(f"{name} is not finite on a settled run")
+        value = found.get(name)
+        if value is None or not math.isfinite(value):
+            raise EstimateError(f"{name} is missing or not finite on a settled run")
     current = values["no_load_ua"] + others
     return found["undershoot_mv"] <= limit and found["overshoot_mv"] <= limit and current <= budget
 
@@ -158,7 +164,7 @@ def report(results, run, made_at):
     ]
     for (name, vdd, values), found in results:
         figures = (f"{found['undershoot_mv']:.1f} | {found['overshoot_mv']:.1f}" if found["settled"]
-                   else "does not settle | does not settle")
+                   else f"{found['outcome']} | {found['outcome']}")
         lines.append(f"| {name}, VIN {vdd:g} V | {values['enhancement_ua']:g} | {values['turn_on_mv']:g} | "
                      f"{values['no_load_ua']:g} | {values['cm_pf']:g} | {figures} | {'yes' if within(found, values) else 'no'} |")
     return "\n".join(lines) + "\n"
@@ -167,16 +173,16 @@ def report(results, run, made_at):
 def main(argv=None):
     import argparse
 
-    from amesize.revision import commit
-
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.step_estimate", description=__doc__)
     parser.add_argument("--report", required=True)
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("-j", type=int, default=2, help="ngspice runs at once (default %(default)s)")
     args = parser.parse_args(argv)
+    # before anything is written, so that a clean tree reads as clean
+    made_at = commit(args.report)
     results = run_all(args.limits, ngspice.RUNS, args.j)
     run = f"python -m amesize.verify.step_estimate --report {args.report}"
-    Path(args.report).write_text(report(results, run, commit()))
+    Path(args.report).write_text(report(results, run, made_at))
     good = [job for job, found in results if within(found, job[2])]
     print(f"{args.report}: {len(good)} of {len(results)} runs within {LIMIT_MV:g} mV and {BUDGET_UA:g} uA")
     return 0
@@ -185,6 +191,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (EstimateError, ngspice.NgspiceError, estimate.RecordError) as err:
+    except (EstimateError, ngspice.NgspiceError, estimate.RecordError, RevisionError) as err:
         print(f"step_estimate: {err}", file=sys.stderr)
         sys.exit(1)

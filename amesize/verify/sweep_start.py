@@ -7,6 +7,7 @@ and holds the figures of the two routes to each other.
 """
 
 import json
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,6 +15,7 @@ from pathlib import Path
 
 from amesize.devices import ngspice
 from amesize.measure import MeasureError, dc, dropout
+from amesize.revision import RevisionError, commit
 from amesize.sizing import estimate
 
 LIMITS = Path("signoff/ldo.limits.toml")
@@ -254,6 +256,10 @@ def read_figures(path):
     for key, routes in found.items():
         if "fresh" not in routes:
             raise SweepStartError(f"{path}: {key} has no figures of the fresh route")
+        for route, figures in routes.items():
+            for name, value in figures.items():
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise SweepStartError(f"{path}: {key}, {route} route: {name} is not a finite number")
     return found
 
 
@@ -308,8 +314,6 @@ def main(argv=None):
     import argparse
     import time
 
-    from amesize.revision import commit
-
     parser = argparse.ArgumentParser(prog="python -m amesize.verify.sweep_start", description=__doc__)
     parser.add_argument("--report", required=True)
     parser.add_argument("--figures", default=str(FIGURES), help="where the fresh and gmin figures go (default %(default)s)")
@@ -317,10 +321,11 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=2, help="ngspice runs at once (default %(default)s)")
     args = parser.parse_args(argv)
     started = time.monotonic()
+    # before anything is written, so that a clean tree reads as clean
+    made_at = commit(args.report, args.figures)
     results = run_all(args.limits, ngspice.RUNS, args.j)
     split = decide(results, args.limits, ngspice.RUNS, args.j)
     run = f"python -m amesize.verify.sweep_start --report {args.report}"
-    made_at = commit()
     write_figures(results, args.figures, run, made_at)
     Path(args.report).write_text(report(results, split, run, made_at, time.monotonic() - started))
     failed = []
@@ -338,6 +343,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SweepStartError, ngspice.NgspiceError, estimate.RecordError) as err:
+    except (SweepStartError, ngspice.NgspiceError, estimate.RecordError, RevisionError) as err:
         print(f"sweep_start: {err}", file=sys.stderr)
         sys.exit(1)

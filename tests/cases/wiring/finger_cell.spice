@@ -1,0 +1,10 @@
+* The second finger is an instance of a cell of its own, not a MOS device
+.subckt two_fingers VIN VOUT GATE
+R1 VIN n1 0.3
+R2 n1 s1 0.2
+R3 n1 s2 0.6
+R4 d1 VOUT 0.1
+R5 d2 VOUT 0.5
+XM1 d1 GATE s1 VIN sky130_fd_pr__pfet_01v8_lvt w=5 l=1
+XF2 d2 GATE s2 VIN pass_finger
+.ends two_fingers

@@ -46,8 +46,8 @@ The sizing record holds the pass device and every other device of the regulator,
 
 | Part | State |
 |---|---|
-| Device fit | Built. 427 of 440 sets (device, length, finger width, corner) hold ID and gm within 10% over the region the design uses. The 13 misses are pfet sets at ff_cold and fs_cold, worst 12.6% in gm; the pass device's finger (L 0.75 um, W 5 um) at fs_cold is one of them. See `reports/device_fit.md` and `doc/devices.md`. |
-| Derivation | A checked expression set: the loop gain at the join, the closed-loop poles, VOUT/VIN and the dissertation's A(s) in sympy, held against the same network in ngspice within 0.1 dB and 1 degree from 1 Hz to 1 GHz, and the large-signal relations with a dimension check. See `doc/derivation.md` and `reports/derivation.md`. |
+| Device fit | Built. Each set (device, length, finger width, corner) is judged on ID and gm within 10% over the region the design uses. Some pfet sets at ff_cold and fs_cold miss, the pass device's finger at fs_cold among them (`miss:fit:ff_cold` and `miss:fit:fs_cold` in `signoff/pending`, `reports/device_fit.md`, `doc/devices.md`). |
+| Derivation | A checked expression set: the loop gain at the join, the closed-loop poles, VOUT/VIN and the dissertation's A(s) in sympy, held against the same network in ngspice, and the large-signal relations with a dimension check. See `doc/derivation.md` and `reports/derivation.md`. |
 | Sizing | Pass device only (`amesize size --estimate`); the other devices are set by hand |
 | Layout | `ldo_pass` only |
 | Sign-off | Schematic benches run at every corner; open items in `signoff/pending` |

@@ -51,9 +51,9 @@ T is Bode's return ratio, positive real at DC for negative feedback, so a closed
 
 The phase is unwrapped from 1 Hz, where it must lie within 90 degrees of 0, and falls from there. A loop that starts on the negative real axis is either positive feedback or a reversed probe, and the post command fails on it. Each crossing is interpolated linearly in log frequency, for log|T| and for the phase alike. The margin at a crossing is 180 + phase, and a conditionally stable loop is judged by its worst crossing. A crossing where |T| rises through 1 with its phase leading (above 0 degrees) is measured to +180 degrees instead, so the margin is 180 - |phase| in general. A crossing where |T| falls through 1 with its phase leading fails the run: for a loop gain that is large at DC this only happens when the loop opened at the probe has a right-half-plane pole, which is what a loop closed outside the join (a capacitor from the pass gate back to VSENSE) gives, and the margin read there means nothing. On such a regulator the probe read 78 degrees while a transient run oscillated. When |T| never crosses 1 in the band the run fails and prints no margin.
 
-When the phase stays above -180 degrees over the whole band, `gain_margin_db` is the least -20 log10|T| over the points above the last crossing, and the post command prints a line that says so. Note that for a |T| that falls steadily past the crossing this is the first point above it, a fraction of a dB, so the figure is only meaningful when |T| rises again above the crossing. For a conditionally stable loop the first -180 degrees lies where |T| is still above 1, and the gain margin reads negative.
+When the phase stays above -180 degrees over the whole band, there is no gain margin to read, and the post command leaves `gain_margin_db` out and prints a line that says so. It still exits with 0, because no row reads the gain margin and the `pm_deg` of the same run must stand. On the regulator's schematic this happens at 128 of the 256 loop points (`reports/ldo_schematic.md`). In the same way `dc_gain_db` is left out, with a line that says so, when the sweep does not reach 1 Hz. For a conditionally stable loop the first -180 degrees lies where |T| is still above 1, and the gain margin reads negative.
 
-The post command also prints each crossing with its margin, as plain lines that sign-off does not take as figures.
+The post command also prints each crossing with its margin. These lines and the notes above never start with a name and `=`, so sign-off does not take them as figures.
 
 ## psrr bench
 
@@ -68,7 +68,7 @@ A regulator that rejects the supply reads negative. Both figures are interpolate
 
 ## tran bench
 
-The load sink follows a piecewise-linear current: 0 until 5 us, a ramp to 10 mA from 5 to 6 us, 10 mA until 30 us, a ramp back to 0 from 30 to 31 us, and 0 until the run ends at 55 us. The load capacitor is `{cload}`. The run starts from the no-load operating point, and its time step is limited to 2 ns, because the output reaches its lowest point 57 to 105 ns into the rising ramp on the schematic with the slew-rate enhancement of issue 18 (`reports/ldo_schematic.md`), and its highest 5 to 109 ns after the falling ramp ends. The deck writes `time`, `vout` and `iload` (the current in `Vload`, a 0 V source under the sink) to `tran.dat`.
+The load sink follows a piecewise-linear current: 0 until 5 us, a ramp to 10 mA from 5 to 6 us, 10 mA until 30 us, a ramp back to 0 from 30 to 31 us, and 0 until the run ends at 55 us. The load capacitor is `{cload}`. The run starts from the no-load operating point, and its time step is limited to 2 ns, because the output reaches its lowest point about 100 ns into the rising ramp and its highest about 100 ns after the falling ramp ends, on the schematic with the slew-rate enhancement (`reports/ldo_schematic.md` gives the times). The deck writes `time`, `vout` and `iload` (the current in `Vload`, a 0 V source under the sink) to `tran.dat`.
 
 | Figure | Meaning |
 |---|---|
@@ -109,9 +109,9 @@ A warm run source-steps at most once a sweep, at its first point. The comparison
 
 ## How the benches were checked
 
-The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases/benches/`, each with the six ports of the real cell, and held against values worked by hand. Every sweep must have at least 50 points a decade, and both data files and margins were also checked on analytic arrays. The tests run with `.venv/bin/pytest -q tests/test_measure*.py`, and those that run ngspice are marked `slow`.
+The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases/benches/`, each with the six ports of the real cell, and held against each stand-in's closed-form values. Every sweep must have at least 50 points a decade, and both data files and margins were also checked on analytic arrays. The tests run with `.venv/bin/pytest -q tests/test_measure*.py`, and those that run ngspice are marked `slow`.
 
-| Case | Worked by hand | Bench |
+| Case | Closed form | Bench |
 |---|---|---|
 | dc, 2 x VREF behind 1 ohm, output current mirrored into VIN by 1.001 | 1.18999 V to 1.19999 V, 30.93 uA at 10 mA | equal within 0.1 uV and 0.1 nA |
 | dc, behind -1 ohm, mirror 0.999 (highest values at the other end) | 1.20001 V to 1.21001 V, 20.99 uA at no load | equal within 0.1 uV and 0.1 nA |
@@ -122,7 +122,7 @@ The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases
 | tran, 10 nF behind 10 ohm on the rising edge, handed over during the hold to a source behind 5 ohm for the falling one, and the other order | 100 mV and 50 mV, settling 1.161 and 1.011 us | within 0.1 uV, settling within one step |
 | dropout, output min(1.2 V, VIN - 15.05 ohm x 10 mA) at VIN 1.4 and 1.8 V | 150.5 mV at VIN 1.3385 V | within 1 uV |
 
-On the loop stand-in, T from the bench equals the hand-worked return ratio within 1e-5 wherever |T| is above 1e-3. Two faults were tried there and both were caught. Feeding the two runs to the formula in the wrong order gives a T that starts on the negative real axis, and the margins are refused. Moving `Iprobe` from VSENSE to VOUT gives -54 dB at DC and a crossing at 3.4 MHz. The formula itself is derived in `tests/test_measure_loop.py` with sympy on a general two-port at the break, and on the unilateral case it reduces to the return ratio of the controlled source by Bode's definition.
+On the loop stand-in, T from the bench equals the return ratio in closed form within 1e-5 wherever |T| is above 1e-3. Two faults were tried there and both were caught. Feeding the two runs to the formula in the wrong order gives a T that starts on the negative real axis, and the margins are refused. Moving `Iprobe` from VSENSE to VOUT gives -54 dB at DC and a crossing at 3.4 MHz. The formula itself is derived in `tests/test_measure_loop.py` with sympy on a general two-port at the break, and on the unilateral case it reduces to the return ratio of the controlled source by Bode's definition.
 
 The analytic cases cover a two-pole loop with 135 - atan(1000) = 45.06 degrees, the three-pole loop 1e4/((1+s/2π·100)(1+s/2π·300k)(1+s/2π·400k)), which crosses at 411 kHz with -9.65 degrees, a conditionally stable loop with three crossings given in rising and in falling frequency order, and margins 0.1 degree either side of 45.
 

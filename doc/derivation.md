@@ -1,6 +1,6 @@
 # Derivation
 
-`amesize derive` writes the node equations of the regulator's small-signal model in sympy and solves them for the loop gain at the VOUT to VSENSE join, the closed-loop poles, the supply transfer VOUT/VIN and the dissertation's A(s). The network follows Figures 3.2 and 3.6 of *A Capacitor-Free Low Dropout Regulator for Low Power System-on-Chip Applications* (section 3.2), with our own connections: the divider, Ca and Ccc hang on VSENSE, Cm and the minimum-load sink on VOUT, and VIN is a source wherever a device returns to it. The expressions are cached in `build/derive/network.json` and derived again when `amesize/derive/network.py` changes. A fresh derivation takes about 17 s on one core, and loading the cache about 3 s.
+`amesize derive` writes the node equations of the regulator's small-signal model in sympy and solves them for the loop gain at the VOUT to VSENSE join, the closed-loop poles, the supply transfer VOUT/VIN and the dissertation's A(s). The network follows Figures 3.2 and 3.6 of *A Capacitor-Free Low Dropout Regulator for Low Power System-on-Chip Applications* (section 3.2), with our own connections: the divider, Ca and Ccc hang on VSENSE, Cm and the minimum-load sink on VOUT, and VIN is a source wherever a device returns to it. The expressions are cached in `build/derive/network.json` and derived again only when `amesize/derive/network.py` changes, because solving them takes several times as long as loading the cache.
 
 ## The network
 
@@ -33,13 +33,13 @@ With the join closed and VIN quiet, gds of the pass device, the sink and the div
 
 ## Large-signal relations
 
-`amesize/derive/large_signal.py` holds equations 3.43 to 3.62 and 3.65 to 3.69 as printed, each with the assumption it rests on, and checks the dimension of both sides of each. Fifteen of the twenty-five are not dimensionally sound as printed. For example, 3.45 gives gm5·gm6·ΔVout for a voltage, 3.46 moves ΔVout under the root, and 3.59 has gmP twice. The report lists each with its two dimensions. The tool keeps only sound working forms: the push and pull currents of 3.43 and 3.44, the rest current k1·b·IREF, the first form of the response time in 3.58, and k1·b from 3.66. The peak-deviation estimate of 3.60 raises an error at Cout of 0, because with no load capacitor it has no meaning (design review R4). k1 from 3.67, and k2 with (W/L)25 from 3.68 and 3.69, are solved as printed for the report only.
+`amesize/derive/large_signal.py` holds equations 3.43 to 3.62 and 3.65 to 3.69 as printed, each with the assumption it rests on, and checks the dimension of both sides of each. Many are not dimensionally sound as printed. For example, 3.45 gives gm5·gm6·ΔVout for a voltage, 3.46 moves ΔVout under the root, and 3.59 has gmP twice. `reports/derivation.md` lists every equation with the dimensions of its two sides. The tool keeps only sound working forms: the push and pull currents of 3.43 and 3.44, the rest current k1·b·IREF, the first form of the response time in 3.58, and k1·b from 3.66. The peak-deviation estimate of 3.60 raises an error at Cout of 0, because with no load capacitor it has no meaning (design review R4). k1 from 3.67, and k2 with (W/L)25 from 3.68 and 3.69, are solved as printed for the report only.
 
 ## Checks
 
 | Check | What it shows | Test |
 |---|---|---|
-| Second simulation | The same network written by hand as an ngspice netlist of controlled sources, resistors and capacitors (`tests/cases/derive/network.sp`), with the probe at the join, AC on VIN, and a run that drives the first stage's input. From 1 Hz to 1 GHz at 50 points a decade it must match T, VOUT/VIN and A(s) within 0.1 dB and 1 degree, at a = 0 and a = 1 | `tests/test_derive_network.py` |
+| Second simulation | The same network written by hand, independently of the sympy code, as an ngspice netlist of controlled sources, resistors and capacitors (`tests/cases/derive/network.sp`), with the probe at the join, AC on VIN, and a run that drives the first stage's input. From 1 Hz to 1 GHz at 50 points a decade it must match T, VOUT/VIN and A(s) within 0.1 dB and 1 degree, at a = 0 and a = 1 | `tests/test_derive_network.py` |
 | Planted faults | gmP with its sign swapped, and Ca halved, in the netlist only. Each must break the agreement of T and of VOUT/VIN | `tests/faults/derive_pass_gm_sign.patch`, `tests/faults/derive_half_active_feedback_cap.patch` |
 | DC loop gain | T at DC equals β·gm1R1·gm2R2·gmP·Rout within 0.1%, and A(s) at DC equals equation 3.6 | `tests/test_derive_network.py` |
 | Gate pole | With Ca, Ccc and Gmf removed, and no C1, C2 or CgdP, the pole at the pass gate is 1/(R2 (CgsP + Cm (1 + gmP Rout))) within 5% | `tests/cases/derive/plain_miller.toml` |
@@ -47,9 +47,9 @@ With the join closed and VIN quiet, gds of the pass device, the sink and the div
 | Phase margin | The three-pole loop of design review R6 reads -9.6 degrees at 411 kHz from a sympy expression, with the frequencies in either order, and a loop that never crosses 0 dB raises an error | `tests/test_derive_report.py`, and the loop bench's own cases in `tests/test_measure_loop.py` |
 | Bad input | A point with a missing or unknown parameter, a negative or zero resistance, a negative capacitance, NaN, infinity, text or a share outside 0 to 1 fails | `tests/test_derive_network.py` |
 
-On the light-load case (`tests/cases/derive/light_load.toml`) the ngspice network and the sympy expressions agree within 0.0032 dB and 0.015 degrees for T, and within 1e-6 dB and 1e-5 degrees for VOUT/VIN and A(s). With gmP's sign swapped T departs by 180 degrees. With Ca halved T departs by 1.1 dB and 4.2 degrees, VOUT/VIN by 1.2 dB and 5.8 degrees (run from the working tree over commit 6206ccb with ngspice-45). The closed-loop poles are not simulated on their own, but they are the poles of VOUT/VIN, which the netlist matches.
+The second simulation runs on the light-load case (`tests/cases/derive/light_load.toml`). With gmP's sign swapped T turns by 180 degrees, and with Ca halved both T and VOUT/VIN leave the tolerance. The closed-loop poles are not simulated on their own, but they are the poles of VOUT/VIN, which the netlist matches.
 
-What is not checked yet: the prediction of the real regulator's loop from its operating points against the loop bench (`unbuilt:loop_prediction` on the pending list), because the amplifier it would map onto this network is drawn in a later issue.
+What is not checked yet: the prediction of the real regulator's loop from its operating points against the loop bench (`unbuilt:loop_prediction` on the pending list). The two-stage amplifier is drawn (`cells/ldo.spice`, `doc/ldo.md`), but its devices are not yet mapped onto this network.
 
 ## The report
 

@@ -28,8 +28,8 @@ A source or drain is 0.29 um wide (one 0.17 um contact and 0.06 um to each gate)
 
 `ldo_pass` stacks rows of `pmos_lvt` on the placement grid, with an n-tap strip above every row and an n-tap ring around the array, all on VIN. The strips keep every p-diffusion well within the 15 um latch-up distance of a tap. Over each source and drain a met2 stripe takes the current up to one of two met3 lines that cross the row, VIN over its lower half and VOUT over its upper half. Vertical met4 straps alternate between the two nets and join a VIN bar above the array and a VOUT bar below it, where the pins are labelled. The gate buses of all rows join on two met2 spines beyond the ends of the diffusion, which carry the GATE pin.
 
-The drawn array has 12 rows of 30 fingers, 360 fingers of 5 um at L 0.75 um. The cell is 36.2 um wide and 90.8 um tall (3281 um², the `ldo_pass.area_um2` figure of `signoff run`); twelve rows are what `amesize size --estimate` takes, and they leave it taller than wide. The met4 straps are 1.6 um wide and alternate between VIN and VOUT along each row. Each bar is 5 um tall, so the current leaving a pin has 10 um of met4 across its two directions, which is the width electromigration asks at 10 mA.
+The drawn array has 12 rows of 30 fingers, 360 fingers of 5 um at L 0.75 um. Twelve rows are what `amesize size --estimate` takes, and they leave the cell taller than wide, 36.2 by 90.8 um (`amesize layout designs/ldo_10ma.toml` at commit 2c31a2f). Sign-off reports its area as `ldo_pass.area_um2`. The met4 straps are 1.6 um wide and alternate between VIN and VOUT along each row. Each bar is 5 um tall, so the current leaving a pin has 10 um of met4 across its two directions, which is the width electromigration asks at 10 mA.
 
 The wiring from the VIN pin to the sources and from the drains to the VOUT pin is read from the extracted netlist by `amesize wiring` (`make wiring`). It solves the extracted resistor network with each conducting finger drawing an equal share of the current, and reports the mean drop at the fingers over that current. The total must stay within 2 ohm, which is 20 mV at 10 mA. The latest figures are in `reports/wiring_ldo_pass.md`.
 
-The reading was held against a hand calculation on two test cells that differ only in a 1 um wide met3 strap of 10 um and 60 um between their sources and the VIN pin. The extra 50 squares at 0.047 ohm per square come to 2.35 ohm, and the two extracted readings differ by 2.350 ohm (`tests/test_wiring.py`, run at commit c81cb63). With one diffusion contact left in each source and drain column (`tests/faults/one_contact_per_column.patch`), the reading of the array of 12 rows of 30 rises from 0.772 ohm to 6.81 ohm and fails the budget (working tree over commit 0e2d1c3, with the record of the two-stage amplifier). The array of 12 rows of 52 read 0.480 and 3.99 ohm at commit 0148d95, and the earlier array of 8 rows of 42 read 7.21 ohm with the same fault at commit 9c49e20.
+The reading was held against a hand calculation on two test cells that differ only in a 1 um wide met3 strap of 10 um and 60 um between their sources and the VIN pin. The extra 50 squares at 0.047 ohm per square come to 2.35 ohm, and the two extracted readings differ by 2.350 ohm (`tests/test_wiring.py`, run at commit c81cb63). With one diffusion contact left in each source and drain column (`tests/faults/one_contact_per_column.patch`), `make wiring` at commit 2c31a2f reads 6.81 ohm for the array of 12 rows of 30, far above the figure of `reports/wiring_ldo_pass.md`, and fails the budget. For history, the array of 12 rows of 52 read 0.480 ohm, and 3.99 ohm with the fault, at commit 100f808, and the array of 8 rows of 42 read 7.21 ohm with the fault at commit 9c49e20.

@@ -6,21 +6,21 @@ The regulator holds VOUT at 1.2 V from VIN 1.4 to 1.8 V for loads of 0 to 10 mA 
 
 The error amplifier has two gain stages, after *A Capacitor-Free Low Dropout Regulator for Low Power System-on-Chip Applications*, section 3.2.
 
-- **First stage.** A PMOS input pair (M1, M2) compares VREF (0.6 V) with FB, the midpoint of a 1:1 divider on VSENSE. Its tail MT is mirrored from IBIAS through MTD, whose drain TR is held at the tail's own voltage by MTR, a copy of an input device with its gate on VREF. MTD then works at the VSD of MT, so the tail keeps its current when the tail has only about 0.14 V across it (ss_cold, VIN 1.4 V). Its loads are the NMOS mirror M3, M4: M3 is the diode at D1, and M4's drain V1 is the stage's output, compensated to VSS by C1 (about 29 pF).
-- **Second stage, class AB.** M8 pulls the pass gate PG from V1. M7 pushes it from VIN, with its current set by D1 through M5 and the diode M6, which is referred to VIN. When VOUT rises, M2 carries less and M1 more: V1 falls and M8 pulls less, D1 rises and M7 pushes more, so PG moves toward VIN and the pass device conducts less. The quiescent current of M7 and M8 is about 4.1 uA at no load and 5.1 uA at 10 mA (tt).
-- **Miller capacitor.** Cm (about 8 pF) goes from PG to VOUT (R18 in `doc/design_review.rst`).
-- **Active feedback.** Ca couples VSENSE into X, the source of the common-gate PMOS Gma (MGA), whose drain is D1. A change of VOUT within the high-pass corner of Ca and Ra = 1/gma moves D1, and with it both the push side (M5, M6, M7) and, through the mirror M4, V1 and the pull side. MGS (10 by 10 um, for matching) gives Gma a fixed 0.88 uA at tt (the dissertation's Gmb, which follows the load there; here it does not yet, see `reports/ldo_schematic.md`). MGV puts the same current into V1 through MGC, a common-gate copy of MGA, so that both sides of the mirror take the same current and MGS and MGV see the same drain voltage as VIN moves. MPB and the diode MPC set the gate PC of MGA and MGC.
+- **First stage.** A PMOS input pair (M1, M2) compares VREF (0.6 V) with FB, the midpoint of a 1:1 divider on VSENSE. Its tail MT is mirrored from IBIAS through MTD, whose drain TR is held at the tail's own voltage by MTR, a copy of an input device with its gate on VREF. MTD then works at the VSD of MT, so the tail keeps its current where it has little headroom (ss_cold, VIN 1.4 V, section "Tail headroom" of `reports/ldo_schematic.md`). Its loads are the NMOS mirror M3, M4: M3 is the diode at D1, and M4's drain V1 is the stage's output, compensated to VSS by C1.
+- **Second stage, class AB.** M8 pulls the pass gate PG from V1. M7 pushes it from VIN, with its current set by D1 through M5 and the diode M6, which is referred to VIN. When VOUT rises, M2 carries less and M1 more: V1 falls and M8 pulls less, D1 rises and M7 pushes more, so PG moves toward VIN and the pass device conducts less. The class-AB current of M7 and M8 rises a little from no load to 10 mA (table of devices below).
+- **Miller capacitor.** Cm goes from PG to VOUT (R18 in `doc/design_review.rst`).
+- **Active feedback.** Ca couples VSENSE into X, the source of the common-gate PMOS Gma (MGA), whose drain is D1. A change of VOUT within the high-pass corner of Ca and Ra = 1/gma moves D1, and with it both the push side (M5, M6, M7) and, through the mirror M4, V1 and the pull side. MGS (10 by 10 um, for matching) gives Gma a fixed bias current (the dissertation's Gmb, which follows the load there; here it does not yet, see `reports/ldo_schematic.md`). MGV puts the same current into V1 through MGC, a common-gate copy of MGA, so that both sides of the mirror take the same current and MGS and MGV see the same drain voltage as VIN moves. MPB and the diode MPC set the gate PC of MGA and MGC.
 - **Dynamic biasing.** Ccc and Rcc form a high-pass from VSENSE to the gate of MF (Gmf), which draws extra current from the push mirror's diode PD when VOUT rises. MFP returns MF's steady current to PD, so the push current is unchanged in steady state.
-- **Slew-rate enhancement, both sides.** CX couples VSENSE into SX, the gate of the pull side's sensor MX (Gmx), and RX, a 2000 um `res_xhigh_po` string, holds SX at BX, the gate of the diode MXD, which is four times MX's size and carries about 0.14 uA at tt, copied from IBIAS by MXB. At rest MX so carries under half of the current that the sink M24 can take (0.42 of it at tt), and SN stays near VSS. When VOUT drops by a few tens of millivolts, MX outgrows M24, and its excess current runs into the small diode MD25 and is mirrored by M25 (38 times its W/L) onto the pass gate, through the current limit M25L. The push side is the mirror image: CXN, RXN and the NMOS diode MXND, fed from PB by MXNB, bias the sensor MXN against the source MSP; when VOUT rises, SP falls and the switch M26 pushes PG toward VIN through the current limit M26L. MOC, a wide NMOS with its gate on SXN, takes the excess current off VOUT while the pass device turns off. At tt, VIN 1.6 V and no load these branches draw 2.1 uA, 1.57 uA of it in MOC (`reports/gate_charge.md` gives every corner).
-- **Minimum load.** MS sinks about 25 uA from VOUT at no load, mirrored from IBIAS through MBS and MSD, so that the pass device never runs below it. MR, a small replica of the pass device with its gate on PG, takes the sink's reference away through MA1 and MA3 as the load rises, and at 10 mA the sink is off. CSN couples VSENSE onto the sink's gate NS, so that the sink eases during an undershoot and grows during an overshoot; it also adds output conductance at high frequency, which raises the no-load phase margin.
-- **Divider.** Two `res_high_po_0p69` strings of 493 um by 0.69 um, about 230 kohm each. The wider strings halve the divider's share of the output offset.
+- **Slew-rate enhancement, both sides.** CX couples VSENSE into SX, the gate of the pull side's sensor MX (Gmx), and RX, a 2000 um `res_xhigh_po` string, holds SX at BX, the gate of the diode MXD, which is four times MX's size and carries a current copied from IBIAS by MXB. At rest MX so carries under half of the current that the sink M24 can take, and SN stays near VSS. When VOUT drops by a few tens of millivolts, MX outgrows M24, and its excess current runs into the small diode MD25 and is mirrored by M25 (38 times its W/L) onto the pass gate, through the current limit M25L. The push side is the mirror image: CXN, RXN and the NMOS diode MXND, fed from PB by MXNB, bias the sensor MXN against the source MSP; when VOUT rises, SP falls and the switch M26 pushes PG toward VIN through the current limit M26L. MOC, a wide NMOS with its gate on SXN, takes the excess current off VOUT while the pass device turns off. At rest these branches draw most of their current in MOC (`reports/gate_charge.md` gives every corner).
+- **Minimum load.** MS sinks a current from VOUT at no load, mirrored from IBIAS through MBS and MSD, so that the pass device never runs below it. MR, a small replica of the pass device with its gate on PG, takes the sink's reference away through MA1 and MA3 as the load rises, and at 10 mA the sink is off. CSN couples VSENSE onto the sink's gate NS, so that the sink eases during an undershoot and grows during an overshoot; it also adds output conductance at high frequency, which raises the no-load phase margin.
+- **Divider.** Two `res_high_po_0p69` strings of 493 um by 0.69 um, about 230 kohm each. The wider strings halve the divider's share of the output offset (try T5 in `reports/ldo_schematic.md`).
 - **Bias.** MB1 takes the 1 uA IBIAS, and MB2 to MB4, MTD, MPB and MBS copy it.
 
-Two choices differ from the plan. Cm goes from PG to VOUT, not to VSENSE, because a capacitor from the pass gate back to VSENSE closes a loop through the amplifier that does not pass through the VOUT to VSENSE join. With that loop, the loop-gain probe read 78 degrees on a circuit that oscillated in a transient run (R18). The divider is `res_high_po` rather than `res_xhigh_po`, because the kit models the body of `res_xhigh_po` as a voltage-dependent expression on which ngspice settled on operating points that break Kirchhoff's current law by milliamps in 14 of 16 dc sweeps (R19).
+Two choices differ from the architecture. Cm goes from PG to VOUT, not to VSENSE, because a capacitor from the pass gate back to VSENSE closes a loop through the amplifier that does not pass through the VOUT to VSENSE join. With that loop, the loop-gain probe read a good margin on a circuit that oscillated in a transient run (R18). The divider is `res_high_po` rather than `res_xhigh_po`, because the kit models the body of `res_xhigh_po` as a voltage-dependent expression on which ngspice settled on operating points that break Kirchhoff's current law by milliamps (R19).
 
 ## Devices
 
-Sizes come from `amesize netlist designs/ldo_10ma.toml --table`, currents from `python scripts/ldo_op.py` (tt, 27 C, VIN 1.6 V), both on the working tree of the change for the slew-rate enhancement (issue 18), over commit 651cc31. Fingers are `m=` on the kit device, with the kit's `mult=` set to the same count so that its mismatch treats them as that many devices. The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um (1800 um), from `amesize size --estimate`.
+Sizes are those of `designs/ldo_10ma.toml`, as `amesize netlist designs/ldo_10ma.toml --table` prints them, and currents come from `python scripts/ldo_op.py` (tt, 27 C, VIN 1.6 V) at commit 2c31a2f. Fingers are `m=` on the kit device, with the kit's `mult=` set to the same count so that its mismatch treats them as that many devices. The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um (1800 um), from `amesize size --estimate`.
 
 | Device | Role | Model | W (um) | L (um) | Fingers | Set by | 0 mA (uA) | 10 mA (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -42,7 +42,7 @@ Sizes come from `amesize netlist designs/ldo_10ma.toml --table`, currents from `
 | M7 | push device onto the pass gate | pfet_01v8_lvt | 5 | 1 | 24 | hand | 4.14 | 5.11 |
 | M8 | second stage: pull device onto the pass gate, gate on the first stage's output | nfet_01v8_lvt | 5 | 4 | 6 | hand | 4.14 | 5.113 |
 | C1 | first-stage compensation capacitor C1, V1 to VSS | cap_mim_m3_1 | 120 | 120 |  | hand |  |  |
-| pass | pass device | ldo_pass | 5 | 0.75 | 360 | hand | 28.8 | 1e+04 |
+| pass | pass device | ldo_pass | 5 | 0.75 | 360 | tool | 28.8 | 1e+04 |
 | R1 | divider, upper string | res_high_po_0p69 | 0.69 | 493 |  | hand |  |  |
 | R2 | divider, lower string | res_high_po_0p69 | 0.69 | 493 |  | hand |  |  |
 | MBS | minimum-load reference source | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.06 | 1.067 |
@@ -114,7 +114,7 @@ The topology follows *A Capacitor-Free Low Dropout Regulator for Low Power Syste
 
 | Dissertation | Ours | Note |
 |---|---|---|
-| MP | pass | 3000 um at L 0.4 um there, 1800 um at L 0.75 um here |
+| MP | pass | 3000 um at L 0.4 um there |
 | M0 | MT | tail; MTD and MTR, its reference, are ours |
 | M1, M2 | M1, M2 | input pair |
 | M3, M4 | M3, M4 | first-stage loads; V1 is the first stage's output |
@@ -122,7 +122,7 @@ The topology follows *A Capacitor-Free Low Dropout Regulator for Low Power Syste
 | M8 (push, driven by Vb8 from the dynamic biasing) | M7, with M5 and M6 | push onto the pass gate, referred to VIN |
 | M7 (pull, driven by Vb7 from the active feedback) | M8 | pull onto the pass gate, from V1 |
 | Cm | CM | pass gate to VOUT here (R18) |
-| Ca, Gma (common gate), Gmb and their bias among M5, M6 and M9 to M14 | CA, MGA, MGS, MPB, MPC, with MGV and MGC | Ca drives D1 through the common-gate Gma; Gmb is a fixed 0.88 uA here (tt) |
+| Ca, Gma (common gate), Gmb and their bias among M5, M6 and M9 to M14 | CA, MGA, MGS, MPB, MPC, with MGV and MGC | Ca drives D1 through the common-gate Gma; Gmb is a fixed current here |
 | Ccc, Rcc, Gmf among M15 to M17 | CC, RCC, MF, MFP | here Gmf draws on the push mirror's diode |
 | Gmx and M18 to M25 | CX, RX, MXB, MXD, MX, M24, MD25, M25, M25L | here the pull side's sensor has a coupling capacitor of its own rather than sharing Ccc, and a dead zone set by its bias diode |
 | none | CXN, RXN, MXNB, MXND, MXN, MSP, M26, M26L, MOC, CSN | the push side's enhancement, the overshoot sink and the sink's coupling, which the text of section 3.3 does not draw |
