@@ -1,6 +1,6 @@
 # Derivation at three worked points
 
-Made by `amesize derive designs/ldo_10ma.toml --points designs/derive_points.toml --report reports/derivation.md` at 0e2d1c3 with uncommitted changes, with ngspice-45 and sympy 1.14.0, pass device at tt, VIN 1.6 V.
+Made by `amesize derive designs/ldo_10ma.toml --points designs/derive_points.toml --report reports/derivation.md` at 650a605, with ngspice-45 and sympy 1.14.0, pass device at tt, VIN 1.6 V.
 
 The regulator's small-signal network (`amesize/derive/network.py`, described in `doc/derivation.md`) is solved in sympy and evaluated at the three points below. The pass device's figures come from ngspice operating points of the record's pass array at tt, VOUT 1.2 V. The amplifier's figures are the points file's first values (`designs/derive_points.toml`), not a sized amplifier, so the margins below describe these values and not the regulator in `cells/ldo.spice`.
 

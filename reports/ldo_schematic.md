@@ -1,6 +1,6 @@
 # Regulator rows on the schematic
 
-Every figure in the table of rows was made by `signoff run signoff/ldo.toml -j 6` on the schematic of `ldo` (no layout yet), on the working tree of the change for the slew-rate enhancement (issue 18), over commit 651cc31 (the spec group took 548 s on six cores; the run on two cores is timed by CI). The record is `designs/ldo_10ma.toml` of that change. The tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner, on the record with the change named. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds. The sections after "Load step" were run on the records they name.
+The table of rows, the two paragraphs under it, "Points asked for by the design review" and "Dropout" were made by `signoff run signoff/ldo.toml -j 2` at commit 650a605 on the schematic of `ldo` (no layout yet), and typed from `build/signoff/ldo/report.json` and the loop bench's post logs of that run. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds. The other sections tell how the record was reached. Their tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner on records that were never committed as such, on top of the commits they name, so they cannot be made again from a commit, and their figures are history. The reports that the sections name were made again at 650a605 and hold the current figures.
 
 ## Rows
 
@@ -27,13 +27,13 @@ The column "Before" gives the figure of the record before the enhancement was re
 
 Every row but load_step_undershoot is met on the schematic. The overshoot row is met at all 32 points, and the undershoot row at 5 of them (ss_cold, VIN 1.4 and 1.8 V, 0 pF; ff_cold, VIN 1.4 and 1.8 V, 0 pF; fs_cold, VIN 1.8 V, 0 pF). What else moved: the quiescent current rose by 2.7 uA and 2.3 uA with mismatch, most of it the rest current of the overshoot sink MOC (below), and the no-load phase margin rose by 27.4 deg, from the sink's gate coupled to VSENSE (CSN: 73.2 deg at no load with CSN alone, loop bench at every corner on the record of 02ce67d). PSRR at 10 kHz moved by 0.5 dB at its worst point.
 
-The loop bench gives a DC loop gain of 56.6 dB at the least (ff_hot, VIN 1.4 V, 10 mA, 0 pF) and 90.1 dB at the most. At 128 of its 256 points the phase reaches -180 deg, and there the least gain margin is 20.0 dB (ff_cold, VIN 1.8 V, 10 mA, 50 pF). At the other 128 the phase stays above -180 deg up to 1 GHz, and the bench's gain_margin_db then reads the least distance of |T| below 1 above the last crossing, which lies just past the crossing and is near 0 dB: it is no margin, and it is not given here. The lowest margin of each phase-margin row lies at 50 pF.
+The loop bench gives a DC loop gain of 56.6 dB at the least (ff_hot, VIN 1.4 V, 10 mA, 0 pF) and 90.1 dB at the most. At 128 of its 256 points the phase reaches -180 deg, and there the least gain margin is 20.0 dB (ff_cold, VIN 1.8 V, 10 mA, 50 pF). At the other 128 the phase stays above -180 deg up to 1 GHz, and the bench prints no gain margin there. The lowest margin of each phase-margin row lies at 50 pF.
 
 At tt, VIN 1.6 V and 10 mA the DC loop gain from the loop bench and the product of the stages' gains from the operating point's gm and gds agree within 2 dB (`tests/test_ldo_schematic.py`; every stage gives 17 dB or more, so a missing stage fails).
 
 ## The first stage's accuracy
 
-This part was run on the record of the change for the first stage's accuracy (working tree over commit de26f82). `reports/line_regulation.md` and `reports/mismatch_groups.md` were made again on the record of issue 18, and their figures are given under "Load step".
+This part was run on the record that added the tail reference MTR, on top of commit de26f82, and is history. `reports/line_regulation.md` and `reports/mismatch_groups.md` hold the current figures.
 
 ### Tail headroom
 
@@ -70,11 +70,11 @@ The groups' variances sum to 96.8% of the variance with every group on, and copy
 | T5, kept | the divider in res_high_po_0p69 strings of 493 um | divider 2.43 to 1.23 mV | no change to the phase margins |
 | T6 | Ca re-centred: 24, 28 and 31 um square give 51.6, 52.7 and 52.5 deg at no load against 51.4 deg at 34 um | | at 28 um the overshoot rose from 643.6 to 678.6 mV, so Ca stays at 34 um |
 
-The output sigma is now 4.19 mV at tt, under the plan's 5 mV, and three sigma of the worst corner's 20 samples leaves 22.7 mV and 24.2 mV of the window. The loads M3, M4 are the largest group left. Widening them costs no-load phase margin through the capacitance at D1 and V1.
+The output sigma is now 4.19 mV at tt, under the 5 mV of *amesize architecture*, and three sigma of the worst corner's 20 samples leaves 22.7 mV and 24.2 mV of the window. The loads M3, M4 are the largest group left. Widening them costs no-load phase margin through the capacitance at D1 and V1.
 
 ## Points asked for by the design review
 
-From the run of the table of rows (the record of issue 18).
+From the sign-off run of the table of rows.
 
 | Review | Point | Figure |
 |---|---|---|
@@ -85,7 +85,7 @@ From the run of the table of rows (the record of issue 18).
 | R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2002 V at ff_hot and at ff_hot_rhigh |
 | R4 | tran, VIN 1.4 V, 0 pF | undershoot 194.1 mV at ss_cold and 262.2 mV at ss_hot |
 | R13 | tran, every point | the lowest output comes 57 to 105 ns into the rising ramp, while the load is still 0.57 to 1.05 mA |
-| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic 102.0 mV at sf_hot |
+| R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic, the dropout_10ma row |
 
 ## The two-stage amplifier
 
@@ -146,7 +146,7 @@ The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose 
 
 ### Estimate beside the simulated figures
 
-`reports/step_estimate.md` (commit 02ce67d, before drawing) held an idealised driver against the bench's load at 0 pF, the issue's two points. Its best grid point, 20 uA of enhancement beyond 80 mV with a 25 uA minimum load and Cm of 8 pF, against the record:
+`reports/step_estimate.md` (commit 02ce67d, before drawing) held an idealised driver against the bench's load at two points at 0 pF (ff_hot, VIN 1.4 V and ss_cold, VIN 1.8 V). Its best grid point, 20 uA of enhancement beyond 80 mV with a 25 uA minimum load and Cm of 8 pF, against the record:
 
 | Point | Estimate: undershoot, overshoot (mV) | Schematic: undershoot, overshoot (mV) | Schematic: peak enhancement, pull and push (uA) |
 |---|---|---|---|
@@ -198,9 +198,9 @@ The undershoot is worst at ff_hot with 50 pF and least at the cold corners with 
 
 ### Large-signal figures
 
-`reports/gate_charge.md` (same record) gives, at the issue's two points at 0 pF and at the worst points of both rows, the peak current into and out of the pass gate, the enhancement's own peaks, the charge moved onto the gate and the time from the start of each ramp to the peak deviation. The pass gate takes 13.0 to 18.1 uA of pull at its peak, 105 to 127 ns into the rising ramp, and 26.0 to 63.3 uA of push, 11 to 25 ns after the falling ramp ends. Neither side reaches our target of 50 uA in the rising step; the push side reaches it only at ss_cold. The charge moved onto the gate over the rising step is -10.00 pC at ff_hot, VIN 1.4 V and -6.10 pC at ss_cold, VIN 1.8 V. The charge over the step at tt, VIN 1.6 V and 0 pF is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT, within 20% (`tests/test_gate_charge.py`).
+`reports/gate_charge.md` gives, at the same two points at 0 pF and at the worst points of both rows, the peak current into and out of the pass gate, the enhancement's own peaks, the charge moved onto the gate and the time from the start of each ramp to the peak deviation. The pass gate takes 13.0 to 18.1 uA of pull at its peak, 105 to 127 ns into the rising ramp, and 26.0 to 63.3 uA of push, 11 to 25 ns after the falling ramp ends. Neither side reaches our target of 50 uA in the rising step; the push side reaches it only at ss_cold. The charge moved onto the gate over the rising step is -10.00 pC at ff_hot, VIN 1.4 V and -6.10 pC at ss_cold, VIN 1.8 V. The charge over the step at tt, VIN 1.6 V and 0 pF is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT, within 20% (`tests/test_gate_charge.py`).
 
-At rest, with no load, the enhancement's branches from VIN (MXD, MX, MXND, MXN, M26 and MOC) draw 1.62 uA at the least (ss_hot, VIN 1.4 V) and 3.18 uA at the most (ff_hot, VIN 1.8 V), counted in the quiescent current. At tt, VIN 1.6 V they are 0.14 uA (MXD), 0.06 (MX), 0.29 (MXND), 0.11 (MXN), 0.003 (M26) and 1.57 uA (MOC). Their sum is held against the change of the supply current when every device on the enhancement's nodes is cut out of a copy, within 20% (`tests/test_gate_charge.py`). A first-order hand sum from the mirror ratios of the netlist, 1.37 uA against 2.17 uA, misses its 40% and stands as a listed miss of that file: MOC's drain at VOUT, against its diode's 0.29 V, carries about twice its W/L share. So the rest current is 32 to 64 times our target of 50 nA, and stands as `miss:sre_rest_current`. M25's own rest current is not counted: the loop takes it off M8.
+At rest, with no load, the enhancement's branches from VIN (MXD, MX, MXND, MXN, M26 and MOC) draw 1.62 uA at the least (ss_hot, VIN 1.4 V) and 3.18 uA at the most (ff_hot, VIN 1.8 V), counted in the quiescent current. At tt, VIN 1.6 V they are 0.14 uA (MXD), 0.06 (MX), 0.29 (MXND), 0.11 (MXN), 0.003 (M26) and 1.57 uA (MOC). Their sum is held against the change of the supply current when every device on the enhancement's nodes is cut out of a copy, within 20% (`tests/test_gate_charge.py`). A first-order sum from the mirror ratios of the netlist, 1.37 uA against 2.17 uA, misses its 40% and stands as `miss:rest_current_mirror_ratios`: MOC's drain at VOUT, against its diode's 0.29 V, carries about twice its W/L share. So the rest current is 32 to 64 times our target of 50 nA, and stands as `miss:sre_rest_current`. M25's own rest current is not counted: the loop takes it off M8.
 
 ### Tries on the way to the record
 
@@ -239,10 +239,10 @@ Two more moved the quiescent current the other way: MS at 20 fingers (2 uA less)
 
 Why the row is out of reach of this enhancement: the worst points lie at 50 pF, where the ramp of 10 mA/us takes 0.5 x 10 mA/us x (50 ns)^2 / 50 pF = 250 mV off the output in its first 50 ns, while the load is only 0.5 mA. To hold 200 mV the pass device must add about 0.3 mA within about 40 ns. At no load it runs at 27 uA, in weak inversion, so its gate must fall by about 0.1 V that soon, which takes some 30 uA into its gate (a few picofarads at this current) and Cm (8 pF) within tens of nanoseconds of the first millivolts of error. An enhancement that rests at a few microamps and turns on through a dead zone reaches 10 to 18 uA only at about 100 ns. A larger no-load pass current or an output capacitor would close it, and the quiescent budget holds neither (R21 in `doc/design_review.rst`).
 
-### Reports made again on this record
+### Reports on this record
 
-`reports/line_regulation.md`: largest +0.485 mV/V at ff_hot_rhigh, 0 mA, within our 10 mV/V target at every point. `reports/mismatch_groups.md`: 3.254 mV of output sigma with every group on at tt and a root sum of the groups of 4.150 mV; both enhancement groups give 0.001 mV or less. The copy-by-copy sum comes within 242.0 uV, inside its tolerance of 10% of the rms deviation (3.283 mV). The variances of the groups sum to 162.6% of the variance with every group on, against 96.8% on the record of de26f82; the copy-by-copy sum holds, so the difference comes from the covariance of the groups' draws over only 20 samples, not from groups that interact. `reports/half_active_feedback_cap.md`: halving Ca moves the worst no-load margin from 78.8 to 73.6 deg (ff_cold, 50 pF), so the fault is still not caught.
+`reports/line_regulation.md`, `reports/mismatch_groups.md`, `reports/gate_charge.md` and `reports/half_active_feedback_cap.md` were made at commit 650a605 and hold the current figures. The variances of the mismatch groups no longer sum to about the variance with every group on, as they did on the record of de26f82, while the copy-by-copy sum still holds, so the difference comes from the covariance of the groups' draws over only 20 samples and not from groups that interact.
 
 ## Dropout
 
-The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is 101.9 mV at sf_hot, the slowest pfet as the plan expected, and the least 63.6 mV at fs_cold. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
+The dropout bench ran at every corner, with VIN swept from 1.8 V down to 1.0 V in 1 mV steps at 10 mA. The worst is the dropout_10ma row's figure in the table of rows, at sf_hot, the slowest pfet, and the least 63.6 mV at fs_cold. The dropout on the "c" and "rc" extractions (R5) waits for the regulator's layout.
