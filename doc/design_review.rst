@@ -330,7 +330,7 @@ R23 to R27 came from a review of the architecture's fixes for R18 to R22, and R2
      - At about half of the loop points the phase never reaches -180 degrees below 1 GHz. A post command that raises there prints no figure, so pm_deg and ugf_hz of the same run are lost and three phase-margin rows fail.
      - High
      - A figure that no row reads is left out with a note and never ends the post command with an error, and a figure that a row reads raises. A unit case whose phase never reaches -180 degrees prints the phase margin and unity-gain frequency and no gain margin.
-     - Answered on the bench side. In ``tests/test_measure_loop.py`` a loop whose phase never reaches -180 degrees prints pm_deg and ugf_hz and no gain_margin_db, and its post command exits with 0, while a loop with no unity-gain crossing still fails (section "loop bench" of ``doc/benches.md``).
+     - Answered on the bench side. In ``tests/test_measure_loop.py``, ``test_two_poles_leave_the_gain_margin_out`` runs the post command on a loop whose phase never reaches -180 degrees: it prints pm_deg and ugf_hz and no gain_margin_db, and exits with 0, while ``test_no_crossing_fails`` keeps a loop with no unity-gain crossing failing. ``test_loop_bench_with_two_poles_prints_no_gain_margin`` in ``tests/test_measure_benches.py`` runs the loop bench on such a stand-in (section "loop bench" of ``doc/benches.md``).
    * - R34
      - The no-load leakage rule passes with the push device in triode
      - At a hot leaky crossing, VIN 1.8 V and no load, the pass device leaks less than the no-load current, so the rule holds, yet the gate parks 17 mV under VIN, M7 carries 41% of its saturated current and the second stage loses its gain. The rule was checked with VREF at 0 V, where the push device's gain cannot be seen.
