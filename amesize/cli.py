@@ -1,10 +1,5 @@
 import argparse
-import os
 import sys
-
-# one thread a process: the fit runs one process a core, and ngspice runs are pinned the same way
-for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(variable, "1")
 
 STAGES = [
     ("characterise", "ngspice sweeps of the LVT devices at every corner", "amesize.devices.characterise"),

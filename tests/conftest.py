@@ -1,11 +1,8 @@
+# first, so that its one BLAS thread a process is set before numpy loads
+import amesize  # noqa: F401, I001
+
+import itertools
 import os
-
-# One BLAS thread a process, as amesize.cli sets it: the test workers take a core each, and
-# OpenBLAS threads of their own would contend with the other workers' for the same cores.
-for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
-    os.environ.setdefault(variable, "1")
-
-import itertools  # noqa: E402
 import subprocess
 import sys
 from pathlib import Path
