@@ -44,9 +44,21 @@ def simulate(repo, cases, tmp_path):
         runs = tmp_path / f"{bench}-{next(count)}"
         ngspice.run("\n".join(lines) + "\n", [], runs=runs)
         (folder,) = runs.glob("run-*")
+        # sign-off keeps what ngspice printed as run.log, which the dc and dropout post commands read
+        (folder / "run.log").write_text((folder / "ngspice.out").read_text() + (folder / "ngspice.err").read_text())
         return folder
 
     return run
+
+
+@pytest.fixture
+def signoff_log(repo):
+    """Puts the run.log of a sign-off run of `bench` at tt into `folder`."""
+    def put(folder, bench):
+        source = repo / "tests" / "fixtures" / "sweep_start" / f"signoff_{bench}_tt.txt"
+        (folder / "run.log").write_text(source.read_text())
+
+    return put
 
 
 def post(folder, bench):

@@ -116,30 +116,35 @@ def write_table(path, names, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_command_prints_figures(tmp_path, capsys):
+def test_command_prints_figures(tmp_path, capsys, signoff_log):
+    signoff_log(tmp_path, "dc")
     write_table(tmp_path / "dc.dat", ("iload", "vout", "ivin"), (LOADS, 1.2 - LOADS, supply(20e-6 + 1e-3 * LOADS)))
     assert dc.main([str(tmp_path)]) == 0
     assert capsys.readouterr().out == "vout_min_v = 1.19\nvout_max_v = 1.2\niq_max_ua = 30\n"
 
 
-def test_command_fails_on_a_missing_column(tmp_path, capsys):
+def test_command_fails_on_a_missing_column(tmp_path, capsys, signoff_log):
+    signoff_log(tmp_path, "dc")
     write_table(tmp_path / "dc.dat", ("iload", "vout"), (LOADS, 1.2 - LOADS))
     assert dc.main([str(tmp_path)]) == 1
     assert "real column 'ivin'" in capsys.readouterr().err
 
 
-def test_command_fails_on_a_missing_file(tmp_path, capsys):
+def test_command_fails_on_a_missing_file(tmp_path, capsys, signoff_log):
+    signoff_log(tmp_path, "dc")
     assert dc.main([str(tmp_path)]) == 1
     assert "dc.dat: no such data file" in capsys.readouterr().err
 
 
-def test_command_fails_on_too_few_points(tmp_path, capsys):
+def test_command_fails_on_too_few_points(tmp_path, capsys, signoff_log):
+    signoff_log(tmp_path, "dc")
     write_table(tmp_path / "dc.dat", ("iload", "vout", "ivin"), (LOADS[:10], 1.2 - LOADS[:10], -LOADS[:10]))
     assert dc.main([str(tmp_path)]) == 1
     assert "10 load points where the bench sweeps 44" in capsys.readouterr().err
 
 
-def test_command_fails_on_a_garbled_file(tmp_path, capsys):
+def test_command_fails_on_a_garbled_file(tmp_path, capsys, signoff_log):
+    signoff_log(tmp_path, "dc")
     write_table(tmp_path / "dc.dat", ("iload", "vout", "ivin"), (LOADS, 1.2 - LOADS, supply(20e-6)))
     text = (tmp_path / "dc.dat").read_text().replace("1.20000000e+00", "1.2OOOOOOOe+00", 1)
     (tmp_path / "dc.dat").write_text(text)
@@ -157,3 +162,18 @@ def test_supply_current_under_the_load_fails(draw, fails):
             dc.figures(LOADS, np.full(LOADS.size, 1.2), supply(quiescent))
     else:
         assert dc.figures(LOADS, np.full(LOADS.size, 1.2), supply(quiescent))["iq_max_ua"] == pytest.approx(20)
+
+
+# the run's log: each sweep starts from its no-load point and walks on from the point before
+@pytest.mark.parametrize("log, message", [
+    ("fresh_dc_tt.txt", "269 source-stepping notes in a deck of 2 sweeps"),
+    ("signoff_dropout_tt.txt", "the log shows 1 sweeps ended, not 2"),
+    (None, "no run log to read the sweeps' starts from"),
+])
+def test_command_fails_on_a_log_of_fresh_starts(repo, tmp_path, capsys, log, message):
+    write_table(tmp_path / "dc.dat", ("iload", "vout", "ivin"), (LOADS, 1.2 - LOADS, supply(20e-6 + 1e-3 * LOADS)))
+    if log:
+        (tmp_path / "run.log").write_text((repo / "tests" / "fixtures" / "sweep_start" / log).read_text())
+    assert dc.main([str(tmp_path)]) == 1
+    found = capsys.readouterr()
+    assert message in found.err and found.out == ""

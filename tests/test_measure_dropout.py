@@ -157,9 +157,10 @@ BROKEN = {
 
 
 @pytest.mark.parametrize("case", BROKEN)
-def test_broken_file_fails(tmp_path, case):
+def test_broken_file_fails(tmp_path, case, signoff_log):
     write, message = BROKEN[case]
     write(tmp_path)
+    signoff_log(tmp_path, "dropout")
     with pytest.raises(MeasureError, match=re.escape(message)):
         dropout.measure(tmp_path / "dropout.dat")
     done = post(tmp_path, "dropout")
@@ -168,8 +169,9 @@ def test_broken_file_fails(tmp_path, case):
     assert done.stdout == ""
 
 
-def test_command_prints_the_figures(tmp_path):
+def test_command_prints_the_figures(tmp_path, signoff_log):
     write_table(tmp_path)
+    signoff_log(tmp_path, "dropout")
     figures, _ = dropout.measure(tmp_path / "dropout.dat")
     assert figures["dropout_mv"] == pytest.approx(150.5, abs=1e-6)
     done = post(tmp_path, "dropout")
@@ -192,3 +194,18 @@ def test_dropout_bench_against_the_closed_form(simulate, vdd):
     done = post(folder, "dropout")
     assert done.returncode == 0, done.stderr
     assert ngspice.parse(done.stdout, NAMES) == pytest.approx(figures, rel=1e-6)
+
+
+# the run's log: the sweep walks down from the point before
+@pytest.mark.parametrize("log, message", [
+    ("fresh_dropout_tt.txt", "512 source-stepping notes in a deck of 1 sweeps"),
+    ("signoff_dc_tt.txt", "the log shows 2 sweeps ended, not 1"),
+    (None, "no run log to read the sweeps' starts from"),
+])
+def test_command_fails_on_a_log_of_fresh_starts(repo, tmp_path, log, message):
+    write_table(tmp_path)
+    if log:
+        (tmp_path / "run.log").write_text((repo / "tests" / "fixtures" / "sweep_start" / log).read_text())
+    done = post(tmp_path, "dropout")
+    assert done.returncode == 1
+    assert message in done.stderr and done.stdout == ""

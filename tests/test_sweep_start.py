@@ -4,6 +4,7 @@ import subprocess
 import pytest
 
 from amesize.devices import ngspice
+from amesize.measure import MeasureError, check_warm
 from amesize.sizing import estimate
 from amesize.verify import sweep_start
 from amesize.verify.sweep_start import SweepStartError
@@ -87,27 +88,37 @@ def test_figure_without_a_bound_fails():
 
 
 # the check of the mend: source stepping only at the first point of each sweep
-def test_warm_log_passes(repo):
-    log = (repo / "tests" / "fixtures" / "sweep_start" / "warm_dc_tt.txt").read_text()
-    assert sweep_start.check_warm(log, 2) == 2
+@pytest.mark.parametrize("log, sweeps, steps", [
+    ("warm_dc_tt.txt", 2, 2), ("signoff_dc_tt.txt", 2, 2), ("signoff_dropout_tt.txt", 1, 1),
+])
+def test_warm_log_passes(repo, log, sweeps, steps):
+    assert check_warm((repo / "tests" / "fixtures" / "sweep_start" / log).read_text(), sweeps) == steps
 
 
-def test_fresh_log_fails(repo):
-    log = (repo / "tests" / "fixtures" / "sweep_start" / "fresh_dc_tt.txt").read_text()
-    with pytest.raises(SweepStartError, match="269 source-stepping notes in a deck of 2 sweeps"):
-        sweep_start.check_warm(log, 2)
+@pytest.mark.parametrize("log, sweeps, notes", [("fresh_dc_tt.txt", 2, 269), ("fresh_dropout_tt.txt", 1, 512)])
+def test_fresh_log_fails(repo, log, sweeps, notes):
+    log = (repo / "tests" / "fixtures" / "sweep_start" / log).read_text()
+    with pytest.raises(MeasureError, match=f"{notes} source-stepping notes in a deck of {sweeps} sweeps"):
+        check_warm(log, sweeps)
 
 
 def test_one_note_more_than_the_sweeps_fails(cases):
-    with pytest.raises(SweepStartError, match="3 source-stepping notes in a deck of 2 sweeps"):
-        sweep_start.check_warm((cases / "sweep_start" / "one_step_too_many.txt").read_text(), 2)
+    with pytest.raises(MeasureError, match="3 source-stepping notes in a deck of 2 sweeps"):
+        check_warm((cases / "sweep_start" / "one_step_too_many.txt").read_text(), 2)
 
 
 @pytest.mark.parametrize("name, sweeps", [("cut_short.txt", 2), ("empty", 2), ("one_step_too_many.txt", 3)])
 def test_log_without_every_sweep_ended_fails(cases, name, sweeps):
     log = "" if name == "empty" else (cases / "sweep_start" / name).read_text()
-    with pytest.raises(SweepStartError, match=f"sweeps ended, not {sweeps}"):
-        sweep_start.check_warm(log, sweeps)
+    with pytest.raises(MeasureError, match=f"sweeps ended, not {sweeps}"):
+        check_warm(log, sweeps)
+
+
+# the post commands hold the sweep counts of their decks
+@pytest.mark.parametrize("bench", ["dc", "dropout"])
+def test_sweep_counts_match_the_decks(repo, bench):
+    body = sweep_start.bench_body((repo / "benches" / f"{bench}.sp").read_text())
+    assert sweep_start.sweeps(body) == sweep_start.MEASURES[bench].SWEEPS
 
 
 # the cause: under the kit's compatibility mode a plain dc sweep starts each point afresh, and an

@@ -3,14 +3,41 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 
+# what ngspice printed for the deck, as sign-off writes it in the run folder
+RUN_LOG = "run.log"
+SOURCE_STEPPING = re.compile(r"^\s*Note: Starting source stepping", re.M)
+# ngspice prints one such line when a sweep has ended
+SWEEP_ENDED = re.compile(r"^\s*No\. of Data Rows\s*:", re.M)
+
+
 class MeasureError(RuntimeError):
     pass
+
+
+def source_steps(log):
+    return len(SOURCE_STEPPING.findall(log))
+
+
+def check_warm(log, sweep_count):
+    """A dc sweep that starts each point from the one before source-steps at most at its first point.
+
+    A log that does not show every sweep ended fails, so that a cut or empty log never reads as no notes.
+    """
+    ended = len(SWEEP_ENDED.findall(log))
+    if ended != sweep_count:
+        raise MeasureError(f"the log shows {ended} sweeps ended, not {sweep_count}")
+    found = source_steps(log)
+    if found > sweep_count:
+        raise MeasureError(f"{found} source-stepping notes in a deck of {sweep_count} sweeps: "
+                           "points after the first were solved from a fresh start")
+    return found
 
 
 def read_table(path, real=(), complex=()):
@@ -115,11 +142,12 @@ def interpolate_log(freq, values, at):
     return float(np.interp(math.log10(at), np.log10(freq), values))
 
 
-def main(measure, file_name, argv=None, prog=None):
+def main(measure, file_name, argv=None, prog=None, sweeps=None):
     """Command line of a measurement: read FILE_NAME in the run folder, print `name = value` lines.
 
     Sign-off takes every line of the output that starts with a name and '=' as a figure, stderr
-    included, so a note must never start that way.
+    included, so a note must never start that way. With `sweeps`, the run's log must show that
+    many dc sweeps, each source-stepped at its first point at most.
     """
     parser = argparse.ArgumentParser(prog=prog, description=f"Figures from {file_name} in a bench's run folder.")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
@@ -130,6 +158,11 @@ def main(measure, file_name, argv=None, prog=None):
         print(f"{parser.prog}: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
+        if sweeps is not None:
+            log = Path(folder) / RUN_LOG
+            if not log.is_file():
+                raise MeasureError(f"{log}: no run log to read the sweeps' starts from")
+            check_warm(log.read_text(errors="replace"), sweeps)
         figures, notes = measure(Path(folder) / file_name)
     except MeasureError as err:
         print(f"{parser.prog}: {err}", file=sys.stderr)

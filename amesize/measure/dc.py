@@ -11,6 +11,8 @@ FILE_NAME = "dc.dat"
 # load points of benches/dc.sp in A: 0, 1 uA, 10 uA, 100 uA, then every 0.25 mA to 10 mA
 LOADS_A = (0.0, 1e-6, 1e-5, 1e-4) + tuple(0.25e-3 * step for step in range(1, 41))
 LOAD_TOLERANCE_A = 1e-12
+# dc analyses in benches/dc.sp, each started from its no-load point
+SWEEPS = 2
 
 
 def figures(iload, vout, ivin):
@@ -61,7 +63,7 @@ def measure(path):
 
 
 def main(argv=None):
-    return run_main(measure, FILE_NAME, argv, prog="amesize.measure.dc")
+    return run_main(measure, FILE_NAME, argv, prog="amesize.measure.dc", sweeps=SWEEPS)
 
 
 if __name__ == "__main__":

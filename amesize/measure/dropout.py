@@ -12,6 +12,8 @@ STEP_MAX_V = 1e-3
 BAND = 0.01
 LOAD_A = 10e-3
 LOAD_TOLERANCE_A = 1e-6
+# dc analyses in benches/dropout.sp
+SWEEPS = 1
 
 # wrdata keeps 9 digits, so VIN is written to within 1e-8 V
 VIN_TOLERANCE_V = 1e-7
@@ -82,7 +84,7 @@ def measure(path):
 
 
 def main(argv=None):
-    return run_main(measure, FILE_NAME, argv, prog="amesize.measure.dropout")
+    return run_main(measure, FILE_NAME, argv, prog="amesize.measure.dropout", sweeps=SWEEPS)
 
 
 if __name__ == "__main__":

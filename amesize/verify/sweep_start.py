@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from amesize.devices import ngspice
-from amesize.measure import MeasureError, dc, dropout
+from amesize.measure import MeasureError, check_warm, dc, dropout, source_steps
 from amesize.revision import RevisionError, commit
 from amesize.sizing import estimate
 
@@ -39,9 +39,6 @@ BOUNDS = {
 }
 
 WARM_MODEL = "warm_start"
-SOURCE_STEPPING = re.compile(r"^\s*Note: Starting source stepping", re.M)
-# ngspice prints one such line when a sweep has ended
-SWEEP_ENDED = re.compile(r"^\s*No\. of Data Rows\s*:", re.M)
 ROUTES = ("warm", "fresh", "gmin")
 
 
@@ -108,10 +105,6 @@ def run_deck(bench, body, corner, vdd, seed, route, kit="sky130A", cells=CELLS):
 
 
 # one run
-def source_steps(log):
-    return len(SOURCE_STEPPING.findall(log))
-
-
 ITERATIONS = re.compile(r"^\s*Total iterations\s*=\s*(\d+)\s*$", re.M)
 
 
@@ -123,21 +116,6 @@ def newton_iterations(log):
     return int(found[0])
 
 
-def check_warm(log, sweep_count):
-    """A warm sweep may source-step only at the first point of each sweep.
-
-    A log that does not show every sweep ended fails, so that a cut or empty log never reads as no notes.
-    """
-    ended = len(SWEEP_ENDED.findall(log))
-    if ended != sweep_count:
-        raise SweepStartError(f"the log shows {ended} sweeps ended, not {sweep_count}")
-    found = source_steps(log)
-    if found > sweep_count:
-        raise SweepStartError(f"{found} source-stepping notes in a deck of {sweep_count} sweeps: "
-                              "points after the first were solved from a fresh start")
-    return found
-
-
 def run_point(bench, corner, vdd, seed, route, runs, benches=BENCHES, cells=CELLS):
     body = bench_body((Path(benches) / f"{bench}.sp").read_text())
     folder, printed = ngspice.execute(run_deck(bench, body, corner, vdd, seed, route, cells=cells), runs)
@@ -146,9 +124,9 @@ def run_point(bench, corner, vdd, seed, route, runs, benches=BENCHES, cells=CELL
     measure = MEASURES[bench]
     try:
         found, _ = measure.measure(folder / measure.FILE_NAME)
+        steps = check_warm(log, sweeps(body)) if route == "warm" else source_steps(log)
     except MeasureError as err:
         raise SweepStartError(f"{folder}: {err}") from None
-    steps = check_warm(log, sweeps(body)) if route == "warm" else source_steps(log)
     return {**found, "source_steps": steps}
 
 

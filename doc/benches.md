@@ -101,7 +101,7 @@ The kit's models need ngspice's HSPICE compatibility mode (`set ngbehavior=hsa` 
 
 Each of the two benches holds one event-driven instance on a node of its own, `Awarm warm_start warm_start` with `.model warm_start d_pulldown`, a digital pull-down with no analog terminal. With an event-driven instance in the circuit ngspice takes its mixed-signal dc sweep, which starts each point from the one before in either mode. The instance touches no analog node. `tests/test_sweep_start.py` holds the cause on a 1 kohm resistor and a diode swept from 0 to 5 V in 10 mV steps (`tests/cases/sweep_start/diode_sweep.sp`): with ngspice-45 the sweep takes 1057 Newton iterations without the mode, 3454 with it and 1057 with it and the instance. The test fails if the warm sweep takes other than the count without the mode, or if the fresh one takes no more than twice that.
 
-A warm run source-steps at most once a sweep, at its first point. The comparison below reads every warm run's ngspice output and fails on a note more, and on a log that does not show each sweep ended, so a later ngspice that leaves the mixed-signal path shows at once in the unit tests (logs in `tests/fixtures/sweep_start/`).
+A warm run source-steps at most once a sweep, at its first point. The post commands of both benches read `run.log`, which sign-off keeps in the run folder with what ngspice printed, and fail on a note more than the deck has sweeps (`SWEEPS` in `amesize/measure/dc.py` and `dropout.py`), on a log that does not show each sweep ended, and on a missing log. A later ngspice that leaves the mixed-signal path so fails every sign-off run of these benches at once. The comparison below holds every warm run to the same check (logs in `tests/fixtures/sweep_start/`).
 
 `python -m amesize.verify.sweep_start --report reports/sweep_start.md` runs both benches on `cells/ldo.spice` at tt, ss_cold, ff_hot and ff_hot_rhigh, VIN 1.4 and 1.8 V (the dropout bench sweeps VIN itself) and mismatch seeds 1 to 3, each deck staged as sign-off stages it, once as committed (warm) and once without the instance (fresh). Every printed figure of the two routes must agree within 10 uV and 30 nA. Where they differ by more, the fresh deck with gmin stepping on decides which route is on the curve; the point is named in the report and in `tests/test_sweep_start.py`, which runs the committed benches at every point against the fresh figures kept in `tests/cases/sweep_start/figures.json`. `reports/sweep_start.md` gives the figures and the run that made them.
 
