@@ -1,43 +1,20 @@
 """Writes the loop.dat and psrr.dat cases in this folder: python tests/cases/sweeps/write.py"""
 
+import sys
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
 
-
-def poles(freq, gain, *pole_hz):
-    value = gain * np.ones(freq.size, dtype=complex)
-    for pole in pole_hz:
-        value = value / (1 + 1j * freq / pole)
-    return value
-
-
-def probe_columns(loop_gain):
-    # the probe's readings on a unilateral loop with 1 S on each side of the join
-    gm, ya, yb = 2 * loop_gain, 1.0, 1.0
-    total = ya + yb + gm
-    return {
-        "vout_vinj": -(yb + gm) / total,
-        "vsense_vinj": ya / total,
-        "iprobe_vinj": -yb * ya / total,
-        "vout_iinj": 1 / total,
-        "vsense_iinj": 1 / total,
-        "iprobe_iinj": (ya + gm) / total,
-    }
+# the loop tests' own stand-ins, so that the files and the tests describe the same loop
+from test_measure_loop import poles, probe_columns, write_table  # noqa: E402
 
 
 def write(folder, name, freq, columns):
-    # as wrdata writes it: a complex vector takes two columns, real part first
-    names, values = ["frequency"], [freq]
-    for column, data in columns.items():
-        names += [column, column]
-        values += [data.real, data.imag]
-    lines = [" ".join(f"{word:<15}" for word in names)]
-    lines += [" ".join(f"{value: .8e}" for value in row) for row in zip(*values)]
     (HERE / folder).mkdir(exist_ok=True)
-    (HERE / folder / name).write_text("\n".join(lines) + "\n")
+    write_table(HERE / folder / name, ("frequency", freq), columns)
 
 
 def main():
