@@ -6,7 +6,7 @@ RECORD := designs/ldo_10ma.toml
 # test workers: the cores this process may use
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup characterise fit fit-check refit-check derive derive-check netlist layout signoff wiring wiring-report test clean
+.PHONY: all setup characterise fit fit-check refit-check derive derive-check netlist layout signoff wiring test clean
 
 all: fit-check refit-check derive-check signoff wiring
 
@@ -55,16 +55,13 @@ signoff: netlist layout
 	mkdir -p build
 	signoff run signoff/ldo.toml
 
-# VIN pin to sources and drains to VOUT pin, against the 2 ohm budget
+# VIN pin to sources and drains to VOUT pin, against the 2 ohm budget.
+# WIRING_REPORT=reports/wiring_ldo_pass.md writes the committed report, from a clean tree.
+WIRING_REPORT ?= build/wiring_ldo_pass.md
 WIRING_AFTER := `amesize layout $(RECORD) --out build/gds` and `signoff extract signoff/ldo.toml ldo_pass`
 wiring: layout
 	signoff extract signoff/ldo.toml ldo_pass
-	$(AMESIZE) wiring build/extracted/ldo_pass.spice --report build/wiring_ldo_pass.md --after '$(WIRING_AFTER)'
-
-# writes the committed wiring report, from a clean tree
-wiring-report: layout
-	signoff extract signoff/ldo.toml ldo_pass
-	$(AMESIZE) wiring build/extracted/ldo_pass.spice --report reports/wiring_ldo_pass.md --after '$(WIRING_AFTER)'
+	$(AMESIZE) wiring build/extracted/ldo_pass.spice --report $(WIRING_REPORT) --after '$(WIRING_AFTER)'
 
 test: $(AMESIZE)
 	$(BIN)/pytest -q -n $(JOBS)
