@@ -75,8 +75,8 @@ def saved_vectors(model, count):
 
 
 def model_lines(kit, corner):
-    """The transistor models of the corner's process, written out so that ngspice reads them in
-    about 3 s where a .lib line of the same section takes about 8 s."""
+    """The transistor models of the corner's process, written out as includes, which ngspice reads
+    faster than a .lib line of the same section (estimate.model_lines)."""
     return estimate.model_lines(kit, {"name": corner["name"], "process": corner["process"]}, written_out=True)
 
 
