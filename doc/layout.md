@@ -30,6 +30,6 @@ A source or drain is 0.29 um wide (one 0.17 um contact and 0.06 um to each gate)
 
 The drawn array has 12 rows of 30 fingers, 360 fingers of 5 um at L 0.75 um. Twelve rows are what `amesize size --estimate` takes, and they leave the cell taller than wide, 36.2 by 90.8 um (`amesize layout designs/ldo_10ma.toml` at commit 2c31a2f). Sign-off reports its area as `ldo_pass.area_um2`. The met4 straps are 1.6 um wide and alternate between VIN and VOUT along each row. Each bar is 5 um tall, so the current leaving a pin has 10 um of met4 across its two directions, which is the width electromigration asks at 10 mA.
 
-The wiring from the VIN pin to the sources and from the drains to the VOUT pin is read from the extracted netlist by `amesize wiring` (`make wiring`). It solves the extracted resistor network with each conducting finger drawing an equal share of the current, and reports the mean drop at the fingers over that current. The total must stay within 2 ohm, which is 20 mV at 10 mA. The latest figures are in `reports/wiring_ldo_pass.md`.
+The wiring from the VIN pin to the sources and from the drains to the VOUT pin is read from the extracted netlist by `amesize wiring` (`make wiring`). It solves the extracted resistor network with each conducting finger drawing an equal share of the current, and reports the mean drop at the fingers over that current. The total must stay within 2 ohm, which is 20 mV at 10 mA. The latest figures are in `reports/wiring_ldo_pass.md`, which `make wiring WIRING_REPORT=reports/wiring_ldo_pass.md` writes from a clean tree.
 
 The reading was held against a hand calculation on two test cells that differ only in a 1 um wide met3 strap of 10 um and 60 um between their sources and the VIN pin. The extra 50 squares at 0.047 ohm per square come to 2.35 ohm, and the two extracted readings differ by 2.350 ohm (`tests/test_wiring.py`, run at commit c81cb63). With one diffusion contact left in each source and drain column (`tests/faults/one_contact_per_column.patch`), `make wiring` at commit 2c31a2f reads 6.81 ohm for the array of 12 rows of 30, far above the figure of `reports/wiring_ldo_pass.md`, and fails the budget. For history, the array of 12 rows of 52 read 0.480 ohm, and 3.99 ohm with the fault, at commit 100f808, and the array of 8 rows of 42 read 7.21 ohm with the fault at commit 9c49e20.
