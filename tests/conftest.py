@@ -61,11 +61,11 @@ def signoff_log(repo):
     return put
 
 
-def post(folder, bench):
+def post(folder, bench, *arguments):
     """The post command as sign-off runs it: from the project root, with SIGNOFF_DIR set."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
-        [sys.executable, "-m", f"amesize.measure.{bench}"],
+        [sys.executable, "-m", f"amesize.measure.{bench}", *arguments],
         capture_output=True, text=True, env=environment, cwd=REPO, timeout=60,
     )
 

@@ -1,6 +1,6 @@
 # Testbenches of the regulator
 
-The regulator is judged by five ngspice decks in `benches/`: `dc.sp` for the output voltage and quiescent current over load, `loop.sp` for the stability of the regulation loop, `psrr.sp` for supply rejection, `tran.sp` for the output's deviation during a load step, and `dropout.sp` for the lowest supply at which the output holds. Each deck instantiates the cell `ldo` once as `Xdut` and holds no models or cells of its own. Sign-off adds the kit's models, `.temp`, `.param vdd=...` and, for the rows that name them, `.param iload=...` and `.param cload=...`, then includes `cells.spice`. The deck runs in a fresh run folder and writes its vectors there with `wrdata`. The post command then reads that file from `$SIGNOFF_DIR` and prints the figures as `name = value`.
+The regulator is judged by eight ngspice decks in `benches/`: `dc.sp` for the output voltage and quiescent current over load, `loop.sp` for the stability of the regulation loop, `psrr.sp` for supply rejection, `tran.sp` for the output's deviation during a load step, `dropout.sp` for the lowest supply at which the output holds, and `startup.sp`, `line_step.sp` and `dropout_exit.sp` for the output long after a start-up, a step of VIN and a return from dropout. Each deck instantiates the cell `ldo` once as `Xdut` and holds no models or cells of its own. Sign-off adds the kit's models, `.temp`, `.param vdd=...` and, for the rows that name them, `.param iload=...` and `.param cload=...`, then includes `cells.spice`. The deck runs in a fresh run folder and writes its vectors there with `wrdata`. The post command then reads that file from `$SIGNOFF_DIR` and prints the figures as `name = value`.
 
 We keep the arithmetic in Python (`amesize/measure/`) rather than in `.meas` lines, so every rule below has a unit test. A post command that meets a missing or garbled data file, a missing column, a value that is not finite or a sweep with too few points prints the reason on stderr and exits with 1, and the run gives no figure.
 
@@ -10,9 +10,9 @@ Every bench drives the cell in the same way.
 
 | Pin | Driven by |
 |---|---|
-| VIN | `Vin`, DC `{vdd}` (with `ac 1` in the psrr bench, swept from 1.8 V down in the dropout bench) |
+| VIN | `Vin`, DC `{vdd}` (with `ac 1` in the psrr bench, swept from 1.8 V down in the dropout bench, and a ramp or step in the startup, line_step and dropout_exit benches) |
 | VSS | ground |
-| VOUT | the load, a current sink (DC, or a ramp in the tran bench) and in the loop, psrr and tran benches a capacitor `{cload}` to ground |
+| VOUT | the load, a current sink (DC, or a ramp in the tran bench; a resistor in the startup bench) and in the loop, psrr, tran and the three benches of the last section a capacitor `{cload}` to ground |
 | VSENSE | joined to VOUT by a 0 V source at the load, or through the probe in the loop bench |
 | VREF | `Vref`, 0.6 V to ground |
 | IBIAS | `Ibias`, 1 uA from VIN into the pin |
@@ -95,6 +95,25 @@ Walking down from 1.8 V, the first point outside the band ends it, even if the o
 
 Note that the band edge is 1% below the output at 1.8 V and 10 mA, which lies 17 to 27 mV under 1.2 V, so at ff_hot the dropout is read at 1.1616 V, under the 1.164 V of the output rows. The sweep starts each point from the one before through the warm start described below. VOUT moves by 0.1 to 0.7 mV from point to point within regulation, which is ngspice's default `reltol` of 1e-3. A scratch run at `reltol=1e-5` cut that to a few microvolts and moved the dropout by 0.01 mV or less.
 
+## startup, line_step and dropout_exit benches
+
+These three benches run the regulator through an event that the operating-point benches never see, wait 500 us, and judge the output over the last 50 us of the run against the output rows' 1.164 V and 1.236 V. They stand for the rows `startup_*`, `line_step_*` and `dropout_exit_*` of `signoff/ldo.toml`.
+
+| Bench | Event | Load | Run ends |
+|---|---|---|---|
+| startup | VIN from 0 V to `{vdd}` in 10 us, every node starting at 0 V (`uic`) | a resistor that draws `{iload}` at 1.2 V | 510 us |
+| line_step | VIN from `{vdd}` to the other end of 1.4 to 1.8 V from 5 to 6 us, and back from 30 to 31 us, from the operating point | current sink `{iload}` | 531 us |
+| dropout_exit | VIN from 1.15 V to `{vdd}` from 5 to 15 us, from the operating point at 1.15 V | current sink `{iload}` | 515 us |
+
+The start-up's load is a resistor because a current sink would pull VOUT below VSS before the regulator has started. Each deck writes `time` and `vout` for its last 60 us only, and `amesize.measure.settle` takes the bench's name as its first argument.
+
+| Figure | Meaning |
+|---|---|
+| `vout_low_v` | lowest VOUT over the last 50 us of the run, in V |
+| `vout_high_v` | highest VOUT over the same window, in V |
+
+The time step is limited to 20 ns. Before its mend the regulator locked into a 2.5 MHz oscillation after a start-up (see R38 in `design_review.rst`). On that circuit a start-up run at tt, VIN 1.8 V with a 200 ns limit settled at 1.2 V, while runs with 10 ns and 50 ns limits oscillated, because the coarse steps damped the event itself. The post command fails when the run ends anywhere but the bench's end, when the data start after the window opens, when a step in the window or into it is longer than 20 ns, and when the deck's schedule gives less than 500 us after the event. `tests/test_measure_settle.py` holds each deck's `tran` line and supply ramp to the constants of `amesize/measure/settle.py`.
+
 ## Warm start of the dc and dropout sweeps
 
 The kit's models need ngspice's HSPICE compatibility mode (`set ngbehavior=hsa` in `.spiceinit`), which sign-off and `amesize.devices.ngspice` both set. In that mode ngspice solves each point of a dc sweep from a fresh operating point instead of from the point before, and the regulator reaches its operating point from a fresh start only by source stepping. Before commit 57bee2f every point of the dc and dropout sweeps under sign-off was solved that way, so the walk-up from no load protected no point. Timed on one core at commit 1f139f4 (tt, no mismatch, VIN 1.4 V for the dc bench, each deck staged by `amesize.verify.sweep_start.run_point`), the decks without the instance took 16.0 s (dc, with its 50 uA steps) and 29.2 s (dropout), and with it 0.46 s each.
@@ -121,6 +140,7 @@ The decks were run with ngspice-45 on linear stand-ins for `ldo` in `tests/cases
 | tran, 1.2 V behind (1 ohm + 17 uH) in parallel with 833 ohm, 50 pF (R13) | 222.88 mV, 97.96 ns into the ramp, from the closed-form ramp response; 179.58 mV at the ramp's end | 222.90 mV at 98.77 ns, and the same on the falling edge |
 | tran, 10 nF behind 10 ohm on the rising edge, handed over during the hold to a source behind 5 ohm for the falling one, and the other order | 100 mV and 50 mV, settling 1.161 and 1.011 us | within 0.1 uV, settling within one step |
 | dropout, output min(1.2 V, VIN - 15.05 ohm x 10 mA) at VIN 1.4 and 1.8 V | 150.5 mV at VIN 1.3385 V | within 1 uV |
+| startup, line_step and dropout_exit, 1.21 V with 30 mV of 100 kHz on it | 1.18 V and 1.24 V | within 10 uV |
 
 On the loop stand-in, T from the bench equals the return ratio in closed form within 1e-5 wherever |T| is above 1e-3. Two faults were tried there and both were caught. Feeding the two runs to the formula in the wrong order gives a T that starts on the negative real axis, and the margins are refused. Moving `Iprobe` from VSENSE to VOUT gives -54 dB at DC and a crossing at 3.4 MHz. The formula itself is derived in `tests/test_measure_loop.py` with sympy on a general two-port at the break, and on the unilateral case it reduces to the return ratio of the controlled source by Bode's definition.
 

@@ -2,6 +2,8 @@
 
 The regulator holds VOUT at 1.2 V from VIN 1.4 to 1.8 V for loads of 0 to 10 mA and 0 to 50 pF, with no output capacitor of its own. Its schematic `cells/ldo.spice` is written by `amesize netlist` from `designs/ldo_10ma.toml`, and every size in it is a first size set by hand until the sizing stage replaces it, except the pass device, which `amesize size --estimate` sizes.
 
+This circuit does not yet regulate after ordinary events. After a start-up, a step of VIN or leaving dropout, the output oscillates at about 2.5 MHz between about 1.07 V and 1.33 V and does not settle (the startup, line_step and dropout_exit rows in `signoff/pending`). From its operating point it regulates, and every other row is judged there.
+
 ## How it works
 
 The error amplifier has two gain stages, after *A Capacitor-Free Low Dropout Regulator for Low Power System-on-Chip Applications*, section 3.2.
