@@ -1,7 +1,7 @@
 Design review
 =============
 
-The regulator's architecture (*amesize architecture*) went through a design review before any part was built, and through further reviews as the regulator's schematic was built and signed off. The tables below give each finding (R1 to R37), the fix it put into the architecture and the test or run that answers it, or say open and name the part that will bring that test. So far the repository holds the laygo2 template for SKY130, the pass device array ``ldo_pass`` (drawn, extracted with ``parasitics = "rc"`` in sign-off) and the regulator's schematic ``ldo`` with its dc, loop, psrr, tran and dropout benches. The regulator is not laid out yet, so sign-off holds its rows to the schematic.
+The regulator's architecture (*amesize architecture*) went through a design review before any part was built, and through further reviews as the regulator's schematic was built and signed off. The tables below give each finding (R1 to R38), the fix it put into the architecture and the test or run that answers it, or say open and name the part that will bring that test. So far the repository holds the laygo2 template for SKY130, the pass device array ``ldo_pass`` (drawn, extracted with ``parasitics = "rc"`` in sign-off) and the regulator's schematic ``ldo`` with its benches. The regulator is not laid out yet, so sign-off holds its rows to the schematic.
 
 Findings
 --------
@@ -250,10 +250,10 @@ R22 came from a fresh clone run as a new user would, on a machine whose OpenBLAS
      - ``make fit-check`` replays the committed parameters on fresh tables with no optimiser. The fit runs in stages that pull every parameter toward its start with a falling weight, every parameter has a gradient where it starts, a stage at its evaluation limit is an error, and numpy and scipy are pinned. ``make refit-check`` refits under the machine's kernel and a second one and holds the figures within stated tolerances.
      - Answered. ``make fit-check`` replays the committed fit on fresh tables and ``make refit-check`` refits it under two OpenBLAS kernels, both in CI (``.ci/run``). Their tolerances and the largest changes seen are in ``doc/devices.md``, and the number of sets in ``reports/device_fit.md``. ``tests/test_fit_check.py`` and ``tests/test_fit_kernels.py`` hold a moved parameter, a missing point, a changed number and the evaluation limit, and refit three of the sets that moved most under two kernels.
 
-Findings R23 to R37
+Findings R23 to R38
 -------------------
 
-R23 to R27 came from a review of the architecture's fixes for R18 to R22, and R28 to R37 from reviews held once the two-stage schematic had been signed off.
+R23 to R27 came from a review of the architecture's fixes for R18 to R22, R28 to R37 from reviews held once the two-stage schematic had been signed off, and R38 from a fault found after that.
 
 .. list-table::
    :header-rows: 1
@@ -355,3 +355,9 @@ R23 to R27 came from a review of the architecture's fixes for R18 to R22, and R2
      - High
      - The small-signal sizing states how much gm a large-signal path onto the pass gate may add before Ca stops carrying the no-load margin, and the load-step path stays under it with a gate bias of its own. The load-step row and the fault both stay binding.
      - Open. The sizing is not built (``unbuilt:sizing``), and load_step_undershoot stands on ``signoff/pending``. The sizing report's limit on added gm, and the tran rows and ``[[fault]]`` on the sized design, will answer it.
+   * - R38
+     - Push enhancement locked VOUT into oscillation
+     - After a start-up, a VIN step or leaving dropout, VOUT oscillated at 2.5 MHz, about 110 mV each way.
+     - High
+     - Diode MD26 on SP makes the push proportional.
+     - Answered: startup, line_step and dropout_exit rows.

@@ -223,7 +223,7 @@ def ratio(line):
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="listed miss: miss:rest_current_mirror_ratios, the first-order mirror ratios "
-                   "give 1.37 uA against 2.17 uA simulated at tt; MOC's drain at VOUT against its diode's 0.29 V "
+                   "give 1.58 uA against 2.57 uA simulated at tt; MOC's drain at VOUT against its diode's 0.29 V "
                    "carries about twice its W/L share")
 def test_rest_current_against_first_order_mirror_ratios(repo):
     # tt, VIN 1.6 V, no load, first order in the netlist's W/L: IBIAS (1 uA in MB1) mirrored into the

@@ -22,7 +22,7 @@ def test_gma_bias_follows_the_load(repo):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed miss: miss:sre_rest_current, 2.17 uA at tt against 50 nA")
+@pytest.mark.xfail(strict=True, reason="listed miss: miss:sre_rest_current, 2.57 uA at tt against 50 nA")
 def test_enhancement_rest_current_under_target(repo):
     point = operating_point(0.0, cells=repo / "cells")
     assert gate_charge.rest_current_ua(point) <= REST_TARGET_UA

@@ -34,7 +34,7 @@ GROUPS = {
     "minimum-load sink": ("MBS", "MSD", "MS", "MA3", "MR", "MA1"),
     "dynamic biasing": ("MF", "MFP", "RCC"),
     "slew-rate enhancement, pull side": ("MXB", "MXD", "MX", "M24", "MD25", "M25", "M25L", "RX"),
-    "slew-rate enhancement, push side": ("MXNB", "MXND", "MXN", "MSP", "M26", "M26L", "RXN", "MOC"),
+    "slew-rate enhancement, push side": ("MXNB", "MXND", "MXN", "MSP", "MD26", "M26", "M26L", "RXN", "MOC"),
     "divider": ("R1", "R2"),
     "pass device": ("pass.M1",),
 }

@@ -2,8 +2,6 @@
 
 The regulator holds VOUT at 1.2 V from VIN 1.4 to 1.8 V for loads of 0 to 10 mA and 0 to 50 pF, with no output capacitor of its own. Its schematic `cells/ldo.spice` is written by `amesize netlist` from `designs/ldo_10ma.toml`, and every size in it is a first size set by hand until the sizing stage replaces it, except the pass device, which `amesize size --estimate` sizes.
 
-This circuit does not yet regulate after ordinary events. After a start-up, a step of VIN or leaving dropout, the output oscillates at about 2.5 MHz between about 1.07 V and 1.33 V and does not settle (the startup, line_step and dropout_exit rows in `signoff/pending`). From its operating point it regulates, and every other row is judged there.
-
 ## How it works
 
 The error amplifier has two gain stages, after *A Capacitor-Free Low Dropout Regulator for Low Power System-on-Chip Applications*, section 3.2.
@@ -13,7 +11,7 @@ The error amplifier has two gain stages, after *A Capacitor-Free Low Dropout Reg
 - **Miller capacitor.** Cm goes from PG to VOUT (R18 in `doc/design_review.rst`).
 - **Active feedback.** Ca couples VSENSE into X, the source of the common-gate PMOS Gma (MGA), whose drain is D1. A change of VOUT within the high-pass corner of Ca and Ra = 1/gma moves D1, and with it both the push side (M5, M6, M7) and, through the mirror M4, V1 and the pull side. MGS (10 by 10 um, for matching) gives Gma a fixed bias current (the dissertation's Gmb, which follows the load there; here it does not yet, see `reports/ldo_schematic.md`). MGV puts the same current into V1 through MGC, a common-gate copy of MGA, so that both sides of the mirror take the same current and MGS and MGV see the same drain voltage as VIN moves. MPB and the diode MPC set the gate PC of MGA and MGC.
 - **Dynamic biasing.** Ccc and Rcc form a high-pass from VSENSE to the gate of MF (Gmf), which draws extra current from the push mirror's diode PD when VOUT rises. MFP returns MF's steady current to PD, so the push current is unchanged in steady state.
-- **Slew-rate enhancement, both sides.** CX couples VSENSE into SX, the gate of the pull side's sensor MX (Gmx), and RX, a 2000 um `res_xhigh_po` string, holds SX at BX, the gate of the diode MXD, which is four times MX's size and carries a current copied from IBIAS by MXB. At rest MX so carries under half of the current that the sink M24 can take, and SN stays near VSS. When VOUT drops by a few tens of millivolts, MX outgrows M24, and its excess current runs into the small diode MD25 and is mirrored by M25 (38 times its W/L) onto the pass gate, through the current limit M25L. The push side is the mirror image: CXN, RXN and the NMOS diode MXND, fed from PB by MXNB, bias the sensor MXN against the source MSP; when VOUT rises, SP falls and the switch M26 pushes PG toward VIN through the current limit M26L. MOC, a wide NMOS with its gate on SXN, takes the excess current off VOUT while the pass device turns off. At rest these branches draw most of their current in MOC (`reports/gate_charge.md` gives every corner).
+- **Slew-rate enhancement, both sides.** CX couples VSENSE into SX, the gate of the pull side's sensor MX (Gmx), and RX, a 2000 um `res_xhigh_po` string, holds SX at BX, the gate of the diode MXD, which is four times MX's size and carries a current copied from IBIAS by MXB. At rest MX so carries under half of the current that the sink M24 can take, and SN stays near VSS. When VOUT drops by a few tens of millivolts, MX outgrows M24, and its excess current runs into the small diode MD25 and is mirrored by M25 (38 times its W/L) onto the pass gate, through the current limit M25L. The push side is the mirror image: CXN, RXN and the NMOS diode MXND, fed from PB by MXNB, bias the sensor MXN against the source MSP, which holds SP near VIN at rest. When VOUT rises, MXN outgrows MSP, and its excess current is drawn from the small PMOS diode MD26 and mirrored by M26 (76 times its W/L) onto the pass gate, through the current limit M26L. The diode keeps SP at a low impedance, so the push follows the sensor's excess current in proportion. Without it, SP would integrate that current, and once the switch is active the path from VOUT through MXN, M26 and the pass device has the gain to oscillate (R38 in `doc/design_review.rst`). MOC, a wide NMOS with its gate on SXN, takes the excess current off VOUT while the pass device turns off. At rest these branches draw most of their current in MOC (`reports/gate_charge.md` gives every corner).
 - **Minimum load.** MS sinks a current from VOUT at no load, mirrored from IBIAS through MBS and MSD, so that the pass device never runs below it. MR, a small replica of the pass device with its gate on PG, takes the sink's reference away through MA1 and MA3 as the load rises, and at 10 mA the sink is off. CSN couples VSENSE onto the sink's gate NS, so that the sink eases during an undershoot and grows during an overshoot; it also adds output conductance at high frequency, which raises the no-load phase margin.
 - **Divider.** Two `res_high_po_0p69` strings of 493 um by 0.69 um, about 230 kohm each. The wider strings halve the divider's share of the output offset (try T5 in `reports/ldo_schematic.md`).
 - **Bias.** MB1 takes the 1 uA IBIAS, and MB2 to MB4, MTD, MPB and MBS copy it.
