@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from amesize.sizing import estimate
 from amesize.verify import gate_charge
 from amesize.verify.operating_point import operating_point
 
@@ -26,6 +27,16 @@ def test_gma_bias_follows_the_load(repo):
 def test_enhancement_rest_current_under_target(repo):
     point = operating_point(0.0, cells=repo / "cells")
     assert gate_charge.rest_current_ua(point) <= REST_TARGET_UA
+
+
+@pytest.mark.slow
+@pytest.mark.xfail(strict=True, reason="listed miss: miss:enhancement_peak_current, 13.0 uA of pull and 47.2 uA of push "
+                   "at ss_cold, VIN 1.8 V, 0 pF against 50 uA")
+def test_enhancement_peak_currents_reach_target(repo, tmp_path):
+    # the point of reports/gate_charge.md where the push side comes nearest the target
+    corners = estimate.read_corners(repo / "signoff" / "ldo.limits.toml")
+    found = gate_charge.measure(corners["ss_cold"], 1.8, 0.0, tmp_path, cells=repo / "cells")
+    assert gate_charge.below_target(found) == []
 
 
 @pytest.mark.parametrize("corner", [

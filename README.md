@@ -61,7 +61,7 @@ signoff run signoff/ldo.toml
 signoff sim signoff/ldo.toml loop --schematic --corner ss_cold    # one bench while designing
 ```
 
-The benches in `benches/` are plain ngspice decks (dc, loop, psrr, tran and dropout). Their figures are worked out by `amesize.measure`, which sign-off runs after each deck as the bench's `post` command. `doc/benches.md` describes them, `doc/ldo.md` the regulator, and `reports/ldo_schematic.md` gives its figures on the schematic.
+The benches in `benches/` are plain ngspice decks (dc, loop, psrr, tran, dropout, startup, line_step and dropout_exit). Their figures are worked out by `amesize.measure`, which sign-off runs after each deck as the bench's `post` command. `doc/benches.md` describes them, `doc/ldo.md` the regulator, and `reports/ldo_schematic.md` gives its figures on the schematic.
 
 The faults check of `signoff/ldo.toml` plants `tests/faults/half_active_feedback_cap.patch` in a copy and expects `phase_margin_0ma` to fail. How far the fault moves the no-load phase margin at every corner is written by
 

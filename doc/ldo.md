@@ -20,7 +20,7 @@ Two choices differ from the architecture. Cm goes from PG to VOUT, not to VSENSE
 
 ## Devices
 
-Sizes are those of `designs/ldo_10ma.toml`, as `amesize netlist designs/ldo_10ma.toml --table` prints them, and currents come from `python scripts/ldo_op.py` (tt, 27 C, VIN 1.6 V) at commit 2c31a2f. Fingers are `m=` on the kit device, with the kit's `mult=` set to the same count so that its mismatch treats them as that many devices. The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um (1800 um), from `amesize size --estimate`.
+Sizes are those of `designs/ldo_10ma.toml`, as `amesize netlist designs/ldo_10ma.toml --table` prints them, and currents come from `python scripts/ldo_op.py` (tt, 27 C, VIN 1.6 V) at commit 1af43b8. Fingers are `m=` on the kit device, with the kit's `mult=` set to the same count so that its mismatch treats them as that many devices. The pass device is 12 rows of 30 fingers of 5 um at L 0.75 um (1800 um), from `amesize size --estimate`.
 
 | Device | Role | Model | W (um) | L (um) | Fingers | Set by | 0 mA (uA) | 10 mA (uA) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -31,30 +31,30 @@ Sizes are those of `designs/ldo_10ma.toml`, as `amesize netlist designs/ldo_10ma
 | MTD | tail reference (PT), its drain held at the tail's voltage by MTR | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.04 | 1.044 |
 | MTR | replica of an input device, gate on VREF: closes MTD's diode loop with its drain at the tail's voltage | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.044 |
 | MT | first-stage tail current source | pfet_01v8_lvt | 4 | 4 | 2 | hand | 2.09 | 2.089 |
-| MR | load replica of the pass device (gate on PG) | pfet_01v8_lvt | 1 | 2 | 1 | hand | 0.00821 | 2.118 |
-| MA1 | replica current diode (REP) | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00822 | 2.118 |
-| M1 | input pair, VREF side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.05 | 1.043 |
-| M2 | input pair, feedback side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.05 | 1.046 |
+| MR | load replica of the pass device (gate on PG) | pfet_01v8_lvt | 1 | 2 | 1 | hand | 0.00832 | 2.118 |
+| MA1 | replica current diode (REP) | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00832 | 2.118 |
+| M1 | input pair, VREF side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.043 |
+| M2 | input pair, feedback side | pfet_01v8_lvt | 10 | 2 | 8 | hand | 1.04 | 1.046 |
 | M3 | first-stage load diode (D1) | nfet_01v8_lvt | 5 | 4 | 3 | hand | 1.93 | 1.924 |
 | M4 | first-stage load, mirror of M3; its drain V1 is the first stage's output | nfet_01v8_lvt | 5 | 4 | 3 | hand | 1.93 | 1.928 |
 | M5 | second stage: push mirror, NMOS leg, gate on D1 | nfet_01v8_lvt | 5 | 4 | 1 | hand | 0.702 | 0.7016 |
-| M6 | push mirror diode, referred to VIN (PD) | pfet_01v8_lvt | 5 | 1 | 4 | hand | 0.714 | 0.7136 |
+| M6 | push mirror diode, referred to VIN (PD) | pfet_01v8_lvt | 5 | 1 | 4 | hand | 0.714 | 0.7135 |
 | M7 | push device onto the pass gate | pfet_01v8_lvt | 5 | 1 | 24 | hand | 4.14 | 5.11 |
 | M8 | second stage: pull device onto the pass gate, gate on the first stage's output | nfet_01v8_lvt | 5 | 4 | 6 | hand | 4.14 | 5.113 |
 | C1 | first-stage compensation capacitor C1, V1 to VSS | cap_mim_m3_1 | 120 | 120 |  | hand |  |  |
-| pass | pass device | ldo_pass | 5 | 0.75 | 360 | tool | 28.8 | 1e+04 |
+| pass | pass device | ldo_pass | 5 | 0.75 | 360 | tool | 29.2 | 1e+04 |
 | R1 | divider, upper string | res_high_po_0p69 | 0.69 | 493 |  | hand |  |  |
 | R2 | divider, lower string | res_high_po_0p69 | 0.69 | 493 |  | hand |  |  |
 | MBS | minimum-load reference source | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.06 | 1.067 |
 | MSD | minimum-load reference diode (NS) | nfet_01v8_lvt | 4 | 4 | 1 | hand | 1.05 | 1.81e-06 |
-| MA3 | steals the minimum-load reference as the load rises | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00871 | 1.067 |
+| MA3 | steals the minimum-load reference as the load rises | nfet_01v8_lvt | 2 | 2 | 1 | hand | 0.00882 | 1.067 |
 | MS | minimum-load sink on VOUT | nfet_01v8_lvt | 4 | 4 | 22 | hand | 24.7 | 5.826e-05 |
 | CM | Miller capacitor Cm, pass gate to VOUT | cap_mim_m3_1 | 63.2 | 63.2 |  | hand |  |  |
 | CA | active-feedback capacitor Ca | cap_mim_m3_1 | 34 | 34 |  | hand |  |  |
-| MGS | bias of the common-gate Gma (Gmb) | pfet_01v8_lvt | 10 | 10 | 1 | hand | 0.882 | 0.8815 |
-| MGA | common-gate transconductor Gma | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.883 | 0.8819 |
-| MGV | matches the fixed part of the Gma bias on the V1 side of the first-stage mirror | pfet_01v8_lvt | 10 | 10 | 1 | hand | 0.882 | 0.8815 |
-| MGC | common-gate copy of Gma on the V1 side: holds MGV's drain where MGS's is, so both follow VIN alike | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.883 | 0.8819 |
+| MGS | bias of the common-gate Gma (Gmb) | pfet_01v8_lvt | 10 | 10 | 1 | hand | 0.881 | 0.8815 |
+| MGA | common-gate transconductor Gma | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.882 | 0.8816 |
+| MGV | matches the fixed part of the Gma bias on the V1 side of the first-stage mirror | pfet_01v8_lvt | 10 | 10 | 1 | hand | 0.881 | 0.8815 |
+| MGC | common-gate copy of Gma on the V1 side: holds MGV's drain where MGS's is, so both follow VIN alike | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.882 | 0.8816 |
 | MPB | gate bias of Gma, source | pfet_01v8_lvt | 4 | 4 | 1 | hand | 1.06 | 1.058 |
 | MPC | gate bias of Gma, diode (PC) | nfet_01v8_lvt | 4 | 1 | 4 | hand | 1.06 | 1.058 |
 | CC | dynamic-biasing capacitor Ccc | cap_mim_m3_1 | 20 | 20 |  | hand |  |  |
@@ -66,20 +66,21 @@ Sizes are those of `designs/ldo_10ma.toml`, as `amesize netlist designs/ldo_10ma
 | RX | pull-side enhancement: holds SX at the bias diode's BX, about 9 us with CX | res_xhigh_po_0p35 | 0.35 | 2000 |  | hand |  |  |
 | MXB | pull-side enhancement: feeds the bias diode MXD from IBIAS | nfet_01v8_lvt | 0.42 | 2 | 1 | hand | 0.142 | 0.1417 |
 | MXD | pull-side enhancement: bias diode (BX), four times the sensor | pfet_01v8_lvt | 4 | 1 | 8 | hand | 0.142 | 0.1417 |
-| MX | pull-side enhancement sensor, gate coupled to VSENSE through CX | pfet_01v8_lvt | 4 | 1 | 2 | hand | 0.0593 | 0.05932 |
+| MX | pull-side enhancement sensor, gate coupled to VSENSE through CX | pfet_01v8_lvt | 4 | 1 | 2 | hand | 0.0593 | 0.05931 |
 | M24 | pull-side enhancement: sink on SN, which holds SN low until MX outgrows it | nfet_01v8_lvt | 0.42 | 2 | 1 | hand | 0.0593 | 0.05932 |
 | MD25 | pull-side enhancement: diode on SN, mirrors MX's current beyond the sink into M25 | nfet_01v8_lvt | 0.42 | 1 | 1 | hand | 2.21e-07 | 2.214e-07 |
 | M25 | pull-side enhancement: mirror of MD25 onto the pass gate, through M25L | nfet_01v8_lvt | 4 | 0.5 | 2 | hand | 1.12e-05 | 1.118e-05 |
-| M25L | pull-side enhancement: current limit, gate on IBIAS | nfet_01v8_lvt | 10 | 0.5 | 4 | hand | 1.39e-05 | 1.387e-05 |
+| M25L | pull-side enhancement: current limit, gate on IBIAS | nfet_01v8_lvt | 10 | 0.5 | 4 | hand | 1.39e-05 | 1.385e-05 |
 | CXN | push-side enhancement: couples VSENSE onto the sensor's gate SXN | cap_mim_m3_1 | 50 | 50 |  | hand |  |  |
 | RXN | push-side enhancement: holds SXN at the bias diode's BXN | res_xhigh_po_0p35 | 0.35 | 2000 |  | hand |  |  |
 | MXNB | push-side enhancement: feeds the bias diode MXND from PB | pfet_01v8_lvt | 0.42 | 2 | 1 | hand | 0.288 | 0.2878 |
 | MXND | push-side enhancement: bias diode (BXN), four times the sensor | nfet_01v8_lvt | 4 | 1 | 8 | hand | 0.288 | 0.2878 |
 | MXN | push-side enhancement sensor, gate coupled to VSENSE through CXN | nfet_01v8_lvt | 4 | 1 | 2 | hand | 0.109 | 0.1087 |
 | MSP | push-side enhancement: source on SP, holds SP high until MXN outgrows it | pfet_01v8_lvt | 0.42 | 2 | 1 | hand | 0.109 | 0.1087 |
-| M26 | push-side enhancement switch, gate on SP | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.00269 | 0.003214 |
+| MD26 | push-side enhancement: diode on SP, mirrors MXN's current beyond the source into M26 | pfet_01v8_lvt | 0.42 | 1 | 1 | hand | 9.71e-06 | 9.713e-06 |
+| M26 | push-side enhancement: mirror of MD26 onto the pass gate, through M26L | pfet_01v8_lvt | 4 | 0.5 | 4 | hand | 0.00269 | 0.003214 |
 | M26L | push-side enhancement: current limit, gate on PB | pfet_01v8_lvt | 10 | 0.5 | 2 | hand | 0.00269 | 0.003217 |
-| MOC | overshoot sink on VOUT, gate on the push sensor's coupled node SXN | nfet_01v8_lvt | 4 | 1 | 32 | hand | 1.57 | 1.573 |
+| MOC | overshoot sink on VOUT, gate on the push sensor's coupled node SXN | nfet_01v8_lvt | 4 | 1 | 40 | hand | 1.97 | 1.966 |
 
 The MIM capacitors come to C1 29 pF, Cm 8.0 pF, Ca 2.3 pF, Ccc 0.8 pF, Cx 0.8 pF, Cxn 5.0 pF and Csn 3.2 pF, at about 2 fF/um2. Rcc is a `res_xhigh_po` string of 400 um, about 2.3 Mohm, and Rx and Rxn strings of 2000 um, about 11.5 Mohm each. They carry no DC current, so the voltage dependence of the model does not disturb the operating point.
 
@@ -96,7 +97,7 @@ At tt, VIN 1.6 V (same run as above):
 | D1 | 0.469 | 0.469 |
 | V1 | 0.468 | 0.482 |
 | PD | 1.204 | 1.204 |
-| PG | 1.276 | 0.748 |
+| PG | 1.275 | 0.748 |
 | REP | 0.323 | 0.577 |
 | NS | 0.511 | 0.045 |
 | X | 0.880 | 0.880 |
@@ -104,7 +105,7 @@ At tt, VIN 1.6 V (same run as above):
 | PC | 0.418 | 0.418 |
 | F | 0.508 | 0.508 |
 | SN | 0.029 | 0.029 |
-| quiescent current (uA) | 43.6 | 22.0 |
+| quiescent current (uA) | 44.0 | 22.4 |
 
 The quiescent current includes the 1 uA of IBIAS, which the benches draw from VIN.
 

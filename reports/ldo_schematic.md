@@ -1,31 +1,39 @@
 # Regulator rows on the schematic
 
-The table of rows, the two paragraphs under it, "Points asked for by the design review" and "Dropout" were made by `signoff run signoff/ldo.toml -j 2` at commit 650a605 on the schematic of `ldo` (no layout yet), and typed from `build/signoff/ldo/report.json` and the loop bench's post logs of that run. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds. The other sections tell how the record was reached. Their tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner on records that were never committed as such, on top of the commits they name, so they cannot be made again from a commit, and their figures are history. The reports that the sections name were made again at 650a605 and hold the current figures.
+The table of rows, the two paragraphs under it, "Points asked for by the design review" and "Dropout" were made by `signoff run signoff/ldo.toml -j 2` at commit 1af43b8 on the schematic of `ldo` (no layout yet), and typed from `build/signoff/ldo/report.json` and the loop bench's post logs of that run. Dc runs sweep the load from 0 to 10 mA, and the mismatch rows draw 20 samples with sign-off's fixed seeds. The other sections tell how the record was reached. Their tries were made with `signoff sim signoff/ldo.toml BENCH --schematic` at every corner on records that were never committed as such, on top of the commits they name, so they cannot be made again from a commit, and their figures are history. The reports that the sections name were made again at 1af43b8 and hold the current figures.
 
 ## Rows
 
-The column "Before" gives the figure of the record before the enhancement was rebuilt (commit 02ce67d), so that every row that moved can be read off. The one-stage amplifier's figures are in `doc/design_review.rst` (R20).
+The column "Before" gives the figure of the record before the push side's enhancement got its diode MD26 (the sign-off run at commit 650a605, whose circuit is that of c60e36c, and for the startup, line_step and dropout_exit rows the runs named in the message of commit c60e36c), so that every row that moved can be read off.
 
 | Row | Limit | Worst figure | Where | Margin | State | Before |
 |---|---|---|---|---|---|---|
-| vout_min | at least 1.164 V | 1.1986 V | ff_hot, VIN 1.4 V | 34.6 mV | met | 1.1990 V |
-| vout_max | at most 1.236 V | 1.2002 V | ff_hot_rhigh, VIN 1.8 V | 35.8 mV | met | 1.2007 V |
+| vout_min | at least 1.164 V | 1.1987 V | ff_hot, VIN 1.4 V | 34.7 mV | met | 1.1986 V |
+| vout_max | at most 1.236 V | 1.2002 V | ff_hot_rhigh, VIN 1.8 V | 35.8 mV | met | 1.2002 V |
 | vout_min_mismatch | at least 1.164 V | 1.1916 V | tt, VIN 1.4 V, sample 14 | 27.6 mV | met | 1.1916 V |
-| vout_max_mismatch | at most 1.236 V | 1.2071 V | tt, VIN 1.4 V, sample 10 | 28.9 mV | met | 1.2072 V |
-| vout_min_3sigma | at least 1.164 V | 1.1865 V | ff_hot_rhigh, VIN 1.4 V | 22.5 mV | met | 1.1867 V at fs_cold |
-| vout_max_3sigma | at most 1.236 V | 1.2118 V | ss_cold, VIN 1.4 V | 24.2 mV | met | 1.2118 V |
-| quiescent_current | at most 50 uA | 46.3 uA | ff_cold, VIN 1.8 V | 3.7 uA | met | 43.6 uA |
-| quiescent_current_mismatch | at most 50 uA | 48.0 uA | tt, VIN 1.8 V, sample 5 | 2.0 uA | met | 45.7 uA |
-| phase_margin_0ma | at least 45 deg | 78.8 deg | ff_cold, VIN 1.8 V, 50 pF | 33.8 deg | met | 51.4 deg |
-| phase_margin_10ma | at least 45 deg | 76.9 deg | ff_hot, VIN 1.8 V, 50 pF | 31.9 deg | met | 75.5 deg at VIN 1.4 V |
-| phase_margin_between | at least 45 deg | 74.3 deg | ff_hot, VIN 1.8 V, 100 uA, 50 pF | 29.3 deg | met | 71.8 deg at ff_cold |
-| psrr_10khz | at most -40 dB | -41.6 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | 1.6 dB | met | -41.1 dB |
-| psrr_1mhz (stretch) | at most -20 dB | -0.23 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | -19.8 dB | missed, gates nothing | +0.38 dB at sf_hot |
-| load_step_undershoot | at most 200 mV | 296.9 mV | ff_hot, VIN 1.4 V, 50 pF | -96.9 mV | missed, 27 of 32 points | 494.8 mV at VIN 1.8 V |
-| load_step_overshoot | at most 200 mV | 190.3 mV | ss_hot, VIN 1.8 V, 0 pF | 9.7 mV | met | 643.6 mV at ss_cold |
-| dropout_10ma | at most 200 mV | 102.0 mV | sf_hot | 98.0 mV | met | 101.9 mV |
+| vout_max_mismatch | at most 1.236 V | 1.2071 V | tt, VIN 1.4 V, sample 10 | 28.9 mV | met | 1.2071 V |
+| vout_min_3sigma | at least 1.164 V | 1.1865 V | ff_hot_rhigh, VIN 1.4 V | 22.5 mV | met | 1.1865 V |
+| vout_max_3sigma | at most 1.236 V | 1.2117 V | ss_cold, VIN 1.4 V | 24.3 mV | met | 1.2118 V |
+| quiescent_current | at most 50 uA | 46.8 uA | ff_cold, VIN 1.8 V | 3.2 uA | met | 46.3 uA |
+| quiescent_current_mismatch | at most 50 uA | 48.5 uA | tt, VIN 1.8 V, sample 5 | 1.5 uA | met | 48.0 uA |
+| phase_margin_0ma | at least 45 deg | 80.0 deg | ff_cold, VIN 1.8 V, 50 pF | 35.0 deg | met | 78.8 deg |
+| phase_margin_10ma | at least 45 deg | 78.2 deg | ff_hot, VIN 1.8 V, 50 pF | 33.2 deg | met | 76.9 deg |
+| phase_margin_between | at least 45 deg | 76.3 deg | ff_hot, VIN 1.8 V, 100 uA, 50 pF | 31.3 deg | met | 74.3 deg |
+| psrr_10khz | at most -40 dB | -41.6 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | 1.6 dB | met | -41.6 dB |
+| psrr_1mhz (stretch) | at most -20 dB | -0.23 dB | ss_hot, VIN 1.4 V, 10 mA, 50 pF | -19.8 dB | missed, gates nothing | -0.23 dB |
+| load_step_undershoot | at most 200 mV | 295.9 mV | ff_hot, VIN 1.4 V, 50 pF | -95.9 mV | missed, 27 of 32 points | 296.9 mV |
+| load_step_overshoot | at most 200 mV | 194.2 mV | ss_hot, VIN 1.8 V, 0 pF | 5.8 mV | met | 190.3 mV |
+| dropout_10ma | at most 200 mV | 102.0 mV | sf_hot | 98.0 mV | met | 102.0 mV |
+| startup_vout_min | at least 1.164 V | 1.2000 V | ss_cold, VIN 1.4 V, 0 pF | 36.0 mV | met | 1.0736 V at ss_cold, VIN 1.8 V, 50 pF |
+| startup_vout_max | at most 1.236 V | 1.2003 V | ff_hot_rhigh, VIN 1.8 V, 0 pF | 35.7 mV | met | 1.3311 V at sf_hot, VIN 1.8 V, 0 pF |
+| startup_10ma_vout_min | at least 1.164 V | 1.1986 V | ff_hot_rhigh, VIN 1.4 V | 34.6 mV | met | 1.1184 V at ff_cold, VIN 1.8 V |
+| startup_10ma_vout_max | at most 1.236 V | 1.1995 V | fs_cold, VIN 1.8 V | 36.5 mV | met | 1.2881 V at ff_cold, VIN 1.8 V |
+| line_step_vout_min | at least 1.164 V | 1.2000 V | ss_cold, VIN 1.4 V | 36.0 mV | met | 1.0712 V at ss_cold, VIN 1.8 V |
+| line_step_vout_max | at most 1.236 V | 1.2002 V | ff_hot_rhigh, VIN 1.8 V | 35.8 mV | met | 1.3166 V at ss_cold, VIN 1.8 V |
+| dropout_exit_vout_min | at least 1.164 V | 1.1986 V | ff_hot_rhigh, VIN 1.4 V | 34.6 mV | met | 1.0836 V at fs_cold, VIN 1.8 V |
+| dropout_exit_vout_max | at most 1.236 V | 1.1995 V | fs_cold, VIN 1.8 V | 36.5 mV | met | 1.3044 V at tt, VIN 1.8 V |
 
-Every row but load_step_undershoot is met on the schematic. The overshoot row is met at all 32 points, and the undershoot row at 5 of them (ss_cold, VIN 1.4 and 1.8 V, 0 pF; ff_cold, VIN 1.4 and 1.8 V, 0 pF; fs_cold, VIN 1.8 V, 0 pF). What else moved: the quiescent current rose by 2.7 uA and 2.3 uA with mismatch, most of it the rest current of the overshoot sink MOC (below), and the no-load phase margin rose by 27.4 deg, from the sink's gate coupled to VSENSE (CSN: 73.2 deg at no load with CSN alone, loop bench at every corner on the record of 02ce67d). PSRR at 10 kHz moved by 0.5 dB at its worst point.
+Every row but load_step_undershoot is met on the schematic. The overshoot row is met at all 32 points, and the undershoot row at 5 of them (ss_cold, VIN 1.4 and 1.8 V, 0 pF; ff_cold, VIN 1.4 and 1.8 V, 0 pF; fs_cold, VIN 1.8 V, 0 pF). Before the diode, the output oscillated at about 2.5 MHz after a start-up, a step of VIN or leaving dropout at the points the "Before" column names. With it, every run of the startup, line_step and dropout_exit benches ends within 1.5 mV of 1.2 V. What else moved: MOC went from 32 to 40 fingers to win back the overshoot that the proportional push gave up, which adds about 0.4 uA at rest to the quiescent current, and the phase margins rose by 1.2 to 2.0 deg at their worst points.
 
 The loop bench gives a DC loop gain of 56.6 dB at the least (ff_hot, VIN 1.4 V, 10 mA, 0 pF) and 90.1 dB at the most. At 128 of its 256 points the phase reaches -180 deg, and there the least gain margin is 20.0 dB (ff_cold, VIN 1.8 V, 10 mA, 50 pF). At the other 128 the phase stays above -180 deg up to 1 GHz, and the bench prints no gain margin there. The lowest margin of each phase-margin row lies at 50 pF.
 
@@ -78,12 +86,12 @@ From the sign-off run of the table of rows.
 
 | Review | Point | Figure |
 |---|---|---|
-| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1994 to 1.2000 V over the dc sweep, 40.9 uA, phase margin 84.6 deg, PSRR at 10 kHz -51.6 dB |
+| R3 | ss_cold, VIN 1.4 V, 0 mA, 50 pF | VOUT 1.1994 to 1.2000 V over the dc sweep, 41.2 uA, phase margin 85.4 deg, PSRR at 10 kHz -51.5 dB |
 | R7 | ss_hot, VIN 1.4 V, 10 mA, 50 pF | PSRR at 10 kHz -41.6 dB |
-| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -63.0 dB |
+| R7 | ff_hot, VIN 1.8 V, 0 mA (0 and 50 pF) | PSRR at 10 kHz -63.1 dB |
 | R16 | VIN 1.4 V, 10 mA, 0 and 50 pF | PSRR at 10 kHz -43.4 dB at sf_hot, -54.8 dB at ss_cold, -41.6 dB at ss_hot |
 | R17 | VIN 1.8 V, 0 mA | highest VOUT 1.2002 V at ff_hot and at ff_hot_rhigh |
-| R4 | tran, VIN 1.4 V, 0 pF | undershoot 194.1 mV at ss_cold and 262.2 mV at ss_hot |
+| R4 | tran, VIN 1.4 V, 0 pF | undershoot 193.7 mV at ss_cold and 261.7 mV at ss_hot |
 | R13 | tran, every point | the lowest output comes 57 to 105 ns into the rising ramp, while the load is still 0.57 to 1.05 mA |
 | R5 | dropout on the "c" and "rc" extractions at sf_hot | not run, because the regulator has no layout; on the schematic, the dropout_10ma row |
 
@@ -142,7 +150,7 @@ Any adaptive current that enters through Gma ends in D1 or V1. Taken back out at
 
 ### What was built
 
-The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose gate is coupled to VSENSE by a MIM capacitor (CX for the pull side, CXN for the push side) and held by a 2000 um `res_xhigh_po` string (about 11.5 Mohm) at the gate of a bias diode four times the sensor's size. The sensor so rests under half of its bias current (0.42 of it on the pull side and 0.38 on the push side at tt, rather than the quarter of the W/L ratio, because its drain sees more voltage than the diode's), against a sink (pull side, M24) or a source (push side, MSP) of the full bias current, and takes over from it once VOUT has moved by a few tens of millivolts: that is the dead zone. On the pull side the sensor's current beyond the sink runs into a small diode MD25 and is mirrored by M25, 38 times its W/L, onto the pass gate through M25L, a current limit with its gate on IBIAS. On the push side the sense node SP swings from VIN to VSS, and the switch M26 pushes the pass gate up through M26L, a current limit with its gate on PB. The overshoot sink MOC, 32 fingers of 4 by 1 um, has its gate on the push sensor's coupled node SXN and takes the excess current off VOUT while the pass device turns off. CSN (40 by 40 um) couples VSENSE onto NS, the gate of the minimum-load sink MS, so that the sink eases during an undershoot and grows during an overshoot. At rest, every branch of the enhancement together draws 1.6 to 3.2 uA over the corners, most of it in MOC (below).
+The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose gate is coupled to VSENSE by a MIM capacitor (CX for the pull side, CXN for the push side) and held by a 2000 um `res_xhigh_po` string (about 11.5 Mohm) at the gate of a bias diode four times the sensor's size. The sensor so rests under half of its bias current (0.42 of it on the pull side and 0.38 on the push side at tt, rather than the quarter of the W/L ratio, because its drain sees more voltage than the diode's), against a sink (pull side, M24) or a source (push side, MSP) of the full bias current, and takes over from it once VOUT has moved by a few tens of millivolts: that is the dead zone. On the pull side the sensor's current beyond the sink runs into a small diode MD25 and is mirrored by M25, 38 times its W/L, onto the pass gate through M25L, a current limit with its gate on IBIAS. On the push side the sensor's current beyond the source runs out of a small PMOS diode MD26 on SP and is mirrored by M26, 76 times its W/L, onto the pass gate through M26L, a current limit with its gate on PB. The overshoot sink MOC, 40 fingers of 4 by 1 um, has its gate on the push sensor's coupled node SXN and takes the excess current off VOUT while the pass device turns off. CSN (40 by 40 um) couples VSENSE onto NS, the gate of the minimum-load sink MS, so that the sink eases during an undershoot and grows during an overshoot. At rest, every branch of the enhancement together draws 1.9 to 3.6 uA over the corners, most of it in MOC (below).
 
 ### Estimate beside the simulated figures
 
@@ -150,10 +158,10 @@ The enhancement acts on both sides (`doc/ldo.md`). Each side has a sensor whose 
 
 | Point | Estimate: undershoot, overshoot (mV) | Schematic: undershoot, overshoot (mV) | Schematic: peak enhancement, pull and push (uA) |
 |---|---|---|---|
-| ff_hot, VIN 1.4 V, 0 pF | 198.4, 190.3 | 258.7, 163.9 | 14.2, 24.8 |
-| ss_cold, VIN 1.8 V, 0 pF | 152.1, 211.8 | 189.6, 137.7 | 9.7, 51.0 |
+| ff_hot, VIN 1.4 V, 0 pF | 198.4, 190.3 | 257.9, 172.1 | 14.2, 22.7 |
+| ss_cold, VIN 1.8 V, 0 pF | 152.1, 211.8 | 189.2, 135.2 | 9.7, 36.0 |
 
-The undershoot lies above the estimate: the pull side peaks at 10 to 14 uA about 100 ns into the ramp (`reports/gate_charge.md`), against the estimate's 20 uA through a 20 ns lag. The overshoot lies under it, because MOC, which the estimate does not hold, takes 36 to 45 uA off VOUT at the end of the falling ramp. At 50 pF, where the undershoot is worst and which the estimate did not run, the schematic gives 296.9 mV at ff_hot, VIN 1.4 V.
+The undershoot lies above the estimate: the pull side peaks at 10 to 14 uA about 100 ns into the ramp (`reports/gate_charge.md`), against the estimate's 20 uA through a 20 ns lag. The overshoot lies under it, because MOC, which the estimate does not hold, takes 48 to 50 uA off VOUT at the end of the falling ramp. At 50 pF, where the undershoot is worst and which the estimate did not run, the schematic gives 295.9 mV at ff_hot, VIN 1.4 V.
 
 ### Every point
 
@@ -161,46 +169,46 @@ The undershoot lies above the estimate: the pull side peaks at 10 to 14 uA about
 
 | Corner | VIN (V) | Cload (pF) | Undershoot (mV) | Lowest at (ns) | Settled after rise (us) | Overshoot (mV) | Highest at (ns) | Settled after fall (us) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.4 | 0 | 226.9 | 75 | 7.32 | 152.2 | 1011 | 6.61 |
-| tt | 1.4 | 50 | 254.5 | 95 | 7.34 | 130.2 | 1061 | 7.38 |
-| tt | 1.8 | 0 | 221.6 | 69 | 6.52 | 152.2 | 1009 | 6.28 |
-| tt | 1.8 | 50 | 250.6 | 91 | 6.55 | 112.4 | 1075 | 6.46 |
-| ss_hot | 1.4 | 0 | 262.2 | 89 | 9.22 | 183.8 | 1023 | 7.69 |
-| ss_hot | 1.4 | 50 | 291.1 | 105 | 9.25 | 156.3 | 1075 | 7.36 |
-| ss_hot | 1.8 | 0 | 257.1 | 81 | 8.12 | 190.3 | 1011 | 7.33 |
-| ss_hot | 1.8 | 50 | 287.8 | 101 | 8.16 | 142.1 | 1075 | 6.28 |
-| ss_cold | 1.4 | 0 | 194.1 | 79 | 6.88 | 136.9 | 1023 | 7.71 |
-| ss_cold | 1.4 | 50 | 211.6 | 93 | 6.89 | 119.0 | 1109 | 8.78 |
-| ss_cold | 1.8 | 0 | 189.6 | 71 | 6.11 | 137.7 | 1023 | 7.29 |
-| ss_cold | 1.8 | 50 | 209.2 | 87 | 6.12 | 117.2 | 1107 | 7.89 |
-| ff_hot | 1.4 | 0 | 258.7 | 71 | 8.32 | 163.9 | 1007 | 7.50 |
-| ff_hot | 1.4 | 50 | 296.9 | 95 | 8.35 | 132.2 | 1045 | 7.55 |
-| ff_hot | 1.8 | 0 | 255.2 | 67 | 7.38 | 172.7 | 1005 | 3.54 |
-| ff_hot | 1.8 | 50 | 294.1 | 93 | 7.41 | 131.5 | 1047 | 6.97 |
-| ff_cold | 1.4 | 0 | 190.0 | 63 | 5.64 | 122.6 | 1019 | 5.84 |
-| ff_cold | 1.4 | 50 | 214.5 | 83 | 5.66 | 95.0 | 1069 | 6.70 |
-| ff_cold | 1.8 | 0 | 185.6 | 57 | 5.03 | 123.5 | 1013 | 5.47 |
-| ff_cold | 1.8 | 50 | 211.5 | 79 | 5.05 | 91.7 | 1075 | 6.00 |
-| sf_hot | 1.4 | 0 | 246.4 | 73 | 8.21 | 179.8 | 1021 | 6.90 |
-| sf_hot | 1.4 | 50 | 278.6 | 95 | 8.24 | 154.9 | 1067 | 7.18 |
-| sf_hot | 1.8 | 0 | 241.6 | 69 | 7.24 | 184.5 | 1011 | 6.61 |
-| sf_hot | 1.8 | 50 | 275.2 | 91 | 7.27 | 137.1 | 1079 | 6.12 |
-| fs_cold | 1.4 | 0 | 204.5 | 79 | 6.33 | 126.0 | 1011 | 6.29 |
-| fs_cold | 1.4 | 50 | 226.5 | 95 | 6.35 | 104.7 | 1059 | 7.05 |
-| fs_cold | 1.8 | 0 | 199.3 | 71 | 5.58 | 126.3 | 1011 | 5.88 |
-| fs_cold | 1.8 | 50 | 223.1 | 89 | 5.61 | 96.5 | 1065 | 6.34 |
-| ff_hot_rhigh | 1.4 | 0 | 255.0 | 83 | 10.40 | 165.4 | 1007 | 8.60 |
-| ff_hot_rhigh | 1.4 | 50 | 287.2 | 101 | 10.44 | 136.9 | 1047 | 9.20 |
-| ff_hot_rhigh | 1.8 | 0 | 251.5 | 77 | 8.59 | 173.6 | 1007 | 4.56 |
-| ff_hot_rhigh | 1.8 | 50 | 284.9 | 97 | 8.63 | 136.2 | 1049 | 7.90 |
+| tt | 1.4 | 0 | 226.4 | 75 | 7.32 | 153.3 | 1005 | 6.32 |
+| tt | 1.4 | 50 | 253.7 | 95 | 7.34 | 131.1 | 1035 | 7.27 |
+| tt | 1.8 | 0 | 221.0 | 69 | 6.51 | 154.9 | 1005 | 5.85 |
+| tt | 1.8 | 50 | 249.9 | 91 | 6.54 | 126.4 | 1037 | 6.12 |
+| ss_hot | 1.4 | 0 | 261.7 | 89 | 9.21 | 181.3 | 1007 | 7.09 |
+| ss_hot | 1.4 | 50 | 290.5 | 105 | 9.25 | 163.0 | 1047 | 6.83 |
+| ss_hot | 1.8 | 0 | 256.6 | 81 | 8.12 | 194.2 | 1007 | 6.57 |
+| ss_hot | 1.8 | 50 | 287.2 | 101 | 8.15 | 160.0 | 1047 | 4.50 |
+| ss_cold | 1.4 | 0 | 193.7 | 79 | 6.88 | 135.4 | 1005 | 7.17 |
+| ss_cold | 1.4 | 50 | 211.1 | 93 | 6.89 | 113.6 | 1041 | 8.68 |
+| ss_cold | 1.8 | 0 | 189.2 | 71 | 6.11 | 135.2 | 1005 | 6.68 |
+| ss_cold | 1.8 | 50 | 208.7 | 87 | 6.12 | 109.7 | 1047 | 7.76 |
+| ff_hot | 1.4 | 0 | 257.9 | 71 | 8.17 | 172.1 | 1005 | 7.59 |
+| ff_hot | 1.4 | 50 | 295.9 | 95 | 8.20 | 154.7 | 1031 | 7.59 |
+| ff_hot | 1.8 | 0 | 254.4 | 67 | 7.30 | 182.3 | 1005 | 7.38 |
+| ff_hot | 1.8 | 50 | 293.1 | 93 | 7.33 | 152.7 | 1035 | 7.45 |
+| ff_cold | 1.4 | 0 | 189.4 | 65 | 5.64 | 125.5 | 1003 | 5.39 |
+| ff_cold | 1.4 | 50 | 213.7 | 83 | 5.66 | 104.9 | 1029 | 6.65 |
+| ff_cold | 1.8 | 0 | 185.0 | 57 | 5.03 | 124.5 | 1003 | 4.96 |
+| ff_cold | 1.8 | 50 | 210.7 | 79 | 5.05 | 100.4 | 1031 | 5.86 |
+| sf_hot | 1.4 | 0 | 245.9 | 75 | 8.21 | 176.9 | 1007 | 6.67 |
+| sf_hot | 1.4 | 50 | 278.0 | 95 | 8.24 | 155.6 | 1047 | 6.86 |
+| sf_hot | 1.8 | 0 | 241.0 | 69 | 7.24 | 187.3 | 1005 | 6.18 |
+| sf_hot | 1.8 | 50 | 274.4 | 91 | 7.26 | 152.0 | 1047 | 4.99 |
+| fs_cold | 1.4 | 0 | 203.9 | 79 | 6.33 | 128.5 | 1003 | 5.99 |
+| fs_cold | 1.4 | 50 | 225.7 | 95 | 6.35 | 108.8 | 1029 | 6.89 |
+| fs_cold | 1.8 | 0 | 198.6 | 71 | 5.58 | 127.6 | 1005 | 5.54 |
+| fs_cold | 1.8 | 50 | 222.3 | 89 | 5.61 | 104.5 | 1033 | 6.14 |
+| ff_hot_rhigh | 1.4 | 0 | 254.2 | 83 | 10.27 | 173.6 | 1005 | 9.34 |
+| ff_hot_rhigh | 1.4 | 50 | 286.2 | 101 | 10.30 | 158.7 | 1031 | 9.48 |
+| ff_hot_rhigh | 1.8 | 0 | 250.8 | 77 | 8.65 | 183.0 | 1005 | 8.85 |
+| ff_hot_rhigh | 1.8 | 50 | 283.9 | 97 | 8.70 | 156.9 | 1035 | 9.11 |
 
-The undershoot is worst at ff_hot with 50 pF and least at the cold corners with 0 pF; the overshoot is worst at the hot corners, VIN 1.8 V and 0 pF. The lowest output comes 57 to 105 ns into the rising ramp, while the load is still 0.57 to 1.05 mA, and the highest 5 to 109 ns after the load reaches zero. The output settles within 10.44 us of the rising ramp's start and 9.20 us of the falling one's (both ff_hot_rhigh, VIN 1.4 V, 50 pF).
+The undershoot is worst at ff_hot with 50 pF and least at the cold corners with 0 pF; the overshoot is worst at the hot corners, VIN 1.8 V and 0 pF. The lowest output comes 57 to 105 ns into the rising ramp, while the load is still 0.57 to 1.05 mA, and the highest 3 to 47 ns after the load reaches zero. The output settles within 10.30 us of the rising ramp's start and 9.48 us of the falling one's (both ff_hot_rhigh, VIN 1.4 V, 50 pF).
 
 ### Large-signal figures
 
-`reports/gate_charge.md` gives, at the same two points at 0 pF and at the worst points of both rows, the peak current into and out of the pass gate, the enhancement's own peaks, the charge moved onto the gate and the time from the start of each ramp to the peak deviation. The pass gate takes 13.0 to 18.1 uA of pull at its peak, 105 to 127 ns into the rising ramp, and 26.0 to 63.3 uA of push, 11 to 25 ns after the falling ramp ends. Neither side reaches our target of 50 uA in the rising step; the push side reaches it only at ss_cold. The charge moved onto the gate over the rising step is -10.00 pC at ff_hot, VIN 1.4 V and -6.10 pC at ss_cold, VIN 1.8 V. The charge over the step at tt, VIN 1.6 V and 0 pF is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT, within 20% (`tests/test_gate_charge.py`).
+`reports/gate_charge.md` gives, at the same two points at 0 pF and at the worst points of both rows, the peak current into and out of the pass gate, the enhancement's own peaks, the charge moved onto the gate and the time from the start of each ramp to the peak deviation. The pass gate takes 13.0 to 18.0 uA of pull at its peak, 105 to 127 ns into the rising ramp, and 25.5 to 47.2 uA of push, 9 to 17 ns after the falling ramp ends. Neither side reaches our target of 50 uA (`miss:enhancement_peak_current`). The charge moved onto the gate over the rising step is -9.99 pC at ff_hot, VIN 1.4 V and -6.09 pC at ss_cold, VIN 1.8 V. The charge over the step at tt, VIN 1.6 V and 0 pF is held against the pass array's gate charge at both ends plus Cm times the change of VG - VOUT, within 20% (`tests/test_gate_charge.py`).
 
-At rest, with no load, the enhancement's branches from VIN (MXD, MX, MXND, MXN, M26 and MOC) draw 1.62 uA at the least (ss_hot, VIN 1.4 V) and 3.18 uA at the most (ff_hot, VIN 1.8 V), counted in the quiescent current. At tt, VIN 1.6 V they are 0.14 uA (MXD), 0.06 (MX), 0.29 (MXND), 0.11 (MXN), 0.003 (M26) and 1.57 uA (MOC). Their sum is held against the change of the supply current when every device on the enhancement's nodes is cut out of a copy, within 20% (`tests/test_gate_charge.py`). A first-order sum from the mirror ratios of the netlist, 1.37 uA against 2.17 uA, misses its 40% and stands as `miss:rest_current_mirror_ratios`: MOC's drain at VOUT, against its diode's 0.29 V, carries about twice its W/L share. So the rest current is 32 to 64 times our target of 50 nA, and stands as `miss:sre_rest_current`. M25's own rest current is not counted: the loop takes it off M8.
+At rest, with no load, the enhancement's branches from VIN (MXD, MX, MXND, MXN, M26 and MOC) draw 1.91 uA at the least (ss_hot, VIN 1.4 V) and 3.63 uA at the most (ff_hot, VIN 1.8 V), counted in the quiescent current. At tt, VIN 1.6 V they are 0.14 uA (MXD), 0.06 (MX), 0.29 (MXND), 0.11 (MXN), 0.003 (M26) and 1.97 uA (MOC). Their sum is held against the change of the supply current when every device on the enhancement's nodes is cut out of a copy, within 20% (`tests/test_gate_charge.py`). A first-order sum from the mirror ratios of the netlist, 1.58 uA against 2.57 uA, misses its 40% and stands as `miss:rest_current_mirror_ratios`: MOC's drain at VOUT, against its diode's 0.29 V, carries about twice its W/L share. So the rest current is 38 to 73 times our target of 50 nA, and stands as `miss:sre_rest_current`. M25's own rest current is not counted: the loop takes it off M8.
 
 ### Tries on the way to the record
 
@@ -241,7 +249,7 @@ Why the row is out of reach of this enhancement: the worst points lie at 50 pF, 
 
 ### Reports on this record
 
-`reports/line_regulation.md`, `reports/mismatch_groups.md`, `reports/gate_charge.md` and `reports/half_active_feedback_cap.md` were made at commit 650a605 and hold the current figures. The variances of the mismatch groups no longer sum to about the variance with every group on, as they did on the record of de26f82, while the copy-by-copy sum still holds, so the difference comes from the covariance of the groups' draws over only 20 samples and not from groups that interact.
+`reports/line_regulation.md`, `reports/mismatch_groups.md`, `reports/gate_charge.md` and `reports/half_active_feedback_cap.md` were made at commit 1af43b8 and hold the current figures. The 20 copies of `reports/mismatch_groups.md` sit in one deck, so a device added to the cell shifts the draws of every copy. With an unconnected dummy device added to the cell of commit a542c1d, the output sigma with every group on went from 3.25 mV (the report at 650a605) to 5.50 mV, the figure that 1af43b8 gives with MD26, and the groups' variances from 162.6% of the whole to 96.1%. Both are estimates from 20 copies, and the circuit's change does not enter them. Sign-off's own 20 samples at tt, which draw each copy in a run of its own, give 3.97 mV at VIN 1.4 V on both records.
 
 ## Dropout
 
