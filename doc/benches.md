@@ -112,7 +112,7 @@ The start-up's load is a resistor because a current sink would pull VOUT below V
 | `vout_low_v` | lowest VOUT over the last 50 us of the run, in V |
 | `vout_high_v` | highest VOUT over the same window, in V |
 
-The time step is limited to 20 ns. Before its mend the regulator locked into a 2.5 MHz oscillation after a start-up (see R38 in `design_review.rst`). On that circuit a start-up run at tt, VIN 1.8 V with a 200 ns limit settled at 1.2 V, while runs with 10 ns and 50 ns limits oscillated, because the coarse steps damped the event itself. The post command fails when the run ends anywhere but the bench's end, when the data start after the window opens, when a step in the window or into it is longer than 20 ns, and when the deck's schedule gives less than 500 us after the event. `tests/test_measure_settle.py` holds each deck's `tran` line and supply ramp to the constants of `amesize/measure/settle.py`.
+The time step is limited to 20 ns. Before its mend the regulator locked into a 2.5 MHz oscillation after a start-up (see R38 in `design_review.rst`). On the cell of commit a542c1d, a start-up at tt and VIN 1.8 V with no load and 0 pF, run to 510 us in plain ngspice, settled at 1.2 V with a 200 ns limit, while runs with 10 ns and 50 ns limits oscillated, because the coarse steps damped the event itself. The post command fails when the run ends anywhere but the bench's end, when the data start after the window opens, when a step in the window or into it is longer than 20 ns, and when the deck's schedule gives less than 500 us after the event. `tests/test_measure_settle.py` holds each deck's `tran` line and supply ramp to the constants of `amesize/measure/settle.py`.
 
 ## Warm start of the dc and dropout sweeps
 
