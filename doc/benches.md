@@ -148,17 +148,19 @@ The analytic cases cover a two-pole loop with 135 - atan(1000) = 45.06 degrees, 
 
 ## Run times
 
-CI must end within 60 minutes on a two-core machine. The steps' times below are from `taskset -c 0,1 bash .ci/run` on a fresh clone of commit ef6c440 with an empty HOME, on a machine of the project's kind.
+CI must end within 60 minutes on a two-core machine. The steps' times below are from `taskset -c 0,1 bash .ci/run` with an empty HOME on a machine of the project's kind, on fresh clones of commit ef6c440 and of commit fc3279a, which adds the startup, line_step and dropout_exit benches (80 runs). Both runs ended on SIGNOFF OPEN.
 
-| Step | Time |
-|---|---|
-| install | 31 s |
-| tests | 210 s |
-| characterise-and-fit | 623 s |
-| derive | 33 s |
-| netlist-and-layout | 8 s |
-| signoff | 350 s |
-| wiring | 21 s |
-| total | 1276 s (21 min 16 s) |
+| Step | ef6c440 | fc3279a |
+|---|---|---|
+| install | 31 s | 42 s |
+| tests | 210 s | 339 s |
+| characterise-and-fit | 623 s | 1019 s |
+| derive | 33 s | 40 s |
+| netlist-and-layout | 8 s | 13 s |
+| signoff | 350 s | 792 s |
+| wiring | 21 s | 29 s |
+| total | 1276 s (21 min 16 s) | 2274 s (37 min 54 s) |
+
+Between the two commits, characterisation, the fit and the derivation did not change, and the tests gained `tests/test_measure_settle.py` (under 3 s on one core) and one case of about 11 s, yet those steps took about 1.6 times as long at fc3279a. We have not found why. Sign-off took 792 s, against 320 s in the same command on a fresh clone of c3653f5, before the new benches.
 
 At commit ebf7e07 the same command took 50 min 36 s and 56 min 18 s in two runs, with tests at 385 to 437 s, characterise-and-fit at 900 to 914 s and sign-off at 1641 to 1934 s. Sign-off came down with the warm start above, and characterise-and-fit because characterisation reads the kit's models written out and the fit takes the current and its gm points in one array. Most of characterise-and-fit is the two refits, each about 1.75 s of one core a set. With the lengths of 4, 8 and 10 um added to the grid, the fit holds 704 sets. On a copy of commit 1f139f4 with those lengths added to `LENGTHS_UM` in `amesize/devices/characterise.py`, pinned to two cores, characterisation took 47 s and one refit 624 s, before the one-array change. We estimate the step at about 1000 s with both refits from those figures and the one-array change's three quarters.
