@@ -5,11 +5,11 @@ import pytest
 from scipy.optimize import brentq
 
 from amesize.devices import ngspice
-from amesize.measure import MeasureError, dc, loop, psrr, read_table
+from amesize.measure import MeasureError, dc, loop, psrr, read_table, settle
 from conftest import post
 
 
-BENCHES = ("dc", "loop", "psrr", "tran", "dropout")
+BENCHES = ("dc", "loop", "psrr", "tran", "dropout", *settle.EVENTS)
 SUFFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
@@ -20,7 +20,9 @@ def test_deck_rules(repo, bench):
     lines = [line.strip() for line in text.splitlines()]
     assert lines[0].startswith("* ldo ")
     assert "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo" in lines
-    assert any(re.fullmatch(r"Vin VIN 0 dc \{vdd\}( ac 1)?", line) for line in lines)
+    # the settle benches ramp VIN, and tests/test_measure_settle.py holds their ramps
+    if bench not in settle.EVENTS:
+        assert any(re.fullmatch(r"Vin VIN 0 dc \{vdd\}( ac 1)?", line) for line in lines)
     assert "Ibias VIN IBIAS dc 1u" in lines
     assert "Vref VREF 0 dc 0.6" in lines
     # the only model a deck may define is the dc sweeps' event-driven warm start

@@ -36,12 +36,8 @@ def run_post(tmp_path, bench, text):
 @pytest.mark.parametrize("bench", sorted(settle.EVENTS))
 def test_deck_follows_the_schedule(repo, bench):
     event = settle.EVENTS[bench]
+    # the lines every bench shares are checked in test_measure_benches.py
     lines = [line.strip() for line in (repo / event.deck).read_text().splitlines()]
-    assert lines[0].startswith("* ldo ")
-    assert "Xdut VIN 0 VOUT VSENSE VREF IBIAS ldo" in lines
-    assert "Ibias VIN IBIAS dc 1u" in lines
-    assert "Vref VREF 0 dc 0.6" in lines
-    assert lines[-1] == ".end"
 
     (tran,) = [line.split() for line in lines if line.startswith("tran ")]
     assert seconds(tran[2]) == pytest.approx(event.run_end_s, rel=1e-12)

@@ -101,6 +101,17 @@ def real_columns(**named):
     return arrays
 
 
+def run_steps(time, run_end_s, resolution_s):
+    """Time steps of a transient run, after checking that time increases and ends at the bench's end."""
+    steps = np.diff(time)
+    if np.any(steps <= 0):
+        at = np.flatnonzero(steps <= 0)[0]
+        raise MeasureError(f"time does not increase after {time[at] * 1e6:.6g} us (data row {at + 1})")
+    if abs(time[-1] - run_end_s) > resolution_s:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.9g} us, not at the bench's {run_end_s * 1e6:g} us")
+    return steps
+
+
 def check_sweep(freq, points_per_decade):
     """Sort order of a frequency sweep, after checking that it is dense enough."""
     freq = np.asarray(freq, dtype=float)

@@ -6,7 +6,7 @@ from functools import partial
 
 import numpy as np
 
-from amesize.measure import MeasureError, main as run_main, read_table, real_columns
+from amesize.measure import MeasureError, main as run_main, read_table, real_columns, run_steps
 
 
 @dataclass(frozen=True)
@@ -23,13 +23,10 @@ EVENTS = {
     "line_step": Event("benches/line_step.sp", "line_step.dat", 31e-6, 531e-6),
     "dropout_exit": Event("benches/dropout_exit.sp", "dropout_exit.dat", 15e-6, 515e-6),
 }
-FIGURES = ("vout_low_v", "vout_high_v")
-
 WINDOW_S = 50e-6
 AFTER_EVENT_S = 500e-6
 
-# Before its mend the regulator locked into a 2.5 MHz oscillation after a start-up. A run with a
-# 200 ns step limit missed it, and runs with 10 and 50 ns limits found it.
+# a coarser limit can damp the event itself and miss an oscillation (doc/benches.md)
 MAX_STEP_S = 20e-9
 
 # wrdata writes 9 digits, which rounds a time near 500 us to 1 ps
@@ -45,12 +42,7 @@ def figures(time, vout, event):
         raise MeasureError(f"the run ends {(event.run_end_s - event.event_end_s) * 1e6:.6g} us after the event, "
                            f"under {AFTER_EVENT_S * 1e6:g} us")
 
-    steps = np.diff(time)
-    if np.any(steps <= 0):
-        at = np.flatnonzero(steps <= 0)[0]
-        raise MeasureError(f"time does not increase after {time[at] * 1e6:.6g} us (data row {at + 1})")
-    if abs(time[-1] - event.run_end_s) > TIME_RESOLUTION_S:
-        raise MeasureError(f"the run ends at {time[-1] * 1e6:.9g} us, not at the bench's {event.run_end_s * 1e6:g} us")
+    steps = run_steps(time, event.run_end_s, TIME_RESOLUTION_S)
     start = event.run_end_s - WINDOW_S
     if time[0] > start + TIME_RESOLUTION_S:
         raise MeasureError(f"the data start at {time[0] * 1e6:.6g} us, after the window's start at {start * 1e6:g} us")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from amesize.measure import MeasureError, main as run_main, read_table, real_columns
+from amesize.measure import MeasureError, main as run_main, read_table, real_columns, run_steps
 
 FILE_NAME = "tran.dat"
 
@@ -95,14 +95,9 @@ def figures(time, vout, iload):
 
 
 def check_time(time):
-    steps = np.diff(time)
-    if np.any(steps <= 0):
-        at = np.flatnonzero(steps <= 0)[0]
-        raise MeasureError(f"time does not increase after {time[at] * 1e6:.6g} us (data row {at + 1})")
+    steps = run_steps(time, RUN_END_S, TIME_RESOLUTION_S)
     if abs(time[0]) > TIME_RESOLUTION_S:
         raise MeasureError(f"the run starts at {time[0] * 1e6:.6g} us, not at 0")
-    if abs(time[-1] - RUN_END_S) > TIME_RESOLUTION_S:
-        raise MeasureError(f"the run ends at {time[-1] * 1e6:.9g} us, not at the bench's {RUN_END_S * 1e6:g} us")
 
     # A coarser step could step over the peak at 0 pF, which comes about 100 ns into the rising
     # ramp (reports/ldo_schematic.md). Every step from the first settled window on counts.
